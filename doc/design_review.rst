@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of opamp33 was reviewed before any design work, and a second list of cases was raised
+The plan of opamp33 had one design review before any design work, and a second list of cases was raised
 later by reading the plan and the specification. Each finding is kept here with its failing case,
 its severity, the fix taken into the plan or the design, and the test or run that covers it. A
 finding whose test or run belongs to a part that is not built yet is marked "not run yet" and has a
@@ -110,8 +110,10 @@ Second review
 -------------
 
 These cases were found by reading the plan and the specification. Each was checked with the
-shortest simulation that would show it, in the decks of ``studies/second_review``, where the parts
-not built yet are stood in by ideal sources.
+shortest simulation that would show it, in the decks of ``studies/second_review`` (run with
+``make -C studies/second_review``). There the parts not built yet are stood in by ideal sources: a
+replica-biased thin tail under a thick cascode, VBC2 and VBP set as the plan's replicas would set
+them, and the trim units as ideal sinks of 50 nA. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -123,25 +125,56 @@ not built yet are stood in by ideal sources.
      - fix
      - test or run
    * - 1
-     - SECOND_REVIEW_CASE1
+     - With VDDH = 3.6 V, INP at VDDH and INN at 0 V, M1 is off, the mirror gives M2 no
+       current and the tail falls to VSS, so M2's Vgs reaches the whole supply. With INN at 1.8 V
+       the mirror makes M1 carry half the tail and M2 still sees about 2.4 V. No cascode bias
+       cures either state, and the overload list never set the inputs to opposite rails.
      - high
-     - SECOND_REVIEW_FIX1
-     - SECOND_REVIEW_RUN1
+     - Series resistors at the inputs and thick anti-parallel clamps between the pair's
+       gates, each clamp in its own p-well with its body on its source, hold the gates within
+       about 0.6 V of each other. The stress bench gets both opposite-rail states. Not built yet.
+     - Held in the study at ff, −40 C, 3.6 V: M2's Vgs is 3.60 V (INN at 0 V) and
+       2.43 V (INN at 1.8 V), and M1's Vgd is −2.15 V with a fixed VBC2. With 2 kOhm and clamps of
+       W = 5 um, L = 0.5 um, the worst thin terminal pair falls to 1.19 V to 1.47 V. Listed as
+       ``brief:input-protection`` and ``brief:bench-stress``.
    * - 2
-     - SECOND_REVIEW_CASE2
+     - At VDDH = 3.6 V with INN at 0 V and INP at 1.8 V, the end trim code that
+       steers all 31 units to LB pulls LB towards VSS while the mirror is off, and the thin M6
+       takes nearly the whole supply across its drain and source. At the mid code the mirror
+       holds the node, so a stress bench without a code would pass.
      - high
-     - SECOND_REVIEW_FIX2
-     - SECOND_REVIEW_RUN2
+     - The diode-connected thick clamps MC5 and MC6 from VDDH to LA and LB, off in
+       normal use, are part of opamp33_load. Every stress state must run at codes 0, mid and 31.
+     - Held in the study: M6's Vsd is 3.60 V without the clamps and 1.19 V (ff) to
+       1.29 V (ss) with them, at −40 C and code 31. At code 0 it is 0.43 V either way. The states
+       at codes 0 and 31 wait for the trim DAC and the stress bench
+       (``brief:review2-case2``).
    * - 3
-     - SECOND_REVIEW_CASE3
+     - With IBIAS absent and VBC2 pulled to VSS as protection, an input at VDDH sees
+       the pair's tail and drains near VSS, so the thin gates take the whole supply. The bench
+       ran this state and both ramps only with the inputs at VDDH/2.
      - high
-     - SECOND_REVIEW_FIX3
-     - SECOND_REVIEW_RUN3
+     - The protection must hold the tail and both pair drains within 1.95 V of the
+       gates with a real current above the junction leakage at 125 C (at VDDH = 3.6 V and inputs
+       at VDDH, between 1.65 V and 1.95 V), not by cutting the stage off. The IBIAS-absent state
+       and both ramps run with the inputs at 0 V and at VDDH too. Not built yet.
+     - Held, and worse than stated: with every bias off the nodes float, and at
+       125 C leakage takes them to 3 mV, so Vgs and Vgd reach 3.60 V. A fixed hold of VBC2 at
+       1.8 V still left Vgd at −2.28 V with the inputs at 0 V and −40 C. Listed as
+       ``brief:cell-bias`` and ``brief:review2-case3``.
    * - 4
-     - SECOND_REVIEW_CASE4
+     - At VDDH = 3.0 V and an input common mode of 1.9 V, the cascodes' body effect
+       asks for a VBC2 at or above VDDH, so the pair and the cascodes leave saturation. Every bench
+       held the common mode at VDDH/2.
      - medium
-     - SECOND_REVIEW_FIX4
-     - SECOND_REVIEW_RUN4
+     - M3 and M4 sit in their own isolated p-wells with their bodies on their
+       sources, and the VBC2 replica must do the same. The loop and trimmed-offset rows are also
+       held at common modes of 1.3 V and 1.9 V.
+     - Held for the plan: at ss, 3.0 V, 1.9 V with the bodies on VSS, VBC2 must be
+       3.05 V (−40 C) and 3.06 V (125 C). With the bodies on their sources it is 2.63 V and
+       2.60 V, leaving 0.37 V and 0.40 V. M3 keeps only 0.08 V above Vdsat at −40 C, because M5's
+       Vsg of 1.22 V puts MIR at 1.78 V. The rows ``*_cm_range`` in signoff/opamp33.toml are
+       pending until the benches exist.
 
 Budgets that the first review recomputed and found closed are kept in the plan's budget table and
 are checked again by the benches as they are written.
