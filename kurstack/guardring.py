@@ -102,16 +102,19 @@ def hull(polygon):
 
 
 # A device counts as enclosed when its box lies inside the outer contour of a polygon with a
-# hole, so tap stripes between device rows or routing merged into the loop do not break it.
-def find_loop(region, boxes):
-    best, left_out = None, [name for name, _ in boxes]
+# hole, so tap stripes between device rows or routing merged into the loop do not break it. Of
+# the loops that enclose every device, the innermost one is the ring's, because an outer ring of
+# the same cell would otherwise stand in for a broken inner one.
+def find_loop(region, boxes, keep=lambda polygon: True):
+    best, best_area, left_out = None, None, [name for name, _ in boxes]
     for polygon in region.each():
-        if polygon.holes() == 0:
+        if polygon.holes() == 0 or not keep(polygon):
             continue
         outer = hull(polygon)
         outside = [name for name, box in boxes if not (db.Region(box) - outer).is_empty()]
-        if len(outside) < len(left_out):
-            best, left_out = polygon, outside
+        area = outer.area()
+        if len(outside) < len(left_out) or (not outside and not left_out and area < best_area):
+            best, best_area, left_out = polygon, area, outside
     return best, left_out
 
 
@@ -139,9 +142,16 @@ def check_ring(layers, ring, dbu):
         if layers["gate"].inside(db.Region(box)).is_empty():
             return f"device {name} holds no gate (poly over diff) inside its box"
 
+    implant = layers[IMPLANTS[ring["type"]]]
     loops = {}
     for layer in LOOP_LAYERS:
-        polygon, left_out = find_loop(layers[layer], boxes)
+        if layer == "tap":
+            keep = lambda polygon: not (db.Region(polygon) & implant).is_empty()
+        else:
+            keep = lambda polygon: not (db.Region(polygon) & db.Region(loops["tap"])).is_empty()
+        polygon, left_out = find_loop(layers[layer], boxes, keep)
+        if polygon is None and layer == "tap" and find_loop(layers[layer], boxes)[0] is not None:
+            return f"tap is not a closed loop under {IMPLANTS[ring['type']]} round its devices"
         if polygon is None:
             return f"{layer} is not a closed loop round its devices"
         if left_out:
@@ -156,9 +166,8 @@ def check_ring(layers, ring, dbu):
             if (landed & db.Region(band)).is_empty():
                 return f"no {contact} on the {side} side of the loop"
 
-    implant = IMPLANTS[ring["type"]]
-    if not (loops["tap"] - layers[implant]).is_empty():
-        return f"{implant} does not cover the tap loop of this {ring['type']} ring"
+    if not (loops["tap"] - implant).is_empty():
+        return f"{IMPLANTS[ring['type']]} does not cover the tap loop of this {ring['type']} ring"
     return None
 
 

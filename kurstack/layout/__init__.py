@@ -1,0 +1,69 @@
+import importlib
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from ..design import DesignError, load_design
+
+GENERATORS = {
+    "opamp33_input": "kurstack.layout.input_cell",
+    "opamp33_load": "kurstack.layout.load_cell",
+}
+
+
+class LayoutError(DesignError):
+    pass
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    path = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise LayoutError(f"no Magic start-up file at {path}")
+    return path
+
+
+def run_magic(script, run_dir):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = run_dir / "magic.log"
+    with log.open("w") as stream:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+            cwd=run_dir, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT,
+            timeout=600,
+        )
+    if result.returncode != 0:
+        raise LayoutError(f"magic exited with {result.returncode}, see {log}")
+    return log
+
+
+def write_layout(design_path, out_dir, cells=None):
+    design = load_design(design_path)
+    out_dir = Path(out_dir).resolve()
+    cells = cells or list(GENERATORS)
+    unknown = [cell for cell in cells if cell not in GENERATORS]
+    if unknown:
+        raise LayoutError(f"no layout generator for {', '.join(unknown)}")
+
+    written = []
+    for cell in cells:
+        gds = out_dir / "gds" / f"{cell}.gds"
+        record = out_dir / "gds" / f"{cell}.rings.json"
+        script = out_dir / "layout" / f"{cell}.tcl"
+        for path in (gds, record, script):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.unlink(missing_ok=True)
+
+        generator = importlib.import_module(GENERATORS[cell])
+        tcl, rings = generator.draw(design, gds)
+        script.write_text(tcl)
+        run_magic(script, out_dir / "runs" / f"layout_{cell}")
+        if not gds.is_file():
+            raise LayoutError(f"magic wrote no {gds}")
+        record.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")
+        written += [script, gds, record]
+    return written

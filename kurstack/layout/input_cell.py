@@ -1,0 +1,236 @@
+from . import LayoutError
+from .magic import (MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon, ring, shift,
+                    tap_strip, via1)
+
+CELL = "opamp33_input"
+
+# common centroid of the pair, A for M1 and B for M2, a dummy D at each end of each row
+TOP_ROW = "DABBAD"
+BOTTOM_ROW = "DBAABD"
+NAMES = {"A": "M1", "B": "M2", "D": "MD"}
+
+DEVICE_GAP = 0.4
+TRACK = 0.4
+TRACK_PITCH = 0.7
+TRACK_CLEARANCE = 0.2
+STUB = 0.29
+
+# tracks between the rows, from the top row down; N1 needs two because the drains of the
+# top row's A units and of the bottom row's A units reach it from opposite sides of N2
+CHANNEL = ("N1", "N2", "N1 lower", "TAIL")
+DRAIN_TRACK = {(1, "A"): "N1", (1, "B"): "N2", (-1, "B"): "N2", (-1, "A"): "N1 lower"}
+
+CASCODE_CLEARANCE = 1.1
+GATE_ROOM = 1.5
+MV_TO_NWELL = 1.0
+PTAP_TO_NWELL = 0.3
+NWELL_STRIP = 1.0
+NWELL_RING = 1.6
+NWELL_OUTSIDE_DNWELL = 0.5
+
+
+def horizontal(x0, x1, y, width=TRACK):
+    return (x0, y - width / 2, x1, y + width / 2)
+
+
+def vertical(x, y0, y1, width=TRACK):
+    return (x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def draw_pair(script, pair):
+    w, l, fingers = pair["w"], pair["l"], pair["fingers"]
+    if pair["units"] != 4 or fingers % 2:
+        raise LayoutError("the pair's layout needs 4 units a side and an even finger count")
+
+    # rows and tracks, from the bottom row's centre
+    channel_height = len(CHANNEL) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+    row_top = w + 2 * TRACK_CLEARANCE + channel_height
+    channel = {name: row_top - w / 2 - TRACK_CLEARANCE - TRACK / 2 - index * TRACK_PITCH
+               for index, name in enumerate(CHANNEL)}
+    first_gate_track = w / 2 + 0.39 + TRACK_CLEARANCE + TRACK / 2
+    gate_track = {"A": first_gate_track, "B": first_gate_track + TRACK_PITCH}
+
+    devices = []
+    counters = {kind: 0 for kind in NAMES}
+    for pattern, y, side in ((TOP_ROW, row_top, 1), (BOTTOM_ROW, 0.0, -1)):
+        x = 0.0
+        for kind in pattern:
+            nf = pair["dummy_fingers"] if kind == "D" else fingers
+            mos = Mos(w, l, nf, top=side > 0, bottom=side < 0)
+            cx = x + mos.half_width
+            x = cx + mos.half_width + DEVICE_GAP
+            name = f"{NAMES[kind]}_{counters[kind]}"
+            counters[kind] += 1
+            script.device(pair["model"], name, cx, y, mos)
+            devices.append((name, shift(mos.outline(), cx, y)))
+
+            # sources straight across the channel, drains to their own track
+            channel_end = y - side * (w / 2 - 0.05)
+            gate_end = y + side * (w / 2 - 0.05)
+            for index, strip in enumerate(mos.strips):
+                sx = cx + strip
+                if kind == "D" or index % 2 == 0:
+                    if side > 0:
+                        script.paint("locali", vertical(sx, w / 2 - 0.05, channel_end, STUB))
+                        mcon(script, sx, channel["TAIL"])
+                else:
+                    track = channel[DRAIN_TRACK[(side, kind)]]
+                    far_edge = track - side * TRACK / 2
+                    script.paint("locali", vertical(sx, channel_end, far_edge, STUB))
+                    mcon(script, sx, track)
+
+            # a dummy's gate to its own strips, a unit's to its input track
+            script.paint("locali", shift(mos.gate_li(side), cx, y))
+            if kind == "D":
+                span = mos.strips[-1] - mos.strips[0] + 0.17
+                script.paint("locali", vertical(cx, gate_end, y + side * (w / 2 + 0.36), span))
+            else:
+                track = y + side * gate_track[kind]
+                far_edge = track + side * TRACK / 2
+                script.paint("locali", vertical(cx, gate_end + side * 0.3, far_edge, STUB))
+                mcon(script, cx, track)
+    right = x - DEVICE_GAP
+
+    # input tracks above and below the rows, joined left of the array
+    inn_x, inp_x = -0.5, -1.2
+    joins = {}
+    for kind, join_x in (("A", inn_x), ("B", inp_x)):
+        reach = gate_track[kind] + TRACK / 2
+        for y, side in ((row_top, 1), (0.0, -1)):
+            track = y + side * gate_track[kind]
+            script.paint("metal1", horizontal(join_x - TRACK / 2, right, track))
+        joins[kind] = vertical(join_x, -reach, row_top + reach)
+        script.paint("metal1", joins[kind])
+    script.port("INN", "metal1", joins["A"])
+    script.port("INP", "metal1", joins["B"])
+
+    # channel tracks, the two N1 tracks joined by li1 right of the array
+    jumper_x = right + 0.45
+    via_x = jumper_x + 0.75
+    inner = (inp_x - TRACK / 2 - 0.5, -gate_track["B"] - TRACK / 2 - 0.4,
+             via_x + 0.6, row_top + gate_track["B"] + TRACK / 2 + 0.4)
+    script.paint("metal1", horizontal(0.0, via_x + 0.16, channel["N1"]))
+    script.paint("metal1", horizontal(0.0, via_x + 0.16, channel["N2"]))
+    script.paint("metal1", horizontal(0.0, jumper_x + STUB / 2, channel["N1 lower"]))
+    script.paint("metal1", horizontal(0.0, inner[2] + 0.2, channel["TAIL"]))
+    script.port("TAIL", "metal1", horizontal(0.0, right, channel["TAIL"]))
+    script.paint("locali", vertical(jumper_x, channel["N1 lower"], channel["N1"], STUB))
+    mcon(script, jumper_x, channel["N1"])
+    mcon(script, jumper_x, channel["N1 lower"])
+    via1(script, via_x, channel["N1"])
+    via1(script, via_x, channel["N2"])
+
+    outer = ring(script, inner, "ptap")
+    return {"devices": devices, "outer": outer,
+            "n1": (via_x, channel["N1"]), "n2": (via_x, channel["N2"])}
+
+
+def draw_cascode(script, cascode, name, x, y, side):
+    """One cascode in its own p-tap ring; side +1 puts the gate at the top."""
+    w = cascode["w"]
+    mos = Mos(w, cascode["l"], cascode["fingers"], top=side > 0, bottom=side < 0)
+    if mos.nf % 2:
+        raise LayoutError("the cascodes need an even finger count")
+    script.device(cascode["model"], name, x, y, mos)
+
+    # ring, with room for the gate's via on the gate side
+    hw, hh = mos.half_width, w / 2
+    inner = [x - hw - CASCODE_CLEARANCE, y - hh - CASCODE_CLEARANCE,
+             x + hw + CASCODE_CLEARANCE, y + hh + CASCODE_CLEARANCE]
+    if side > 0:
+        inner[3] = y + hh + GATE_ROOM
+        ring_edge = inner[1]
+    else:
+        inner[1] = y - hh - GATE_ROOM
+        ring_edge = inner[3]
+
+    # sources to the ring, which carries the body, and drains joined on met1 short of it
+    strip_end = y - side * (hh - 0.05)
+    drain_end = ring_edge + side * 0.3
+    for index, strip in enumerate(mos.strips):
+        sx = x + strip
+        if index % 2 == 0:
+            script.paint("locali", vertical(sx, strip_end, ring_edge - side * 0.1, STUB))
+        else:
+            script.paint("metal1", vertical(sx, y - side * (hh - 0.5), drain_end))
+    bar = horizontal(x + mos.strips[1] - TRACK / 2, x + mos.strips[-2] + TRACK / 2,
+                     drain_end + side * TRACK / 2)
+    script.paint("metal1", bar)
+    drain = vertical(x + mos.strips[1], y - side * hh, drain_end)
+
+    # gate contacts joined, then a via to met2
+    script.paint("locali", shift(mos.gate_li(side), x, y))
+    script.paint("metal1", shift(mos.gate_met1(side), x, y))
+    via_y = y + side * (hh + 0.74)
+    script.paint("metal1", vertical(x, y + side * (hh + 0.16), via_y))
+    via1(script, x, via_y)
+
+    outer = ring(script, tuple(inner), "mvptap", MV_TAP_WIDTH)
+    return {"device": (name, shift(mos.outline(), x, y)), "outer": outer,
+            "gate": (x, via_y), "drain": drain}
+
+
+def draw(design, gds_path):
+    script = Script(CELL)
+    pair = draw_pair(script, design["input"]["pair"])
+    middle = (pair["n1"][1] + pair["n2"][1]) / 2
+
+    # cascode column right of the pair, M3 over M4, across an n-well strip from it
+    cascode = design["input"]["cascode"]
+    strip_x0 = pair["outer"][2] + PTAP_TO_NWELL
+    strip_x1 = strip_x0 + NWELL_STRIP
+    half_width = Mos(cascode["w"], cascode["l"], cascode["fingers"]).half_width
+    cx = strip_x1 + MV_TO_NWELL + MV_TAP_WIDTH + CASCODE_CLEARANCE + half_width
+    offset = MV_TO_NWELL + NWELL_STRIP / 2 + MV_TAP_WIDTH + GATE_ROOM + cascode["w"] / 2
+    m3 = draw_cascode(script, cascode, "M3", cx, middle + offset, -1)
+    m4 = draw_cascode(script, cascode, "M4", cx, middle - offset, 1)
+    script.port("MIR", "metal1", m3["drain"])
+    script.port("OUT1", "metal1", m4["drain"])
+
+    # met2 over the pair's ring to the cascode rings, and between the cascode gates
+    side_x = m3["outer"][0] + MV_TAP_WIDTH / 2
+    landings = (m3["outer"][1] + 0.6, m4["outer"][3] - 0.6)
+    for (x, y), landing in zip((pair["n1"], pair["n2"]), landings):
+        script.paint("metal2", horizontal(x - 0.16, side_x + 0.2, y))
+        script.paint("metal2", vertical(side_x, y, landing))
+        via1(script, side_x, landing)
+    script.paint("metal2", vertical(cx, m4["gate"][1], m3["gate"][1]))
+    script.port("VBC2", "metal2", vertical(cx, middle - 0.5, middle + 0.5))
+
+    # isolation: deep n-well, n-well ring with its n-tap, n-well strips between the p-wells
+    region = bounds([grow(pair["outer"], PTAP_TO_NWELL),
+                     grow(m3["outer"], MV_TO_NWELL), grow(m4["outer"], MV_TO_NWELL)])
+    nwell = grow(region, NWELL_RING)
+    for rect in (
+        (nwell[0], nwell[1], nwell[2], region[1]),
+        (nwell[0], region[3], nwell[2], nwell[3]),
+        (nwell[0], nwell[1], region[0], nwell[3]),
+        (region[2], nwell[1], nwell[2], nwell[3]),
+        (strip_x0, region[1], strip_x1, region[3]),
+        (strip_x1, middle - NWELL_STRIP / 2, region[2], middle + NWELL_STRIP / 2),
+    ):
+        script.paint("nwell", rect)
+    script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
+    isolation = ring(script, grow(region, (NWELL_RING - TAP_WIDTH) / 2), "ntap")
+    script.port("VDDH", "metal1", (isolation[0] + 0.04, isolation[1] + 0.04,
+                                   isolation[2] - 0.04, isolation[1] + TAP_WIDTH - 0.04))
+
+    # substrate tap under the cell
+    substrate = (nwell[0], nwell[1] - PTAP_TO_NWELL - TAP_WIDTH, nwell[2], nwell[1] - PTAP_TO_NWELL)
+    tap_strip(script, substrate, "ptap")
+    script.port("VSS", "metal1", grow(substrate, -0.04))
+
+    script.origin_at_lower_left()
+
+    def listed(devices):
+        return [{"name": name, "box": [round(value, 3) for value in script.place(box)]}
+                for name, box in devices]
+
+    everything = pair["devices"] + [m3["device"], m4["device"]]
+    rings = [
+        {"name": "pair", "type": "ptap", "net": "TAIL", "devices": listed(pair["devices"])},
+        {"name": "cascode_m3", "type": "ptap", "net": "N1", "devices": listed([m3["device"]])},
+        {"name": "cascode_m4", "type": "ptap", "net": "N2", "devices": listed([m4["device"]])},
+        {"name": "isolation", "type": "ntap", "net": "VDDH", "devices": listed(everything)},
+    ]
+    return script.text(gds_path), rings
