@@ -30,8 +30,6 @@ guardring:
 
 signoff:
 	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 test: setup render
 	$(PYTHON) -m pytest -q
