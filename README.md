@@ -45,13 +45,20 @@ part of the specification that is not built yet (rows under `brief:`), each with
 | kurstack/templates/ | Jinja2 templates of the cell schematics |
 | designs/ | design files (opamp33.toml) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| studies/ | short simulation studies of the design review |
+| studies/ | short simulation studies of the design review (`make -C studies/second_review`) |
 | doc/ | cells, design review |
-| tests/ | pytest, with cases/, fixtures/ and faults/ |
+| tests/ | pytest, with the cases in cases/ and the planted faults in faults/ |
 
 Nothing built is committed: schematics, Tcl, GDS, ring records and sign-off reports are written
 under build/.
 
 ## Run times
 
-RUN_TIMES_TABLE
+Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from a fresh clone with an empty
+HOME. The two-core figures were taken with the run held to cores 0 and 1 by `taskset -c 0,1`.
+
+| run | cores | wall time |
+|---|---|---|
+| `bash .ci/run` (35 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 17 s |
+| `bash .ci/run`, the same | 2 | 21 s |
+| `make -j2 -C studies/second_review` (five ngspice decks) | 2 | 22 s |
