@@ -55,10 +55,11 @@ under build/.
 ## Run times
 
 Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from a fresh clone with an empty
-HOME. The two-core figures were taken with the run held to cores 0 and 1 by `taskset -c 0,1`.
+HOME. The runs differ by a few seconds from one run to the next. The two-core figures were taken with the run held to cores 0 and 1 by `taskset -c 0,1`.
 
 | run | cores | wall time |
 |---|---|---|
-| `bash .ci/run` (35 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 17 s |
+| `bash .ci/run` (35 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 24 s |
 | `bash .ci/run`, the same | 2 | 21 s |
+| `make` (the same flow without the tests) | 8 | 17 s |
 | `make -j2 -C studies/second_review` (five ngspice decks) | 2 | 22 s |
