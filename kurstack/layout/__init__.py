@@ -1,6 +1,7 @@
 import importlib
 import json
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -27,7 +28,22 @@ def magicrc():
     return path
 
 
-def run_magic(script, run_dir):
+# Magic reports a bad layer, a missing cell or a failed command on its console and goes on,
+# exiting 0, so the log is read for those messages.
+MAGIC_ERRORS = re.compile(r"Unrecognized|couldn't be read|No such file|[Ee]rror|Couldn't|Usage:|not found")
+
+
+def magic_errors(text, cell):
+    lines = text.splitlines()
+    started = [i for i, line in enumerate(lines) if "from command line" in line]
+    lines = lines[started[0] + 1:] if started else lines
+    expected = [f"Cell {cell} couldn't be read", "No such file or directory"]
+    if lines[:2] == expected:
+        lines = lines[2:]
+    return [line for line in lines if MAGIC_ERRORS.search(line)]
+
+
+def run_magic(script, run_dir, cell):
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "magic.log"
     with log.open("w") as stream:
@@ -38,6 +54,9 @@ def run_magic(script, run_dir):
         )
     if result.returncode != 0:
         raise LayoutError(f"magic exited with {result.returncode}, see {log}")
+    errors = magic_errors(log.read_text(errors="replace"), cell)
+    if errors:
+        raise LayoutError(f"magic reported {errors[0]!r}, see {log}")
     return log
 
 
@@ -61,7 +80,7 @@ def write_layout(design_path, out_dir, cells=None):
         generator = importlib.import_module(GENERATORS[cell])
         tcl, rings = generator.draw(design, gds)
         script.write_text(tcl)
-        run_magic(script, out_dir / "runs" / f"layout_{cell}")
+        run_magic(script, out_dir / "runs" / f"layout_{cell}", cell)
         if not gds.is_file():
             raise LayoutError(f"magic wrote no {gds}")
         record.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")

@@ -1,15 +1,12 @@
 from . import LayoutError
-from .magic import (METAL_INSET, MV_TAP_WIDTH, TAP_WIDTH, Script, centred, grow, mcon, ring, snap,
-                    tap_strip, via1)
+from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, STRIP_PITCH_EXTRA, STRIP_TO_DIFF_EDGE,
+                    TAP_WIDTH, Script, centred, grow, mcon, ring, snap, tap_strip, via1)
 
 CELL = "opamp33_load"
 
 # Outline of the kit's pfet gencells with the gate contacts on top only (topc 1, botc 0). Their
 # gate contacts sit 0.045 um further out than an nfet's, so the cell origin lies 0.18 um above
 # the centre of the diffusion, and magic.Mos, whose numbers are the nfet's, would misplace them.
-CONTACT = 0.17
-STRIP_PITCH_EXTRA = 0.29
-STRIP_TO_DIFF_EDGE = 0.145
 DIFF_SHIFT = 0.18
 MIN_LENGTH = 0.5
 

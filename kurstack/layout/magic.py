@@ -9,6 +9,11 @@ TAP_WIDTH = 0.41
 MV_TAP_WIDTH = 0.55
 
 CONTACT = 0.17
+
+# gencell finger geometry shared by the kit's nfets and pfets: contacted strip pitch is l plus
+# this, and the diffusion ends this far beyond the outer strips
+STRIP_PITCH_EXTRA = 0.29
+STRIP_TO_DIFF_EDGE = 0.145
 CONTACT_INSET = 0.12
 METAL_INSET = 0.04
 
@@ -78,9 +83,9 @@ class Mos:
     def __init__(self, w, l, nf, top=True, bottom=True):
         self.w, self.l, self.nf = w, l, nf
         self.top, self.bottom = top, bottom
-        self.pitch = l + 0.29
+        self.pitch = l + STRIP_PITCH_EXTRA
         self.strips = [(i - nf / 2) * self.pitch for i in range(nf + 1)]
-        self.half_width = nf * self.pitch / 2 + 0.145
+        self.half_width = nf * self.pitch / 2 + STRIP_TO_DIFF_EDGE
         self.half_height = w / 2
 
     def parameters(self):
@@ -88,7 +93,7 @@ class Mos:
                 "topc": int(self.top), "botc": int(self.bottom)}
 
     def gate(self, finger):
-        return (self.strips[finger] + 0.145, self.strips[finger + 1] - 0.145)
+        return (self.strips[finger] + STRIP_TO_DIFF_EDGE, self.strips[finger + 1] - STRIP_TO_DIFF_EDGE)
 
     def outline(self):
         """Diffusion and poly, which reaches 0.44 um past the diffusion on a contacted side."""
