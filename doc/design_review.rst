@@ -97,7 +97,7 @@ First review
      - medium
      - Make targets for each stage, used as the faults' builds (``make layout CELL=...`` remakes
        one cell's layout).
-     - ``.ci/run`` timed on two cores and recorded in the README: 21 s with the two drawn
+     - ``.ci/run`` timed on two cores and recorded in the README: 17 s with the two drawn
        cells and one fault. The timing must be taken again as each fault is added.
    * - R11
      - ``reset`` in ngspice 45 draws new kit mismatch, so a code search that resets between

@@ -59,7 +59,7 @@ HOME. The runs differ by a few seconds from one run to the next. The two-core fi
 
 | run | cores | wall time |
 |---|---|---|
-| `bash .ci/run` (35 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 24 s |
-| `bash .ci/run`, the same | 2 | 21 s |
+| `bash .ci/run` (39 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 15 s |
+| `bash .ci/run`, the same | 2 | 17 s |
 | `make` (the same flow without the tests) | 8 | 17 s |
 | `make -j2 -C studies/second_review` (five ngspice decks) | 2 | 22 s |
