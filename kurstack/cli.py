@@ -7,15 +7,25 @@ from .design import DesignError
 def command_render(args):
     from .render import render_cells
 
-    for path in render_cells(args.design, args.out):
+    for path in render_cells(args.sizes, args.out):
         print(f"wrote {path}")
+    return 0
+
+
+def command_size(args):
+    from .sizing import size_design
+
+    target, result = size_design(args.design, args.out)
+    for note in result["notes"]:
+        print(f"note: {note}")
+    print(f"wrote {target}")
     return 0
 
 
 def command_layout(args):
     from .layout import write_layout
 
-    for path in write_layout(args.design, args.out, args.cell):
+    for path in write_layout(args.sizes, args.out, args.cell):
         print(f"wrote {path}")
     return 0
 
@@ -26,20 +36,70 @@ def command_guardring(args):
     return guardring_main(args)
 
 
+def command_devices(args):
+    from . import devices, ngspice
+
+    corners = ngspice.sweep_corners(args.design)
+    if args.action == "list":
+        print(" ".join(devices.run_names(corners)))
+    elif args.action == "run":
+        if not args.name:
+            raise DesignError("devices run needs a run name, such as nfet_01v8-tt-1")
+        for name in args.name:
+            print(f"wrote {devices.sweep(name, args.out, corners)}")
+    else:
+        for path in devices.merge(args.out, corners):
+            print(f"wrote {path}")
+    return 0
+
+
+def command_agree(args):
+    from pathlib import Path
+
+    from .agreement import compare, table
+
+    rows, headroom = compare(args.sizes, Path(args.out) / "runs")
+    target = Path(args.out) / "agreement.rst"
+    target.write_text(table(rows, headroom))
+    for point, device, key, predicted, simulated, error, within in rows:
+        if not within:
+            print(f"miss: {point} {device} {key} predicted {predicted:.4g} simulated {simulated:.4g}")
+    print(f"wrote {target}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kurstack")
     commands = top.add_subparsers(dest="command", required=True)
 
-    render = commands.add_parser("render", help="render the cell schematics from a design file")
-    render.add_argument("design")
+    size = commands.add_parser("size", help="size a design from its targets and the gm/ID tables")
+    size.add_argument("design")
+    size.add_argument("--out", help="folder of sizing.json (default build/NAME)")
+    size.set_defaults(run=command_size)
+
+    agree = commands.add_parser("agree", help="compare a sizing with ngspice's operating point")
+    agree.add_argument("sizes")
+    agree.add_argument("--out", default="build/opamp33")
+    agree.set_defaults(run=command_agree)
+
+    render = commands.add_parser("render", help="render the cell schematics from a sizing result")
+    render.add_argument("sizes")
     render.add_argument("--out", default="build/opamp33")
     render.set_defaults(run=command_render)
 
     layout = commands.add_parser("layout", help="write Magic Tcl for each cell and run it")
-    layout.add_argument("design")
+    layout.add_argument("sizes")
     layout.add_argument("--out", default="build")
     layout.add_argument("--cell", action="append", help="one cell; repeat for more")
     layout.set_defaults(run=command_layout)
+
+    devices = commands.add_parser("devices", help="sweep the four transistors and write gm/ID tables")
+    devices.add_argument("action", choices=("list", "run", "merge"))
+    devices.add_argument("name", nargs="*", help="runs, as DEVICE-CORNER-LENGTH")
+    devices.add_argument("--design", action="append", default=[],
+                         help="design file whose corners and check points are swept; repeat for more")
+    devices.add_argument("--out", default="build/gm_id")
+    devices.set_defaults(run=command_devices)
 
     guardring = commands.add_parser("guardring", help="check the guard rings of a GDS")
     guardring.add_argument("gds")

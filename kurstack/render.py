@@ -2,10 +2,13 @@ from pathlib import Path
 
 import jinja2
 
-from .design import load_design
+from .design import DesignError, load_sizes
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("opamp33_input", "opamp33_load")
+CELLS = {
+    "opamp33": ("opamp33_input", "opamp33_load", "opamp33_bias", "opamp33_out", "opamp33_comp", "opamp33"),
+    "opamp18": ("opamp18",),
+}
 
 
 def environment():
@@ -16,13 +19,18 @@ def environment():
     )
 
 
-def render_cells(design_path, out_dir, cells=CELLS):
-    design = load_design(design_path)
+def render_cells(sizes_path, out_dir, cells=None):
+    sizes = load_sizes(sizes_path)
+    if sizes.get("topology") not in CELLS:
+        raise DesignError(f"{sizes_path}: unknown topology {sizes.get('topology')}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in cells:
-        text = environment().get_template(f"{cell}.spice.j2").render(**design)
+    for cell in cells or CELLS[sizes["topology"]]:
+        try:
+            text = environment().get_template(f"{cell}.spice.j2").render(**sizes["cells"])
+        except jinja2.UndefinedError as error:
+            raise DesignError(f"{sizes_path}: {cell} needs {error.message}") from error
         target = out_dir / f"{cell}.spice"
         target.write_text(text)
         written.append(target)

@@ -1,13 +1,10 @@
+import json
 import re
-from pathlib import Path
 
 import pytest
 
-from kurstack.design import DesignError, load_design
+from kurstack.design import DesignError, load_sizes
 from kurstack.render import render_cells
-
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "opamp33.toml"
 
 
 def devices(text):
@@ -23,10 +20,10 @@ def devices(text):
     return found
 
 
-def test_cells_carry_the_design_sizes(tmp_path):
-    design = load_design(DESIGN)
-    render_cells(DESIGN, tmp_path)
-    pair = design["input"]["pair"]
+def test_cells_carry_the_sizes(sizes33, tmp_path):
+    cells = load_sizes(sizes33)["cells"]
+    render_cells(sizes33, tmp_path)
+    pair = cells["input"]["pair"]
 
     cell = devices((tmp_path / "opamp33_input.spice").read_text())
     assert cell["M1"]["nets"] == {"N1 INN TAIL TAIL"}
@@ -46,41 +43,65 @@ def test_cells_carry_the_design_sizes(tmp_path):
     assert load["MC6"]["nets"] == {"LB LB VDDH VDDH"}
 
 
-def test_dummies_are_shorted(tmp_path):
-    render_cells(DESIGN, tmp_path)
+def test_mirror_ratios_repeat_the_unit(sizes33, tmp_path):
+    render_cells(sizes33, tmp_path)
+    bias = devices((tmp_path / "opamp33_bias.spice").read_text())
+    out = devices((tmp_path / "opamp33_out.spice").read_text())
+    assert bias["M0"]["w"] == pytest.approx(7 * bias["MB0"]["w"])
+    assert bias["MN0"]["w"] == pytest.approx(bias["MB0"]["w"])
+    assert out["M10"]["w"] == pytest.approx(30 * bias["MBH"]["w"])
+    assert bias["M0C"]["w"] == pytest.approx(7 * bias["MR0C"]["w"])
+    assert bias["MR3"]["nets"] == {"VBC2 VBC2 Y2 Y2"}
+    assert bias["MR1"]["nets"] == {"Y2 VBC2 TAIL TAIL"}
+
+
+def test_no_multiplier_and_only_kit_devices(sizes33, tmp_path):
+    for path in render_cells(sizes33, tmp_path):
+        text = path.read_text()
+        assert not re.search(r"\bm\s*=", text, re.I), path.name
+        for line in text.splitlines():
+            if line.startswith("X") and not line.startswith("x"):
+                assert "sky130_fd_pr__" in line, line
+
+
+def test_dummies_are_shorted(sizes33, tmp_path):
+    render_cells(sizes33, tmp_path)
     assert devices((tmp_path / "opamp33_input.spice").read_text())["MD"]["nets"] == {"TAIL TAIL TAIL TAIL"}
     assert devices((tmp_path / "opamp33_load.spice").read_text())["MD"]["nets"] == {"VDDH VDDH VDDH VDDH"}
 
 
-def test_missing_design_fails(tmp_path):
+def test_missing_sizes_fail(tmp_path):
     with pytest.raises(DesignError, match="not found"):
-        load_design(tmp_path / "nothing.toml")
+        load_sizes(tmp_path / "nothing.json")
 
 
-def test_garbled_design_fails(tmp_path):
-    path = tmp_path / "garbled.toml"
-    path.write_text("[input.pair\nw = 6\n")
+def test_garbled_sizes_fail(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"cells": {"input": ')
     with pytest.raises(DesignError):
-        load_design(path)
+        load_sizes(path)
 
 
-def test_missing_size_fails(tmp_path):
-    path = tmp_path / "opamp33.toml"
-    text = DESIGN.read_text().replace("l = 1.25\n", "", 1)
-    path.write_text(text)
-    with pytest.raises(DesignError, match=r"\[input.pair\] lacks l"):
-        load_design(path)
+def test_missing_size_fails(sizes33, tmp_path):
+    sizes = json.loads(sizes33.read_text())
+    del sizes["cells"]["input"]["pair"]["l"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizes))
+    with pytest.raises(DesignError, match="input.pair lacks l"):
+        load_sizes(path)
 
 
-def test_zero_width_fails(tmp_path):
-    path = tmp_path / "opamp33.toml"
-    path.write_text(DESIGN.read_text().replace("w = 6.0", "w = 0.0", 1))
+def test_zero_width_fails(sizes33, tmp_path):
+    sizes = json.loads(sizes33.read_text())
+    sizes["cells"]["load"]["mirror"]["w"] = 0.0
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizes))
     with pytest.raises(DesignError, match="not positive"):
-        load_design(path)
+        load_sizes(path)
 
 
-def test_command_line_reports_a_missing_design(tmp_path, capsys):
+def test_command_line_reports_missing_sizes(tmp_path, capsys):
     from kurstack.cli import main
 
-    assert main(["render", str(tmp_path / "nothing.toml"), "--out", str(tmp_path)]) == 2
+    assert main(["render", str(tmp_path / "nothing.json"), "--out", str(tmp_path)]) == 2
     assert "not found" in capsys.readouterr().err

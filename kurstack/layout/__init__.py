@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ..design import DesignError, load_design
+from ..design import DesignError, load_sizes
 
 GENERATORS = {
     "opamp33_input": "kurstack.layout.input_cell",
@@ -60,8 +60,8 @@ def run_magic(script, run_dir, cell):
     return log
 
 
-def write_layout(design_path, out_dir, cells=None):
-    design = load_design(design_path)
+def write_layout(sizes_path, out_dir, cells=None):
+    design = load_sizes(sizes_path)["cells"]
     out_dir = Path(out_dir).resolve()
     cells = cells or list(GENERATORS)
     unknown = [cell for cell in cells if cell not in GENERATORS]

@@ -1,0 +1,102 @@
+import importlib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ngspice, operating
+from .design import DesignError, load_sizes, read_toml
+from .render import CELLS
+from .sizing import TOPOLOGIES
+
+# tolerances of the sizing against ngspice's operating point
+TOLERANCE = {"id": 0.05, "gm": 0.10, "gds": 0.30, "vgs": 0.025}
+
+# unity-gain follower of each topology: ports of the top cell and the supply's name
+FOLLOWER = {"opamp33": ("INP OUT OUT IBIAS VDDH VSS", "VDDH"), "opamp18": ("INP OUT OUT IBIAS VDD VSS", "VDD")}
+
+
+def misses(predicted, simulated):
+    """Figures outside their tolerance: relative for id, gm and gds, absolute (V) for vgs."""
+    found = []
+    for key, tolerance in TOLERANCE.items():
+        p, s = abs(predicted[key]), abs(simulated[key])
+        error = p - s if key == "vgs" else (p / s - 1 if s else float("inf"))
+        if not abs(error) <= tolerance:
+            found.append((key, p, s, error))
+    return found
+
+
+def points(sizes_path):
+    """Corner and common mode of every operating-point run: the corners at vdd/2 and the design's
+    check points at their own."""
+    sizes = load_sizes(sizes_path)
+    design = read_toml(sizes["design"], "design file")
+    found = [(corner, corner.vdd / 2) for corner in ngspice.load_corners(design["corners"])]
+    found += [(corner, entry["vcm"]) for corner, entry in zip(ngspice.checks(design), design.get("check", []))]
+    return sizes, found
+
+
+def simulate(sizes_path, corner, vcm, run_dir):
+    sizes = load_sizes(sizes_path)
+    topology = sizes["topology"]
+    ports, supply = FOLLOWER[topology]
+    folder = Path(sizes_path).parent
+    netlists = [folder / f"{cell}.spice" for cell in CELLS[topology]]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        raise DesignError(f"rendered netlists missing: {', '.join(missing)} (run `make render`)")
+    budget = read_toml(sizes["design"], "design file")["budget"]
+    sources = [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {vcm}",
+               f"ibias {supply} IBIAS {budget['ibias_ua']}u"]
+    return operating.operating_point(corner, netlists, topology, ports, sources, run_dir)
+
+
+def compare(sizes_path, run_root, workers=None):
+    """Every group's predicted figures against ngspice at every corner and check point, one
+    ngspice process a point. Returns rows (point, label, figure, predicted, simulated, error,
+    within) and the headroom rows (point, label, predicted, simulated)."""
+    sizes, runs = points(sizes_path)
+    topology = sizes["topology"]
+    module = importlib.import_module(TOPOLOGIES[topology])
+    off = getattr(module, "OFF", ())
+
+    def run(point):
+        corner, vcm = point
+        return corner.name, simulate(sizes_path, corner, vcm, Path(run_root) / f"{topology}-{corner.name}")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(pool.map(run, runs))
+
+    rows, headroom = [], []
+    for name, (result, _) in results.items():
+        predicted = sizes["corners"][name]["devices"]
+        for group, (cell, _, label) in module.LAYOUT.items():
+            if group in off:
+                continue
+            subckt = f"{topology}_{cell}" if f"{topology}_{cell}" in CELLS[topology] else topology
+            for device in label.split("/"):
+                simulated = operating.group_figures(result, subckt, device)
+                outside = {key for key, *_ in misses(predicted[group], simulated)}
+                for key in TOLERANCE:
+                    p, s = abs(predicted[group][key]), simulated[key]
+                    error = p - s if key == "vgs" else p / s - 1
+                    rows.append((name, device, key, p, s, error, key not in outside))
+                headroom.append((name, device, predicted[group]["headroom"], simulated["vds"] - simulated["vdsat"]))
+    return rows, headroom
+
+
+def table(rows, headroom):
+    """The comparison as a reStructuredText list table, one row a device and point."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    header = ["point", "device", "id (uA)", "gm (uS)", "gds (uS)", "vgs (V)", "vds - vdsat (V)"]
+    lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(header)]
+    merged = {}
+    for point, device, key, p, s, error, within in rows:
+        scale = 1 if key == "vgs" else 1e6
+        mark = "" if within else " (miss)"
+        merged.setdefault((point, device), {})[key] = f"{p * scale:.4g} / {s * scale:.4g}{mark}"
+    for point, device, p, s in headroom:
+        merged[(point, device)]["headroom"] = f"{p:.3f} / {s:.3f}"
+    for (point, device), cells in merged.items():
+        values = [point, device] + [cells[key] for key in ("id", "gm", "gds", "vgs", "headroom")]
+        lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(values)]
+    return "\n".join(lines) + "\n"

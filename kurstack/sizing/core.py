@@ -1,0 +1,161 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ..design import DesignError
+from .tables import BOLTZMANN
+
+
+@dataclass
+class Group:
+    """Devices of one size: `units` copies of `fingers` fingers of width w, each an nf=1 instance."""
+    name: str
+    cell: str
+    label: str
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+    units: int = 1
+    dummy_fingers: int = 0
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def width(self):
+        return self.w * self.fingers * self.units
+
+    def entry(self):
+        entry = {"label": self.label, "model": self.model, "w": self.w, "l": self.l,
+                 "fingers": self.fingers, "units": self.units}
+        if self.dummy_fingers:
+            entry["dummy_fingers"] = self.dummy_fingers
+        entry.update(self.extra)
+        return entry
+
+
+# fingers narrower than this are looked up in the narrow tables
+NARROW = 2.0
+
+
+def table_for(tables, group, corner):
+    return tables(group.model, corner, narrow=group.w < NARROW)
+
+
+def quantize(width, w_max, units=1, even=False, multiple=1, finger=5.0, fingers_max=None):
+    """Finger count for a total width split into units, every finger at the tables' own width.
+    Fingers of another width are avoided because the kit's devices change their current and,
+    for the thick nfet, their gds per um with finger width (a 4 um finger has 25 % more gds per
+    um than a 5 um one)."""
+    if not width > 0:
+        raise DesignError(f"width {width} is not positive")
+    if finger > w_max:
+        raise DesignError(f"a finger of {finger} um is wider than the {w_max} um allowed")
+    step = 2 if even else 1
+    step = step * multiple // math.gcd(step, multiple)
+    fingers = max(step, round(width / units / finger / step) * step)
+    if fingers_max:
+        fingers = min(fingers, fingers_max)
+    return finger, fingers
+
+
+def extreme(values, least=True):
+    """The least (or greatest) entry of a {name: value} table, as (name, value)."""
+    if not values:
+        raise DesignError("nothing to pick from")
+    if any(value != value for value in values.values()):
+        raise DesignError("a value to pick from is not a number")
+    pick = min if least else max
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def root(function, low, high, what):
+    try:
+        return brentq(function, low, high, xtol=1e-6)
+    except ValueError as error:
+        raise DesignError(f"no solution for {what} between {low:.3f} V and {high:.3f} V") from error
+
+
+class Device:
+    """A group at one corner, looked up in its table."""
+
+    def __init__(self, group, table, instances=1):
+        self.group = group
+        self.table = table
+        self.instances = instances
+
+    @property
+    def width(self):
+        return self.group.width
+
+    def current(self, vgs, vds, vsb=0.0):
+        return self.table.current(vgs, vds, vsb, self.group.l, self.width)
+
+    def vgs(self, current, vds, vsb=0.0):
+        return self.table.vgs(current, vds, vsb, self.group.l, self.width)
+
+    def diode(self, current, vsb=0.0):
+        top = self.table.vgs_grid[-1]
+        return root(lambda v: self.current(v, v, vsb) - current, 0.05, min(top, self.table.vds_max),
+                    f"the diode {self.group.label}")
+
+    def point(self, vgs, vds, vsb=0.0):
+        figures = self.table.point(vgs, vds, vsb, self.group.l, self.width)
+        figures["headroom"] = vds - figures["vdsat"]
+        return figures
+
+
+def loop_response(gm1, go1, gm2, go2, c1, cl, cc, rz, mirror_pole, frequencies):
+    """Open-loop gain of a two-stage Miller amplifier with a nulling resistor, from the nodal
+    equations of the two stage outputs and the node between RZ and CC, times the doublet of the
+    mirror."""
+    gains = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        yc = 1 / (rz + 1 / (s * cc))
+        matrix = np.array([[go1 + s * c1 + yc, -yc], [gm2 - yc, go2 + s * cl + yc]])
+        first, second = np.linalg.solve(matrix, np.array([gm1, 0.0]))
+        doublet = (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole)
+        gains.append(second * doublet)
+    return np.array(gains)
+
+
+def loop_figures(**parts):
+    frequencies = np.logspace(0, 10, 2001)
+    gain = loop_response(frequencies=frequencies, **parts)
+    magnitude = np.abs(gain)
+    dc = 20 * math.log10(magnitude[0])
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below) or below[0] == 0:
+        raise DesignError("the loop gain never crosses unity")
+    index = below[0]
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    ugf = math.exp(math.log(frequencies[index - 1]) + fraction * math.log(frequencies[index] / frequencies[index - 1]))
+    phase = np.unwrap(np.angle(gain))
+    crossing = np.interp(math.log(ugf), np.log(frequencies), phase) - phase[0]
+    return {"dc_gain_db": dc, "ugf_mhz": ugf / 1e6, "pm_deg": 180 + math.degrees(crossing)}
+
+
+def white_and_flicker(table, length, gm_id, frequency):
+    """Input-referred noise of a table device at its nearest noise bias: flicker density at a
+    frequency per um^2 of gate (V^2/Hz um^2) and white factor gamma."""
+    data = table.lookup["NOISE"][[i for i, grid in enumerate(table.lengths) if math.isclose(grid, length)][0]]
+    vgs, current, gm, low, middle, high = min(data, key=lambda row: abs(row[2] / row[1] - gm_id))
+    density = {1e3: low, 1e6: middle}[frequency]
+    flicker = max(density - high, 0.0) / gm ** 2 * table.width * length
+    gamma = high / (4 * BOLTZMANN * table.kelvin * gm)
+    return flicker, gamma
+
+
+def input_noise(table_pair, pair, table_load, load, point_pair, point_load, frequency):
+    """Input-referred density (V/rtHz) of a pair with a mirror load: both halves of each."""
+    total = 0.0
+    for table, group, point, weight in ((table_pair, pair, point_pair, 1.0),
+                                        (table_load, load, point_load, (point_load["gm"] / point_pair["gm"]) ** 2)):
+        gm_id = point["gm"] / point["id"]
+        flicker, gamma = white_and_flicker(table, group.l, gm_id, frequency)
+        density = flicker / (group.width * group.l) + 4 * BOLTZMANN * table.kelvin * gamma / point["gm"]
+        total += 2 * weight * density
+    return math.sqrt(total)

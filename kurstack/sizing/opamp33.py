@@ -1,0 +1,537 @@
+import math
+
+import numpy as np
+
+from ..design import DesignError
+from .core import Device, Group, input_noise, loop_figures, quantize, root, table_for, extreme
+
+# group: cell, name in the cell's template, label
+LAYOUT = {
+    "pair": ("input", "pair", "M1/M2"), "cascode": ("input", "cascode", "M3/M4"),
+    "mirror": ("load", "mirror", "M5/M6"), "load_cascode": ("load", "cascode", "M7/M8"),
+    "clamp": ("load", "clamp", "MC5/MC6"),
+    "reference": ("bias", "reference", "MB0"), "tail": ("bias", "tail", "M0"), "sink": ("bias", "sink", "MN0"),
+    "tail_cascode": ("bias", "tail_cascode", "M0C"), "sink_cascode": ("bias", "sink_cascode", "MN0C"),
+    "vbc1_cascode": ("bias", "vbc1_cascode", "MR0C"), "vbc1_triode": ("bias", "vbc1_triode", "MR0"),
+    "vbc2_cascode": ("bias", "vbc2_cascode", "MR3"), "vbc2_triode": ("bias", "vbc2_triode", "MR1"),
+    "pmos_diode": ("bias", "pmos_diode", "MPD"), "vbc1_source": ("bias", "vbc1_source", "MP1"),
+    "vbc2_source": ("bias", "vbc2_source", "MP2"), "vbnh_source": ("bias", "vbnh_source", "MP3"),
+    "vbnh_diode": ("bias", "vbnh_diode", "MBH"), "vbp_sink": ("bias", "vbp_sink", "MN4"),
+    "vbp_cascode": ("bias", "vbp_cascode", "MR7"), "vbp_triode": ("bias", "vbp_triode", "MR5"),
+    "driver": ("out", "driver", "M9"), "sink_out": ("out", "sink", "M10"),
+}
+
+# groups that conduct only in an overload; their current is leakage and is not sized
+OFF = ("clamp",)
+
+# groups with two matched devices (M1 and M2, and so on); figures are those of one device
+PAIRED = ("pair", "cascode", "mirror", "load_cascode", "clamp")
+
+
+class Budget:
+    def __init__(self, design):
+        budget = design["budget"]
+        self.ref = budget["ibias_ua"] * 1e-6
+        self.stack = budget["stack_ua"] * 1e-6
+        self.pair = budget["tail_ua"] * 1e-6
+        self.half = self.pair / 2
+        self.tail = self.pair + self.stack
+        self.second = budget["second_ua"] * 1e-6
+        for name, value in (("tail", self.tail), ("second stage", self.second), ("stack", self.stack)):
+            ratio = value / self.ref
+            if abs(ratio - round(ratio)) > 1e-6 or round(ratio) < 1:
+                raise DesignError(f"the {name} current is no whole multiple of IBIAS")
+        if abs(self.half / self.stack - 3) > 1e-6:
+            raise DesignError("the cascode replicas copy a third of a pair device, so a pair device must carry "
+                              "three stack currents")
+
+
+def choice(design, name):
+    try:
+        return design["device"][name]
+    except KeyError as error:
+        raise DesignError(f"the design has no [device.{name}]") from error
+
+
+def lengths(entry):
+    values = entry["l"] if isinstance(entry["l"], list) else [entry["l"]]
+    return [float(value) for value in values]
+
+
+def group(name, entry, w, l, fingers=1, units=1, **extra):
+    cell, _, label = LAYOUT[name]
+    return Group(name, cell, label, entry["model"], w, l, fingers, units,
+                 entry.get("dummy_fingers", 0), extra)
+
+
+def copy(name, unit, units=1, fingers=None):
+    cell, _, label = LAYOUT[name]
+    return Group(name, cell, label, unit.model, unit.w, unit.l, fingers or unit.fingers, units)
+
+
+def cells(groups, design):
+    """The sizes as the cell templates and layout generators read them."""
+    found = {}
+    for name, g in groups.items():
+        cell, key, _ = LAYOUT[name]
+        found.setdefault(cell, {})[key] = g.entry()
+    comp, sizes = design["comp"], design["comp_sizes"]
+    found["comp"] = {"capacitor": {"label": "CC", "model": comp["capacitor"], "w": sizes["cc_w"], "l": sizes["cc_l"]},
+                     "resistor": {"label": "RZ", "model": comp["resistor"], "w": sizes["rz_w"], "l": sizes["rz_l"]}}
+    return found
+
+
+class Circuit:
+    """The sizes of opamp33 and their operating point at one corner, from the tables."""
+
+    def __init__(self, groups, tables, corner, design):
+        self.groups = groups
+        self.corner = corner
+        self.design = design
+        self.budget = Budget(design)
+        self.device = {name: Device(g, table_for(tables, g, corner.name)) for name, g in groups.items()}
+
+    def __getattr__(self, name):
+        device = self.__dict__.get("device", {})
+        if name in device:
+            return device[name]
+        raise AttributeError(name)
+
+    def bias(self, vdd):
+        """IBIAS mirror, the pmos mirror gate and the cascode gates that do not follow the tail."""
+        self.vbn = self.reference.diode(self.budget.ref)
+        sink, vbc1, vbnh, vbp = self.budget.stack, 1.2, 1.0, vdd - 1.5
+        for _ in range(40):
+            vsg = self.pmos_diode.diode(sink)
+            vbpm = vdd - vsg
+            i1 = self.vbc1_source.current(vsg, vdd - vbc1)
+
+            def stack(x):
+                return self.vbc1_triode.current(x + self.vbc1_cascode.diode(i1, x), x) - i1
+            x1 = root(stack, 1e-3, 1.0, "the VBC1 stack")
+            vbc1_new = x1 + self.vbc1_cascode.diode(i1, x1)
+
+            def branch(node):
+                return self.sink.current(self.vbn, node) - self.sink_cascode.current(vbc1_new - node, vbpm - node, node)
+            n0 = root(branch, 1e-3, vbc1_new - 0.05, "the pmos mirror branch")
+            sink_new = self.sink.current(self.vbn, n0)
+
+            i3 = self.vbnh_source.current(vsg, vdd - vbnh)
+            vbnh_new = self.vbnh_diode.diode(i3)
+
+            i4 = self.vbp_sink.current(vbnh_new, vbp)
+
+            def load_stack(z):
+                top = z - self.vbp_cascode.diode(i4, vdd - z)
+                return self.vbp_triode.current(vdd - top, vdd - z) - i4
+            z = root(load_stack, vdd - 1.0, vdd - 1e-3, "the VBP stack")
+            vbp_new = z - self.vbp_cascode.diode(i4, vdd - z)
+
+            change = max(abs(vbc1_new - vbc1), abs(vbnh_new - vbnh), abs(vbp_new - vbp), abs(sink_new - sink) / sink)
+            sink, vbc1, vbnh, vbp = sink_new, vbc1_new, vbnh_new, vbp_new
+            if change < 1e-7:
+                break
+        else:
+            raise DesignError(f"the bias loop did not settle at {self.corner.name}")
+        self.nodes = {"VBN": self.vbn, "VBPM": vbpm, "VBC1": vbc1, "X1": x1, "N0": n0, "VBNH": vbnh,
+                      "VBP": vbp, "Z": z}
+        self.currents = {"sink": sink, "vbc1": i1, "vbnh": i3, "vbp": i4}
+        self.vsg_unit = vsg
+
+    def solve(self, vdd, vcm):
+        """Node voltages of the follower (OUT on INN) at an input common mode."""
+        self.vdd, self.vcm = vdd, vcm
+        self.bias(vdd)
+        nodes = self.nodes
+        vbp, vbnh, vbc1 = nodes["VBP"], nodes["VBNH"], nodes["VBC1"]
+        i10 = self.sink_out.current(vbnh, vcm)
+        vsg9 = self.driver.vgs(i10, vdd - vcm)
+        out1 = vdd - vsg9
+
+        pair, tail, vbc2, mir, la, lb, n1, n2 = self.budget.pair, vcm - 0.6, vcm + 0.6, vdd - 1.0, vdd - 0.3, vdd - 0.3, vcm, vcm
+        for _ in range(80):
+            half = pair / 2
+            i2 = self.vbc2_source.current(self.vsg_unit, vdd - vbc2)
+
+            def stack(y):
+                gate = y + self.vbc2_cascode.diode(i2)
+                return self.vbc2_triode.current(gate - tail, y - tail) - i2
+            y2 = root(stack, tail + 1e-3, tail + 1.0, "the VBC2 stack")
+            vbc2_new = y2 + self.vbc2_cascode.diode(i2)
+
+            la_new = vbp + self.load_cascode.vgs(half, max(la - mir, 0.05), vdd - la)
+            mir_new = vdd - self.mirror.vgs(half, vdd - la_new)
+            lb_new = vbp + self.load_cascode.vgs(half, max(lb - out1, 0.05), vdd - lb)
+            n1_new = vbc2_new - self.cascode.vgs(half, max(mir_new - n1, 0.05))
+            n2_new = vbc2_new - self.cascode.vgs(half, max(out1 - n2, 0.05))
+            tail_new = vcm - self.pair.vgs(half, max(n1_new - tail, 0.02))
+
+            def sink(node):
+                return self.tail.current(self.vbn, node) - self.tail_cascode.current(vbc1 - node, tail_new - node, node)
+            t0 = root(sink, 1e-3, min(vbc1 - 0.05, tail_new - 1e-3), "the tail")
+            pair_new = self.tail.current(self.vbn, t0) - i2
+
+            change = max(abs(a - b) for a, b in ((vbc2_new, vbc2), (la_new, la), (mir_new, mir), (lb_new, lb),
+                                                 (n1_new, n1), (n2_new, n2), (tail_new, tail)))
+            change = max(change, abs(pair_new - pair) / pair)
+            vbc2, la, mir, lb, n1, n2, tail, pair = vbc2_new, la_new, mir_new, lb_new, n1_new, n2_new, tail_new, pair_new
+            if change < 1e-7:
+                break
+        else:
+            raise DesignError(f"the first stage did not settle at {self.corner.name}, vcm = {vcm} V")
+        nodes.update({"TAIL": tail, "T0": t0, "VBC2": vbc2, "Y2": y2, "N1": n1, "N2": n2, "MIR": mir,
+                      "LA": la, "LB": lb, "OUT1": out1, "OUT": vcm})
+        self.currents.update({"vbc2": i2, "pair": pair, "second": i10})
+        return self.points()
+
+    def points(self):
+        """Every group's bias as (vgs, vds, vsb) magnitudes, and its small-signal figures."""
+        n, vdd, vcm = self.nodes, self.vdd, self.vcm
+        bias = {
+            "pair": (vcm - n["TAIL"], n["N1"] - n["TAIL"], 0.0),
+            "cascode": (n["VBC2"] - n["N1"], n["MIR"] - n["N1"], 0.0),
+            "mirror": (vdd - n["MIR"], vdd - n["LA"], 0.0),
+            "load_cascode": (n["LA"] - n["VBP"], n["LA"] - n["MIR"], vdd - n["LA"]),
+            "clamp": (0.0, vdd - n["LA"], 0.0),
+            "reference": (n["VBN"], n["VBN"], 0.0),
+            "tail": (n["VBN"], n["T0"], 0.0),
+            "sink": (n["VBN"], n["N0"], 0.0),
+            "tail_cascode": (n["VBC1"] - n["T0"], n["TAIL"] - n["T0"], n["T0"]),
+            "sink_cascode": (n["VBC1"] - n["N0"], n["VBPM"] - n["N0"], n["N0"]),
+            "vbc1_cascode": (n["VBC1"] - n["X1"], n["VBC1"] - n["X1"], n["X1"]),
+            "vbc1_triode": (n["VBC1"], n["X1"], 0.0),
+            "vbc2_cascode": (n["VBC2"] - n["Y2"], n["VBC2"] - n["Y2"], 0.0),
+            "vbc2_triode": (n["VBC2"] - n["TAIL"], n["Y2"] - n["TAIL"], 0.0),
+            "pmos_diode": (vdd - n["VBPM"], vdd - n["VBPM"], 0.0),
+            "vbc1_source": (vdd - n["VBPM"], vdd - n["VBC1"], 0.0),
+            "vbc2_source": (vdd - n["VBPM"], vdd - n["VBC2"], 0.0),
+            "vbnh_source": (vdd - n["VBPM"], vdd - n["VBNH"], 0.0),
+            "vbnh_diode": (n["VBNH"], n["VBNH"], 0.0),
+            "vbp_sink": (n["VBNH"], n["VBP"], 0.0),
+            "vbp_cascode": (n["Z"] - n["VBP"], n["Z"] - n["VBP"], vdd - n["Z"]),
+            "vbp_triode": (vdd - n["VBP"], vdd - n["Z"], 0.0),
+            "driver": (vdd - n["OUT1"], vdd - vcm, 0.0),
+            "sink_out": (n["VBNH"], vcm, 0.0),
+        }
+        self.point = {}
+        for name, (vgs, vds, vsb) in bias.items():
+            self.point[name] = self.device[name].point(vgs, vds, vsb)
+        return self.point
+
+    def capacitances(self):
+        corner, comp, p = self.corner, self.design["comp_sizes"], self.point
+        kit = self.design["passives"]
+        if corner.cap == "high":
+            density, edge = kit["mim_high_ff_um2"], kit["mim_high_edge_um"]
+        elif corner.cap == "low":
+            density, edge = 2 * kit["mim_ff_um2"] - kit["mim_high_ff_um2"], 2 * kit["mim_edge_um"] - kit["mim_high_edge_um"]
+        else:
+            density, edge = kit["mim_ff_um2"], kit["mim_edge_um"]
+        cc = density * 1e-15 * (comp["cc_w"] + edge) * (comp["cc_l"] + edge)
+        sheet = {"high": 370.0, "low": 277.0}.get(corner.res, kit["poly_ohm_sq"])
+        rz = resistance(comp["rz_w"], comp["rz_l"], sheet, kit["poly_head_ohm_um"])
+        wiring = self.design["load"]["wiring_ff"] * 1e-15
+        c1 = p["driver"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
+        cl = self.design["load"]["cl_pf"] * 1e-12 + p["driver"]["cgd"] + p["sink_out"]["cgd"] + wiring
+        cmir = 2 * p["mirror"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
+        return cc, rz, c1, cl, cmir
+
+    def loop(self, cc=None):
+        p = self.point
+        cc_value, rz, c1, cl, cmir = self.capacitances()
+        first = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
+        load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
+                                                                + p["load_cascode"]["gds"])
+        return loop_figures(gm1=p["pair"]["gm"], go1=first + load, gm2=p["driver"]["gm"],
+                            go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl,
+                            cc=cc if cc is not None else cc_value, rz=rz,
+                            mirror_pole=p["mirror"]["gm"] / (2 * math.pi * cmir) * 2 * math.pi)
+
+    def swing(self, load_kohm):
+        """Output span over which the open-loop gain, with the swing bench's feedback resistor as a
+        load, stays at or above the gain row."""
+        p = self.point
+        first = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
+        load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
+                                                                + p["load_cascode"]["gds"])
+        gain1 = p["pair"]["gm"] / (first + load)
+        target = 10 ** (self.design["targets"]["dc_gain_db"] / 20)
+        inside = []
+        vbnh = self.nodes["VBNH"]
+        for vout in np.arange(0.05, self.vdd - 0.049, 0.01):
+            try:
+                current = self.sink_out.current(vbnh, vout)
+                vsg = self.driver.vgs(current, self.vdd - vout)
+                driver = self.driver.point(vsg, self.vdd - vout)
+                sink = self.sink_out.point(vbnh, vout)
+            except DesignError:
+                continue
+            gain2 = driver["gm"] / (driver["gds"] + sink["gds"] + 1 / (load_kohm * 1e3))
+            if gain1 * gain2 >= target:
+                inside.append(vout)
+        return float(max(inside) - min(inside)) if inside else 0.0
+
+    def supply(self):
+        c = self.currents
+        return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbp"] + c["pair"] + c["second"]) * 1e6
+
+    def noise(self, frequency):
+        return input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
+                           self.point["pair"], self.point["mirror"], frequency) * 1e9
+
+
+def resistance(width, length, sheet, head):
+    return head / (width + 0.1558) + sheet * (length + 0.247) / width
+
+
+def rz_length(value, width, sheet, head):
+    return max(round((value - head / (width + 0.1558)) / sheet * width - 0.247, 2), 0.5)
+
+
+def size(design, tables, corners):
+    """Sizes of every group, solved in the order: mirror, pair and CC from the noise and
+    unity-gain targets, bias units, second stage from the phase margin, lengths from the gain."""
+    budget = Budget(design)
+    targets = design["targets"]
+    by_name = {corner.name: corner for corner in corners}
+    design_corner = by_name[design["design_corner"]]
+    noise_corner = by_name[design["noise_corner"]]
+    triode_vds = {name: choice(design, name)["vds"] for name in ("vbc1_triode", "vbc2_triode", "vbp_triode")}
+    groups = {}
+    notes = []
+
+    # mirror at its gm/ID, shortest length for the least Vsg
+    entry = choice(design, "mirror")
+    table = tables(entry["model"], design_corner.name)
+    length = lengths(entry)[0]
+    width = table.width_for(budget.half, entry["gm_id"], triode_vds["vbp_triode"], 0.0, length)
+    w, fingers = quantize(width, entry["w_max"], entry["units"])
+    groups["mirror"] = group("mirror", entry, w, length, fingers, entry["units"])
+
+    # pair: gm1 from the 1 MHz row, area from the 1 kHz row
+    entry = choice(design, "pair")
+    table = tables(entry["model"], noise_corner.name)
+    gm_id_max = entry.get("gm_id_max", 15.0)
+    candidates = {}
+    for length in lengths(entry):
+        for gm_id in np.arange(8.0, gm_id_max + 0.01, 0.5):
+            width = table.width_for(budget.half, gm_id, triode_vds["vbc2_triode"], 0.0, length)
+            w, fingers = quantize(width, entry["w_max"], entry["units"], even=entry.get("even_fingers", False))
+            pair = group("pair", entry, w, length, fingers, entry["units"])
+            vds = triode_vds["vbc2_triode"]
+            point_pair = Device(pair, table).point(Device(pair, table).vgs(budget.half, vds), vds)
+            mirror = Device(groups["mirror"], table_for(tables, groups["mirror"], noise_corner.name))
+            point_mirror = mirror.point(mirror.vgs(budget.half, triode_vds["vbp_triode"]), triode_vds["vbp_triode"])
+            low = input_noise(table, pair, mirror.table, groups["mirror"], point_pair, point_mirror, 1e3) * 1e9
+            high = input_noise(table, pair, mirror.table, groups["mirror"], point_pair, point_mirror, 1e6) * 1e9
+            candidates[(length, float(gm_id))] = (max(low / targets["noise_1khz_nv"], high / targets["noise_1mhz_nv"]),
+                                                  pair, point_pair["gm"], low, high)
+        _, score = extreme({key: value[0] for key, value in candidates.items()})
+        if score <= 1:
+            break
+    best, score = extreme({key: value[0] for key, value in candidates.items()})
+    _, groups["pair"], gm1, low, high = candidates[best]
+    if score > 1:
+        notes.append(f"noise: the pair's best point at {noise_corner.name} gives {low:.0f} nV/rtHz at 1 kHz and "
+                     f"{high:.1f} nV/rtHz at 1 MHz against {targets['noise_1khz_nv']:g} and "
+                     f"{targets['noise_1mhz_nv']:g}; the mirror's own noise takes the rest, because its gm/ID "
+                     f"is held high for the headroom of the common-mode range (second review, case 4)")
+
+    # CC from the unity-gain frequency at the noise corner with high capacitance
+    kit = design["passives"]
+    cc_high = gm1 / (2 * math.pi * targets["ugf_design_mhz"] * 1e6)
+    side = round(math.sqrt(cc_high / (kit["mim_high_ff_um2"] * 1e-15)) - kit["mim_high_edge_um"], 2)
+    design["comp_sizes"] = {"cc_w": side, "cc_l": side, "rz_w": design["comp"]["resistor_w"], "rz_l": 1.0}
+
+    # bias units
+    entry = choice(design, "reference")
+    table = tables(entry["model"], design_corner.name)
+    length = lengths(entry)[0]
+    vgs_guess = 0.7
+    width = table.width_for(budget.ref, entry["gm_id"], vgs_guess, 0.0, length)
+    w, fingers = quantize(width, entry["w_max"])
+    unit = group("reference", entry, w, length, fingers)
+    groups["reference"] = unit
+    groups["tail"] = copy("tail", unit, units=round(budget.tail / budget.ref))
+    groups["sink"] = copy("sink", unit)
+
+    entry = choice(design, "tail_cascode")
+    table = tables(entry["model"], design_corner.name)
+    length = lengths(entry)[0]
+    width = table.width_for(budget.ref, entry["gm_id"], 0.5, triode_vds["vbc1_triode"], length)
+    w, fingers = quantize(width, entry["w_max"])
+    unit = group("vbc1_cascode", entry, w, length, fingers)
+    groups["vbc1_cascode"] = unit
+    groups["tail_cascode"] = copy("tail_cascode", unit, units=round(budget.tail / budget.ref))
+    groups["sink_cascode"] = copy("sink_cascode", unit)
+
+    entry = choice(design, "pmos_unit")
+    table = tables(entry["model"], design_corner.name)
+    length = lengths(entry)[0]
+    width = table.width_for(budget.ref, entry["gm_id"], 1.0, 0.0, length)
+    w, fingers = quantize(width, entry["w_max"])
+    unit = group("pmos_diode", entry, w, length, fingers)
+    groups["pmos_diode"] = unit
+    for name in ("vbc1_source", "vbc2_source", "vbnh_source"):
+        groups[name] = copy(name, unit)
+    groups["clamp"] = group("clamp", choice(design, "clamp"), choice(design, "clamp")["w"], choice(design, "clamp")["l"],
+                            choice(design, "clamp")["fingers"])
+
+    # lengths from the gain: cascodes, second stage and its mirror grow together
+    gain_lengths = {name: lengths(choice(design, name)) for name in ("cascode", "load_cascode", "driver", "nmos_unit")}
+    steps = max(len(values) for values in gain_lengths.values())
+    for step in range(steps):
+        pick = {name: values[min(step, len(values) - 1)] for name, values in gain_lengths.items()}
+        size_cascodes(design, tables, design_corner, budget, groups, pick, triode_vds)
+        size_second(design, tables, corners, budget, groups, pick)
+        size_triodes(design, tables, design_corner, budget, groups, triode_vds)
+        gains = {f"{corner.name} at {vcm:g} V": gain_at(groups, tables, corner, design, vcm)
+                 for corner in corners for vcm in [corner.vdd / 2] + list(design["supply"]["vcm"])}
+        where, lowest = extreme(gains)
+        if lowest >= targets["dc_gain_db"] + targets["gain_margin_db"]:
+            break
+    else:
+        notes.append(f"gain: the longest lengths give {lowest:.1f} dB at {where}, short of "
+                     f"{targets['dc_gain_db'] + targets['gain_margin_db']:g} dB with margin")
+
+    # RZ puts the zero on the second pole at the design corner
+    circuit = Circuit(groups, tables, design_corner, design)
+    circuit.solve(design_corner.vdd, design_corner.vdd / 2)
+    cc, _, c1, cl, _ = circuit.capacitances()
+    gm9 = circuit.point["driver"]["gm"]
+    value = (1 + (cl + c1) / cc) / gm9
+    design["comp_sizes"]["rz_l"] = rz_length(value, design["comp"]["resistor_w"], kit["poly_ohm_sq"],
+                                             kit["poly_head_ohm_um"])
+    return groups, notes
+
+
+def gain_at(groups, tables, corner, design, vcm):
+    circuit = Circuit(groups, tables, corner, design)
+    circuit.solve(corner.vdd, vcm)
+    return circuit.loop()["dc_gain_db"]
+
+
+def size_cascodes(design, tables, corner, budget, groups, pick, triode_vds):
+    entry = choice(design, "cascode")
+    table = tables(entry["model"], corner.name)
+    width = table.width_for(budget.half, entry["gm_id"], 0.4, 0.0, pick["cascode"])
+    w, fingers = quantize(width, entry["w_max"], even=entry.get("even_fingers", False), multiple=3,
+                          fingers_max=entry.get("fingers_max"))
+    groups["cascode"] = group("cascode", entry, w, pick["cascode"], fingers)
+    groups["vbc2_cascode"] = copy("vbc2_cascode", groups["cascode"], fingers=max(1, round(fingers / 3)))
+
+    entry = choice(design, "load_cascode")
+    table = tables(entry["model"], corner.name)
+    vbs = triode_vds["vbp_triode"]
+    width = table.width_for(budget.half, entry["gm_id"], 0.8, vbs, pick["load_cascode"])
+    w, fingers = quantize(width, entry["w_max"], even=entry.get("even_fingers", False), multiple=3,
+                          fingers_max=entry.get("fingers_max"))
+    groups["load_cascode"] = group("load_cascode", entry, w, pick["load_cascode"], fingers)
+    groups["vbp_cascode"] = copy("vbp_cascode", groups["load_cascode"], fingers=max(1, round(fingers / 3)))
+
+
+def size_second(design, tables, corners, budget, groups, pick):
+    """Thick nmos unit for VBNH and M10, then M9 wide enough for the phase margin at every corner."""
+    entry = choice(design, "nmos_unit")
+    table = tables(entry["model"], design["design_corner"])
+    width = table.width_for(budget.ref, entry["gm_id"], 1.0, 0.0, pick["nmos_unit"])
+    w, fingers = quantize(width, entry["w_max"])
+    unit = group("vbnh_diode", entry, w, pick["nmos_unit"], fingers)
+    groups["vbnh_diode"] = unit
+    groups["vbp_sink"] = copy("vbp_sink", unit)
+    groups["sink_out"] = copy("sink_out", unit, units=round(budget.second / budget.ref))
+
+    # the second pole must sit this far above the unity-gain frequency, with RZ only undoing the
+    # right-half-plane zero
+    entry = choice(design, "driver")
+    targets = design["targets"]
+    ratio = 1 / math.tan(math.radians(90 - targets["phase_margin_deg"]))
+    kit = design["passives"]
+    cc = kit["mim_ff_um2"] * 1e-15 * (design["comp_sizes"]["cc_w"] + kit["mim_edge_um"]) ** 2
+    cl = design["load"]["cl_pf"] * 1e-12 + 2 * design["load"]["wiring_ff"] * 1e-15
+    widths = {}
+    for corner in corners:
+        table = tables(entry["model"], corner.name)
+        pair = Device(groups["pair"], table_for(tables, groups["pair"], corner.name))
+        vds = choice(design, "vbc2_triode")["vds"]
+        gm1 = pair.point(pair.vgs(budget.half, vds), vds)["gm"]
+        ugf = gm1 / (2 * math.pi * cc)
+        gm9 = ratio * 2 * math.pi * ugf * cl
+        widths[corner.name] = table.width_for(budget.second, gm9 / budget.second, corner.vdd / 2, 0.0, pick["driver"])
+    _, width = extreme(widths, least=False)
+    # and wide enough at its gm/ID that OUT1 leaves M4 room at the top of the common-mode range
+    table = tables(entry["model"], design["design_corner"])
+    width = max(width, table.width_for(budget.second, entry["gm_id"], 1.65, 0.0, pick["driver"]))
+    w, fingers = quantize(width, entry["w_max"])
+    groups["driver"] = group("driver", entry, w, pick["driver"], fingers)
+
+
+def size_triodes(design, tables, corner, budget, groups, triode_vds):
+    """The thin devices at the foot of each replica stack, wide enough to carry the stack current
+    with their set Vds."""
+    for name, cascode, shift_body in (("vbc1_triode", "vbc1_cascode", True), ("vbc2_triode", "vbc2_cascode", False),
+                                      ("vbp_triode", "vbp_cascode", True)):
+        entry = choice(design, name)
+        vds = triode_vds[name]
+        replica = Device(groups[cascode], table_for(tables, groups[cascode], corner.name))
+        gate = vds + replica.diode(budget.stack, vds if shift_body else 0.0)
+
+        # one narrow finger where the current asks for little width, else wide fingers
+        for length in lengths(entry):
+            width = budget.stack / tables(entry["model"], corner.name, narrow=True).current(gate, vds, 0.0, length, 1.0)
+            if width >= 0.8:
+                break
+        if width <= 1.6:
+            groups[name] = group(name, entry, round(width, 2), length)
+            continue
+        width = budget.stack / tables(entry["model"], corner.name).current(gate, vds, 0.0, length, 1.0)
+        w, fingers = quantize(width, entry.get("w_max", 6.0))
+        groups[name] = group(name, entry, w, length, fingers)
+
+
+def predict(groups, tables, corners, checks, design):
+    """Operating points and block figures at every corner, at vdd/2 and at the ends of the input
+    common-mode range, and at the check points."""
+    result = {}
+    for corner in corners:
+        circuit = Circuit(groups, tables, corner, design)
+        circuit.solve(corner.vdd, corner.vdd / 2)
+        figures = circuit.loop()
+        figures["swing_vpp"] = circuit.swing(design["targets"].get("swing_load_kohm", 100.0))
+        figures["idd_ua"] = circuit.supply()
+        figures["en_1khz_nv"] = circuit.noise(1e3)
+        figures["en_1mhz_nv"] = circuit.noise(1e6)
+        entry = {"vdd": corner.vdd, "vcm": corner.vdd / 2, "block": figures, "nodes": dict(circuit.nodes),
+                 "currents_ua": {key: value * 1e6 for key, value in circuit.currents.items()},
+                 "devices": {name: point for name, point in circuit.point.items()}}
+        entry["cm_range"] = {}
+        for vcm in design["supply"]["vcm"]:
+            circuit = Circuit(groups, tables, corner, design)
+            circuit.solve(corner.vdd, vcm)
+            entry["cm_range"][f"{vcm:g}"] = dict(circuit.loop(), headroom=headrooms(circuit))
+        entry["headroom"] = headrooms(Circuit_at(groups, tables, corner, design, corner.vdd / 2))
+        result[corner.name] = entry
+    for check, vcm in checks:
+        circuit = Circuit_at(groups, tables, check, design, vcm)
+        result[check.name] = {"vdd": check.vdd, "vcm": vcm, "nodes": dict(circuit.nodes),
+                              "headroom": headrooms(circuit),
+                              "devices": {name: point for name, point in circuit.point.items()}}
+    return result
+
+
+def Circuit_at(groups, tables, corner, design, vcm):
+    circuit = Circuit(groups, tables, corner, design)
+    circuit.solve(corner.vdd, vcm)
+    return circuit
+
+
+HEADROOM = {"M0": "tail", "M0C": "tail_cascode", "M1/M2": "pair", "M3/M4": "cascode", "M5/M6": "mirror",
+            "M7/M8": "load_cascode"}
+
+
+def headrooms(circuit):
+    rows = {label: circuit.point[name]["headroom"] for label, name in HEADROOM.items()}
+    n, p = circuit.nodes, circuit.point
+    rows["M4"] = n["OUT1"] - n["N2"] - p["cascode"]["vdsat"]
+    rows["M8"] = n["LB"] - n["OUT1"] - p["load_cascode"]["vdsat"]
+    return rows

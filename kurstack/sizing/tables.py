@@ -1,0 +1,90 @@
+import contextlib
+import io
+import math
+from pathlib import Path
+
+import numpy as np
+from pygmid import Lookup
+
+from ..design import DesignError
+from ..devices import device
+
+BOLTZMANN = 1.380649e-23
+
+
+class Table:
+    """gm/ID table of one device at one corner, read through pygmid's Lookup. Quantities are
+    per table width; every voltage is a magnitude (source above drain for a pfet)."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise DesignError(f"gm/ID table missing: {path} (run `make devices`)")
+        try:
+            self.lookup = Lookup(str(path))
+        except Exception as error:
+            raise DesignError(f"{path}: not a gm/ID table ({error})") from error
+        self.path = path
+        self.width = float(self.lookup["W"])
+        self.kelvin = float(self.lookup["TEMP"])
+        self.lengths = [float(length) for length in self.lookup["L"]]
+        self.vgs_grid = self.lookup["VGS"]
+        self.vds_max = float(self.lookup["VDS"][-1])
+        self.vsb_max = float(self.lookup["VSB"][-1])
+
+    def check(self, length, vds, vsb):
+        if not any(math.isclose(length, grid) for grid in self.lengths):
+            raise DesignError(f"{self.path.name}: L = {length} um is not a swept length {self.lengths}")
+        if not 0 <= vds <= self.vds_max or not -0.05 <= vsb <= self.vsb_max:
+            raise DesignError(f"{self.path.name}: Vds = {vds:.3f} V or Vsb = {vsb:.3f} V is off the table")
+
+    def column(self, key, length, vds, vsb):
+        self.check(length, vds, vsb)
+        with contextlib.redirect_stdout(io.StringIO()):
+            values = self.lookup.look_up(key, VGS=self.vgs_grid, VDS=vds, VSB=max(vsb, 0.0), L=length)
+        return np.asarray(values, dtype=float)
+
+    def current(self, vgs, vds, vsb, length, width):
+        """Drain current at a gate voltage, interpolated in log(ID) along Vgs."""
+        column = np.maximum(self.column("ID", length, vds, vsb), 1e-18)
+        return float(np.exp(np.interp(vgs, self.vgs_grid, np.log(column)))) * width / self.width
+
+    def vgs(self, current, vds, vsb, length, width):
+        """Gate voltage that carries a drain current."""
+        column = np.maximum(self.column("ID", length, vds, vsb), 1e-18) * width / self.width
+        if current <= 0 or current > column[-1]:
+            raise DesignError(f"{self.path.name}: {current * 1e6:.3f} uA is out of reach of W = {width:g} um, "
+                              f"L = {length:g} um at Vds = {vds:.3f} V")
+        rising = np.maximum.accumulate(np.log(column))
+        return float(np.interp(math.log(current), rising, self.vgs_grid))
+
+    def point(self, vgs, vds, vsb, length, width):
+        """Small-signal figures at a bias."""
+        self.check(length, vds, vsb)
+        figures = {"id": self.current(vgs, vds, vsb, length, width), "vgs": vgs, "vds": vds, "vsb": vsb}
+        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD"):
+            figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
+        for key in ("VT", "VDSAT"):
+            figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb)))
+        return figures
+
+    def width_for(self, current, gm_id, vds, vsb, length):
+        """Width that carries a current at a gm/ID."""
+        self.check(length, vds, vsb)
+        with contextlib.redirect_stdout(io.StringIO()):
+            density = float(self.lookup.look_up("ID_W", GM_ID=gm_id, VDS=vds, VSB=max(vsb, 0.0), L=length))
+        if not density > 0:
+            raise DesignError(f"{self.path.name}: gm/ID = {gm_id} is out of reach at L = {length:g} um")
+        return current / density
+
+
+class Tables:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cache = {}
+
+    def __call__(self, model, corner, narrow=False):
+        key = (device(model, narrow).name, corner)
+        if key not in self.cache:
+            self.cache[key] = Table(self.folder / f"{key[0]}-{corner}.pkl")
+        return self.cache[key]

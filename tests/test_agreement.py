@@ -1,0 +1,56 @@
+import json
+import re
+
+import pytest
+
+from kurstack.agreement import compare
+
+from conftest import ROOT
+
+PENDING = ROOT / "signoff" / "pending"
+
+# devices whose Vds - Vdsat the plan holds at 0.1 V or more at every corner and check point
+SHIELDED = {"opamp33": ("M0", "M1", "M2", "M3", "M4", "M5", "M6"), "opamp18": ()}
+
+
+def listed(topology):
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        match = re.match(rf"brief:agreement-{topology}-(\S+)-(\S+)-(\S+)\s", line)
+        if match:
+            rows[match.groups()] = line
+    return rows
+
+
+@pytest.fixture(scope="module", params=["opamp33", "opamp18"])
+def agreement(request, tmp_path_factory):
+    sizes = request.getfixturevalue(f"sizes{request.param[-2:]}")
+    rows, headroom = compare(sizes, tmp_path_factory.mktemp(request.param))
+    return request.param, sizes, rows, headroom
+
+
+def test_operating_point_agrees_or_is_listed(agreement):
+    topology, _, rows, _ = agreement
+    found = {(point, device, key): (predicted, simulated) for point, device, key, predicted, simulated, _, within
+             in rows if not within}
+    known = listed(topology)
+    for (point, device, key), (predicted, simulated) in sorted(found.items()):
+        print(f"listed miss: {topology} {point} {device} {key}: predicted {predicted:.4g}, ngspice {simulated:.4g}")
+    unlisted = sorted(set(found) - set(known))
+    assert not unlisted, f"misses not in signoff/pending: {unlisted}"
+    stale = sorted(set(known) - set(found))
+    assert not stale, f"rows in signoff/pending that now agree: {stale}"
+
+
+def test_every_device_at_every_point_was_compared(agreement):
+    topology, sizes, rows, _ = agreement
+    points = set(json.loads(sizes.read_text())["corners"])
+    assert {row[0] for row in rows} == points
+    assert len(rows) >= 4 * len(points) * 4
+
+
+def test_headroom_in_ngspice(agreement):
+    topology, sizes, _, headroom = agreement
+    for point, device, predicted, simulated in headroom:
+        if device in SHIELDED[topology]:
+            assert simulated >= 0.1, f"{point} {device}: Vds - Vdsat is {simulated:.3f} V in ngspice"
