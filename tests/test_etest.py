@@ -55,7 +55,7 @@ def judge(source, comparisons):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("etest")
-    jobs = [(name, corner) for name in DEVICES for corner in CORNERS]
+    jobs = [(name, corner) for name in etest.SUPPLY for corner in CORNERS]
 
     def extract(job):
         name, corner = job
