@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG ?= signoff/opamp33.toml
-DESIGNS := $(wildcard designs/opamp33.toml designs/opamp18.toml)
+DESIGNS := designs/opamp33.toml designs/opamp18.toml
 CELLS := opamp33_input opamp33_load
 CELL ?=
 KURSTACK := $(PYTHON) -m kurstack

@@ -60,7 +60,9 @@ def command_agree(args):
 
     rows, headroom = compare(args.sizes, Path(args.out) / "runs")
     target = Path(args.out) / "agreement.rst"
-    target.write_text(table(rows, headroom))
+    note = (f".. written by `python3 -m kurstack agree {args.sizes}`: predicted / ngspice, "
+            f"each device's figures summed over its fingers\n\n")
+    target.write_text(note + table(rows, headroom))
     for point, device, key, predicted, simulated, error, within in rows:
         if not within:
             print(f"miss: {point} {device} {key} predicted {predicted:.4g} simulated {simulated:.4g}")

@@ -50,7 +50,7 @@ BY_MODEL = {device.model: device for device in DEVICES.values() if not device.na
 
 # operating-point parameters of the kit's BSIM4 cards, as pygmid names them
 QUANTITIES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmbs", "VT": "vth", "VDSAT": "vdsat",
-              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd"}
+              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd"}
 
 
 def device(name, narrow=False):
@@ -177,10 +177,11 @@ def sweep(name, out_dir, corners):
                 raise DesignError(f"{name}: {column} missing from the sweep")
             table[key][:, :, index] = columns[column].reshape(len(vds), len(vgs)).T
 
-    # magnitudes for both polarities; capacitances from ngspice are negative off the diagonal
+    # magnitudes for both polarities; capacitances from ngspice are negative off the diagonal, and
+    # CDG is the drain's share of the gate charge, which the kit's cards set at 40 % (xpart = 0)
     for key in ("ID", "GM", "GDS", "GMB", "VT", "VDSAT"):
         table[key] = np.abs(table[key])
-    for key in ("CGS", "CGD"):
+    for key in ("CGS", "CGD", "CDG"):
         table[key] = -table[key]
     part = Path(out_dir) / "parts" / f"{name}.npz"
     part.parent.mkdir(parents=True, exist_ok=True)

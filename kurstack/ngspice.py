@@ -116,9 +116,23 @@ def checks(design):
 
 
 def header(corner, kit=KIT):
-    """Model and temperature cards of a corner. Passive corners are left typical: no run of
-    this module simulates a resistor or capacitor whose value matters at DC."""
-    return f".lib {model_library(kit)} {corner.process}\n.temp {corner.temp:g}\n"
+    """Model and temperature cards of a corner. The kit's process sections carry typical passives,
+    so a corner's own resistor and capacitor corner is written into a copy of the section's cards."""
+    library = model_library(kit)
+    if corner.res == "typ" and corner.cap == "typ":
+        return f".lib {library} {corner.process}\n.temp {corner.temp:g}\n"
+    found = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        raise SimulationError(f"no section {corner.process} in {library}")
+    lines = []
+    for line in found.group(1).splitlines():
+        line = line.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        line = line.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split()[1]}"
+        if line.startswith("."):
+            lines.append(line)
+    return "\n".join(lines) + f"\n.temp {corner.temp:g}\n"
 
 
 def run(deck, run_dir, timeout=600):

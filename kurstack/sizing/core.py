@@ -35,6 +35,62 @@ class Group:
         return entry
 
 
+def choice(design, name):
+    try:
+        return design["device"][name]
+    except KeyError as error:
+        raise DesignError(f"the design has no [device.{name}]") from error
+
+
+def lengths(entry):
+    values = entry["l"] if isinstance(entry["l"], list) else [entry["l"]]
+    return [float(value) for value in values]
+
+
+# high-resistance poly at its resistance corners (ohm/sq), from the kit's res_high and res_low parameters
+SHEET = {"high": 370.0, "low": 277.0}
+
+
+def resistance(width, length, sheet, head):
+    """res_high_po as the kit's card builds it: one head and the body with its length offset."""
+    return head / (width + 0.1558) + sheet * (length + 0.247) / width
+
+
+def rz_length(value, width, sheet, head):
+    return max(round((value - head / (width + 0.1558)) / sheet * width - 0.247, 2), 0.5)
+
+
+def passives(design, corner):
+    """CC and RZ at a corner. The low corner lies as far below nominal as the high one lies above."""
+    kit, sizes = design["passives"], design["comp_sizes"]
+    density, edge = kit["mim_ff_um2"], kit["mim_edge_um"]
+    if corner.cap == "high":
+        density, edge = kit["mim_high_ff_um2"], kit["mim_high_edge_um"]
+    elif corner.cap == "low":
+        density, edge = 2 * density - kit["mim_high_ff_um2"], 2 * edge - kit["mim_high_edge_um"]
+    cc = density * 1e-15 * (sizes["cc_w"] + edge) * (sizes["cc_l"] + edge)
+    sheet = SHEET.get(corner.res, kit["poly_ohm_sq"])
+    return cc, resistance(sizes["rz_w"], sizes["rz_l"], sheet, kit["poly_head_ohm_um"])
+
+
+def comp_cell(design):
+    comp, sizes = design["comp"], design["comp_sizes"]
+    return {"capacitor": {"label": "CC", "model": comp["capacitor"], "w": sizes["cc_w"], "l": sizes["cc_l"]},
+            "resistor": {"label": "RZ", "model": comp["resistor"], "w": sizes["rz_w"], "l": sizes["rz_l"]}}
+
+
+class Circuit:
+    """A topology's groups at one corner, each looked up in its table. A topology sets its Budget."""
+    Budget = None
+
+    def __init__(self, groups, tables, corner, design):
+        self.groups = groups
+        self.corner = corner
+        self.design = design
+        self.budget = self.Budget(design)
+        self.device = {name: Device(g, table_for(tables, g, corner.name)) for name, g in groups.items()}
+
+
 # fingers narrower than this are looked up in the narrow tables
 NARROW = 2.0
 
@@ -107,16 +163,20 @@ class Device:
         return figures
 
 
-def loop_response(gm1, go1, gm2, go2, c1, cl, cc, rz, mirror_pole, frequencies):
+def loop_response(gm1, go1, gm2, go2, c1, cl, cc, rz, mirror_pole, frequencies, feedforward=0.0,
+                  cascode_pole=math.inf):
     """Open-loop gain of a two-stage Miller amplifier with a nulling resistor, from the nodal
     equations of the two stage outputs and the node between RZ and CC, times the doublet of the
-    mirror."""
+    mirror. The first stage's current carries the pair's drain-gate transcapacitance (feedforward,
+    F), which gives a right-half-plane zero at gm1 / feedforward, and the pole of the node under
+    its cascode (rad/s)."""
     gains = []
     for frequency in frequencies:
         s = 2j * math.pi * frequency
         yc = 1 / (rz + 1 / (s * cc))
         matrix = np.array([[go1 + s * c1 + yc, -yc], [gm2 - yc, go2 + s * cl + yc]])
-        first, second = np.linalg.solve(matrix, np.array([gm1, 0.0]))
+        drive = (gm1 - s * feedforward) / (1 + s / cascode_pole)
+        first, second = np.linalg.solve(matrix, np.array([drive, 0.0]))
         doublet = (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole)
         gains.append(second * doublet)
     return np.array(gains)
@@ -159,3 +219,28 @@ def input_noise(table_pair, pair, table_load, load, point_pair, point_load, freq
         density = flicker / (group.width * group.l) + 4 * BOLTZMANN * table.kelvin * gamma / point["gm"]
         total += 2 * weight * density
     return math.sqrt(total)
+
+
+def predict(solved, corners, checks, design):
+    """Operating points and block figures at every corner, at vdd/2 and at the ends of the input
+    common-mode range, and at the check points. solved(corner, vcm) returns a solved circuit."""
+    result = {}
+    for corner in corners:
+        circuit = solved(corner, corner.vdd / 2)
+        figures = circuit.loop()
+        figures["swing_vpp"] = circuit.swing(design["targets"].get("swing_load_kohm", 100.0))
+        figures["idd_ua"] = circuit.supply()
+        figures["en_1khz_nv"] = circuit.noise(1e3)
+        figures["en_1mhz_nv"] = circuit.noise(1e6)
+        entry = {"vdd": corner.vdd, "vcm": corner.vdd / 2, "block": figures, "nodes": dict(circuit.nodes),
+                 "currents_ua": {key: value * 1e6 for key, value in circuit.currents.items()},
+                 "devices": dict(circuit.point), "headroom": circuit.headrooms(), "cm_range": {}}
+        for vcm in design["supply"]["vcm"]:
+            edge = solved(corner, vcm)
+            entry["cm_range"][f"{vcm:g}"] = dict(edge.loop(), headroom=edge.headrooms())
+        result[corner.name] = entry
+    for check, vcm in checks:
+        circuit = solved(check, vcm)
+        result[check.name] = {"vdd": check.vdd, "vcm": vcm, "nodes": dict(circuit.nodes),
+                              "headroom": circuit.headrooms(), "devices": dict(circuit.point)}
+    return result

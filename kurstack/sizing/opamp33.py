@@ -3,7 +3,10 @@ import math
 import numpy as np
 
 from ..design import DesignError
-from .core import Device, Group, input_noise, loop_figures, quantize, root, table_for, extreme
+from . import core
+from .core import comp_cell, passives, rz_length
+from .core import predict as core_predict
+from .core import choice, lengths, Device, Group, input_noise, loop_figures, quantize, root, table_for, extreme
 
 # group: cell, name in the cell's template, label
 LAYOUT = {
@@ -46,18 +49,6 @@ class Budget:
                               "three stack currents")
 
 
-def choice(design, name):
-    try:
-        return design["device"][name]
-    except KeyError as error:
-        raise DesignError(f"the design has no [device.{name}]") from error
-
-
-def lengths(entry):
-    values = entry["l"] if isinstance(entry["l"], list) else [entry["l"]]
-    return [float(value) for value in values]
-
-
 def group(name, entry, w, l, fingers=1, units=1, **extra):
     cell, _, label = LAYOUT[name]
     return Group(name, cell, label, entry["model"], w, l, fingers, units,
@@ -75,21 +66,13 @@ def cells(groups, design):
     for name, g in groups.items():
         cell, key, _ = LAYOUT[name]
         found.setdefault(cell, {})[key] = g.entry()
-    comp, sizes = design["comp"], design["comp_sizes"]
-    found["comp"] = {"capacitor": {"label": "CC", "model": comp["capacitor"], "w": sizes["cc_w"], "l": sizes["cc_l"]},
-                     "resistor": {"label": "RZ", "model": comp["resistor"], "w": sizes["rz_w"], "l": sizes["rz_l"]}}
+    found["comp"] = comp_cell(design)
     return found
 
 
-class Circuit:
+class Circuit(core.Circuit):
     """The sizes of opamp33 and their operating point at one corner, from the tables."""
-
-    def __init__(self, groups, tables, corner, design):
-        self.groups = groups
-        self.corner = corner
-        self.design = design
-        self.budget = Budget(design)
-        self.device = {name: Device(g, table_for(tables, g, corner.name)) for name, g in groups.items()}
+    Budget = Budget
 
     def __getattr__(self, name):
         device = self.__dict__.get("device", {})
@@ -219,17 +202,8 @@ class Circuit:
         return self.point
 
     def capacitances(self):
-        corner, comp, p = self.corner, self.design["comp_sizes"], self.point
-        kit = self.design["passives"]
-        if corner.cap == "high":
-            density, edge = kit["mim_high_ff_um2"], kit["mim_high_edge_um"]
-        elif corner.cap == "low":
-            density, edge = 2 * kit["mim_ff_um2"] - kit["mim_high_ff_um2"], 2 * kit["mim_edge_um"] - kit["mim_high_edge_um"]
-        else:
-            density, edge = kit["mim_ff_um2"], kit["mim_edge_um"]
-        cc = density * 1e-15 * (comp["cc_w"] + edge) * (comp["cc_l"] + edge)
-        sheet = {"high": 370.0, "low": 277.0}.get(corner.res, kit["poly_ohm_sq"])
-        rz = resistance(comp["rz_w"], comp["rz_l"], sheet, kit["poly_head_ohm_um"])
+        p = self.point
+        cc, rz = passives(self.design, self.corner)
         wiring = self.design["load"]["wiring_ff"] * 1e-15
         c1 = p["driver"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
         cl = self.design["load"]["cl_pf"] * 1e-12 + p["driver"]["cgd"] + p["sink_out"]["cgd"] + wiring
@@ -242,10 +216,13 @@ class Circuit:
         first = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
         load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
                                                                 + p["load_cascode"]["gds"])
+        wiring = self.design["load"]["wiring_ff"] * 1e-15
+        under_cascode = p["pair"]["cdd"] + p["cascode"]["cgs"] + wiring
         return loop_figures(gm1=p["pair"]["gm"], go1=first + load, gm2=p["driver"]["gm"],
                             go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl,
-                            cc=cc if cc is not None else cc_value, rz=rz,
-                            mirror_pole=p["mirror"]["gm"] / (2 * math.pi * cmir) * 2 * math.pi)
+                            cc=cc if cc is not None else cc_value, rz=rz, mirror_pole=p["mirror"]["gm"] / cmir,
+                            feedforward=p["pair"]["cdg"],
+                            cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode)
 
     def swing(self, load_kohm):
         """Output span over which the open-loop gain, with the swing bench's feedback resistor as a
@@ -271,6 +248,9 @@ class Circuit:
                 inside.append(vout)
         return float(max(inside) - min(inside)) if inside else 0.0
 
+    def headrooms(self):
+        return headrooms(self)
+
     def supply(self):
         c = self.currents
         return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbp"] + c["pair"] + c["second"]) * 1e6
@@ -278,14 +258,6 @@ class Circuit:
     def noise(self, frequency):
         return input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
                            self.point["pair"], self.point["mirror"], frequency) * 1e9
-
-
-def resistance(width, length, sheet, head):
-    return head / (width + 0.1558) + sheet * (length + 0.247) / width
-
-
-def rz_length(value, width, sheet, head):
-    return max(round((value - head / (width + 0.1558)) / sheet * width - 0.247, 2), 0.5)
 
 
 def size(design, tables, corners):
@@ -324,18 +296,26 @@ def size(design, tables, corners):
             point_mirror = mirror.point(mirror.vgs(budget.half, triode_vds["vbp_triode"]), triode_vds["vbp_triode"])
             low = input_noise(table, pair, mirror.table, groups["mirror"], point_pair, point_mirror, 1e3) * 1e9
             high = input_noise(table, pair, mirror.table, groups["mirror"], point_pair, point_mirror, 1e6) * 1e9
+            # the pair's drain-gate transcapacitance against CC sets a right-half-plane zero at
+            # CC / Cdg times the unity-gain frequency, at every corner alike
+            cc = point_pair["gm"] / (2 * math.pi * targets["ugf_design_mhz"] * 1e6)
+            if cc / point_pair["cdg"] < targets["feedforward_ratio"]:
+                continue
             candidates[(length, float(gm_id))] = (max(low / targets["noise_1khz_nv"], high / targets["noise_1mhz_nv"]),
                                                   pair, point_pair["gm"], low, high)
-        _, score = extreme({key: value[0] for key, value in candidates.items()})
-        if score <= 1:
+        if candidates and extreme({key: value[0] for key, value in candidates.items()})[1] <= 1:
             break
+    if not candidates:
+        raise DesignError("no pair length and gm/ID keeps the feedforward zero above the design's ratio")
     best, score = extreme({key: value[0] for key, value in candidates.items()})
     _, groups["pair"], gm1, low, high = candidates[best]
     if score > 1:
         notes.append(f"noise: the pair's best point at {noise_corner.name} gives {low:.0f} nV/rtHz at 1 kHz and "
                      f"{high:.1f} nV/rtHz at 1 MHz against {targets['noise_1khz_nv']:g} and "
-                     f"{targets['noise_1mhz_nv']:g}; the mirror's own noise takes the rest, because its gm/ID "
-                     f"is held high for the headroom of the common-mode range (second review, case 4)")
+                     f"{targets['noise_1mhz_nv']:g}. The pair's area is bounded by its right-half-plane zero "
+                     f"(CC at least {targets['feedforward_ratio']:g} times its drain-gate transcapacitance), "
+                     f"which holds up the 1 kHz figure, and the mirror, held at high gm/ID for the headroom of "
+                     f"the common-mode range (second review, case 4), adds about as much white noise as the pair")
 
     # CC from the unity-gain frequency at the noise corner with high capacitance
     kit = design["passives"]
@@ -490,36 +470,10 @@ def size_triodes(design, tables, corner, budget, groups, triode_vds):
 
 
 def predict(groups, tables, corners, checks, design):
-    """Operating points and block figures at every corner, at vdd/2 and at the ends of the input
-    common-mode range, and at the check points."""
-    result = {}
-    for corner in corners:
-        circuit = Circuit(groups, tables, corner, design)
-        circuit.solve(corner.vdd, corner.vdd / 2)
-        figures = circuit.loop()
-        figures["swing_vpp"] = circuit.swing(design["targets"].get("swing_load_kohm", 100.0))
-        figures["idd_ua"] = circuit.supply()
-        figures["en_1khz_nv"] = circuit.noise(1e3)
-        figures["en_1mhz_nv"] = circuit.noise(1e6)
-        entry = {"vdd": corner.vdd, "vcm": corner.vdd / 2, "block": figures, "nodes": dict(circuit.nodes),
-                 "currents_ua": {key: value * 1e6 for key, value in circuit.currents.items()},
-                 "devices": {name: point for name, point in circuit.point.items()}}
-        entry["cm_range"] = {}
-        for vcm in design["supply"]["vcm"]:
-            circuit = Circuit(groups, tables, corner, design)
-            circuit.solve(corner.vdd, vcm)
-            entry["cm_range"][f"{vcm:g}"] = dict(circuit.loop(), headroom=headrooms(circuit))
-        entry["headroom"] = headrooms(Circuit_at(groups, tables, corner, design, corner.vdd / 2))
-        result[corner.name] = entry
-    for check, vcm in checks:
-        circuit = Circuit_at(groups, tables, check, design, vcm)
-        result[check.name] = {"vdd": check.vdd, "vcm": vcm, "nodes": dict(circuit.nodes),
-                              "headroom": headrooms(circuit),
-                              "devices": {name: point for name, point in circuit.point.items()}}
-    return result
+    return core_predict(lambda corner, vcm: solved(groups, tables, corner, design, vcm), corners, checks, design)
 
 
-def Circuit_at(groups, tables, corner, design, vcm):
+def solved(groups, tables, corner, design, vcm):
     circuit = Circuit(groups, tables, corner, design)
     circuit.solve(corner.vdd, vcm)
     return circuit

@@ -62,7 +62,7 @@ class Table:
         """Small-signal figures at a bias."""
         self.check(length, vds, vsb)
         figures = {"id": self.current(vgs, vds, vsb, length, width), "vgs": vgs, "vds": vds, "vsb": vsb}
-        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD"):
+        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDG", "CDD"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
         for key in ("VT", "VDSAT"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb)))

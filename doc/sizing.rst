@@ -1,0 +1,200 @@
+Sizing
+======
+
+opamp33 and its plain 1.8 V counterpart opamp18 are sized from gm/ID tables of the kit's four
+transistors. ``kurstack size DESIGN`` reads a design file of targets and device choices, solves
+the circuit's equations with the tables, and writes ``build/NAME/sizing.json`` with every
+device's model, finger width, length, fingers and units, its bias and small-signal figures at each
+corner, and the block's predicted figures. The schematics (``kurstack render``) and the layouts
+(``kurstack layout``) are made from that file, so nothing is sized twice.
+
+Device tables
+-------------
+
+``kurstack devices`` sweeps nfet_01v8, pfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice
+with ``libs.tech/combined/sky130.lib.spice`` at the process and temperature of every corner of
+the specification and of every check point of the design files. One ngspice process covers one
+device, length and corner, with one thread and its own run folder, and make runs them in
+parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - lengths (um)
+     - Vgs and Vds
+     - Vsb
+   * - nfet_01v8, pfet_01v8
+     - 0.15, 0.25, 0.5, 1, 2, 4, 8
+     - 0 to 1.8 V in 25 mV and 50 mV steps
+     - 0 to 1.0 V in 0.2 V steps
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 0.5, 1, 2, 4, 8
+     - 0 to 3.6 V in 25 mV and 100 mV steps
+     - 0 to 1.5 V in 0.25 V steps
+   * - nfet_01v8, pfet_01v8, narrow
+     - 4, 8
+     - as the wide thin tables
+     - as the wide thin tables
+
+Each finger in the tables is 5 um wide (1 um for the narrow tables) with nf = 1. Every voltage and
+current is a magnitude, so a pfet's Vgs is its Vsg. Each run also records the drain-current noise
+at 1 kHz, 1 MHz and 1 GHz at three gate voltages, from which the white factor (1 GHz) and the
+flicker density at 1 kHz and 1 MHz are taken. The tables are pygmid lookup files
+(``build/gm_id/DEVICE-CORNER.pkl``) and are read through pygmid's ``Lookup``. They take about
+100 MB and are built by ``make devices``, never committed.
+
+The finger width is held at the tables' own 5 um. The kit's devices change their current and,
+for the thick nfet, their gds per um with finger width: a 4 um thick nfet finger shows 25 % more
+gds per um than a 5 um one, and a 0.9 um thin nfet carries 14 % less current per um. Long thin
+devices that need less than 2 um of width (the triode devices of the replica stacks) are looked
+up in the narrow tables.
+
+The sweeps are checked against the e-test tables of the kit's device pages (SkyWater SKY130 PDK
+documentation, Device details). ``tests/test_etest.py`` extracts the same thresholds (linear
+extrapolation at ``|Vds|`` = 0.1 V, less Vds/2, because the tables state no bias) and saturation
+currents (``|Vgs|`` = ``|Vds|`` = 1.8 V for the thin devices and 5.0 V for the thick ones) from
+the same library at tt, ff and ss, and compares the thin saturation currents of the tt table too.
+Thresholds must agree within 50 mV and currents within 15 %. Nine figures miss and are listed
+with both values in ``tests/cases/etest_misses.toml``. The largest is that the model gives about
+a third of the thick devices' tabulated saturation current at every corner.
+
+Method
+------
+
+The sizing solves opamp33 in this order:
+
+1. The mirror M5/M6 takes the shortest allowed length at its gm/ID, for the least Vsg, because
+   the mirror's Vsg sets the headroom of M3/M4 at the top of the common-mode range.
+2. The pair M1/M2 is chosen from its allowed lengths and gm/ID at the noise corner so that the
+   input-referred noise of pair and mirror meets the 1 kHz and 1 MHz targets, or else comes
+   closest to them. The figure that stays out of reach is written as a note.
+3. CC is set so that gm1 at the noise corner gives the design's unity-gain frequency with the MIM
+   capacitor at its high corner.
+4. The bias units (the IBIAS reference, the thick pmos mirror, the thick nmos unit of VBNH) are
+   sized at their gm/ID. The tail M0 is seven reference units and M10 thirty thick nmos units.
+5. The cascodes, the second stage and the thick nmos unit take the shortest lengths that give the
+   DC gain target plus its margin at every corner and at both ends of the common-mode range.
+   M9 is wide enough for its gm/ID and for a second pole that gives the phase margin target
+   without help from RZ, at every corner. The phase margin has no upper bound.
+6. The replica stacks copy the devices that they bias: MR0C is one unit of M0C, MR3 a third of
+   M3, MR7 a third of M7. Each stack's thin foot device (MR0, MR1, MR5) is sized in triode to
+   carry the stack current at the Vds that the design file asks of the tail, the pair and the
+   mirror.
+7. RZ is set so that the zero sits on the second pole at the design corner.
+
+At each corner the operating point of a unity-gain follower is then solved from the tables by
+the topology's own equations: the bias loop (VBN, VBPM, VBC1, VBNH, VBP) first, then the first
+stage with its tracking VBC2, the load and the second stage, by fixed-point iteration. The small
+signal figures of every device follow from its bias. The loop gain comes from the nodal equations
+of the two stage outputs with CC and RZ, times the doublet of the mirror pole. Swing is the output
+span over which the open-loop gain, loaded by the swing bench's 100 kOhm feedback resistor, stays
+at or above the gain row. Noise is the input-referred density of the pair and the mirror.
+
+Design file
+-----------
+
+``designs/opamp33.toml`` holds the targets, the current budget and a choice for each device group
+(model, allowed lengths, gm/ID or set Vds, and the counts that the layout needs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - value
+     - use
+   * - dc_gain_db, gain_margin_db
+     - 70, 10
+     - lengths of the cascodes and the second stage
+   * - ugf_design_mhz
+     - 15
+     - CC, at ss_hot with high capacitance
+   * - phase_margin_deg
+     - 65, no upper bound
+     - width of M9
+   * - swing_vpp
+     - 2.0
+     - checked by the prediction
+   * - noise_1khz_nv, noise_1mhz_nv
+     - 150, 20
+     - the pair's length and gm/ID
+   * - headroom_v
+     - 0.1
+     - Vds - Vdsat of M0, M1/M2, M3/M4, M5/M6 at every corner and check point
+   * - budget
+     - 5, 5, 30, 150 uA
+     - IBIAS, each bias stack, the pair, the second stage
+
+The check point ss_cold (ss, -40 C, VDDH = 3.0 V, common mode 1.9 V) holds the headroom of the
+second review's case 4. Layout constraints are stated in the design file: the pair has four units
+a side and an even finger count, the input cell draws the cascodes with an even finger count, and
+the load cell draws at most two fingers a cascode.
+
+Predicted figures
+-----------------
+
+From ``make size`` on the chip machine on 2026-12-22 (``build/opamp33/sizing.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DC gain (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - swing (Vpp)
+     - supply (uA)
+     - noise 1 kHz (nV/rtHz)
+     - noise 1 MHz (nV/rtHz)
+   * - tt
+     - 108.3
+     - 20.1
+     - 85.9
+     - 3.08
+     - 215.5
+     - 123
+     - 18.8
+   * - ss_hot
+     - 104.3
+     - 14.7
+     - 86.3
+     - 2.71
+     - 217.1
+     - 138
+     - 22.1
+   * - ff_cold
+     - 109.9
+     - 26.6
+     - 84.2
+     - 3.42
+     - 215.1
+     - 108
+     - 15.2
+
+The 1 MHz noise row (20 nV/rtHz, a stretch row) is given up at ss_hot. The mirror carries the
+same current as the pair at a gm/ID near the pair's, so it adds about as much white noise as the
+pair. A lower gm/ID in the mirror would cut that share but raise its Vsg, and at ss, -40 C,
+VDDH = 3.0 V and a common mode of 1.9 V the mirror's Vsg already leaves M3 only 0.39 V.
+
+Agreement with ngspice
+----------------------
+
+``kurstack agree`` runs ngspice's operating point on the rendered top schematic in a unity-gain
+follower (INP at VDDH/2, or at the check point's common mode), one ngspice process a corner, and
+compares every device with the sizing. A device's current must agree within 5 %, gm within 10 %,
+gds within 30 % and Vgs within 25 mV. ``tests/test_agreement.py`` holds these tolerances for
+opamp33 and opamp18, and a figure outside them is listed in ``signoff/pending`` with both values.
+The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not compared.
+
+The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
+machine on 2026-12-22. Each cell gives the predicted and the ngspice figure.
+
+opamp33
+~~~~~~~
+
+.. include:: agreement_opamp33.rst
+
+opamp18
+~~~~~~~
+
+.. include:: agreement_opamp18.rst
