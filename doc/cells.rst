@@ -1,10 +1,12 @@
 Cells
 =====
 
-opamp33 is built from drawn cells that are placed in the top cell. Each cell's schematic is
-rendered from a Jinja2 template in ``kurstack/templates`` with the sizes of
-``designs/opamp33.toml``, and its layout is written as Magic Tcl by ``kurstack/layout``. The sizes
-in the design file are a hand starting point until the gm/ID sizing exists.
+opamp33 is built from cells that are placed in the top cell. Each cell's schematic is rendered
+from a Jinja2 template in ``kurstack/templates`` with the sizes that ``kurstack size`` writes to
+``build/opamp33/sizing.json`` (doc/sizing.rst), and the layouts of opamp33_input and opamp33_load
+are written as Magic Tcl by ``kurstack/layout`` from the same file. opamp33_bias, opamp33_out,
+opamp33_comp and the top cell are schematics only so far. Every finger is an nf = 1 instance of
+the kit's device, repeated for the fingers and units, and no instance carries a multiplier.
 
 opamp33_input
 -------------
@@ -89,6 +91,86 @@ VDDH.
    * - LB
      - VDDH
      - drain of M6, trim DAC node
+
+opamp33_bias
+------------
+
+The bias block sinks IBIAS into the thin diode MB0 (gate and drain on IBIAS, the net VBN). The
+tail M0 is seven units of MB0, under the thick cascode M0C. MN0, one unit under MN0C, draws the
+current of the thick pmos diode MPD, whose gate VBPM feeds the thick pmos sources MP1, MP2 and MP3
+of the replica stacks. Every current is a ratio of IBIAS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - devices
+     - sets
+   * - VBC1
+     - MP1 into the thick diode MR0C (one unit of M0C, body on VSS) over the thin MR0, whose gate
+       is VBC1 and which works in triode
+     - the tail's Vds, 0.32 V at tt
+   * - VBC2
+     - MP2 into the thick diode MR3 (a third of M3, in its own p-well with the body on its source)
+       over the thin MR1 in triode, whose source is TAIL
+     - the pair's Vds above the tail, 0.30 V at tt, so VBC2 follows the common mode
+   * - VBNH
+     - MP3 into the thick diode MBH
+     - the gate of M10 (thirty units of MBH) and of MN4
+   * - VBP
+     - MN4 sinking from the thick diode MR7 (a third of M7, body on VDDH) under the thin MR5 in
+       triode, whose gate is VBP
+     - the mirror's Vsd, 0.30 V at tt
+
+The VBC2 stack's current enters the tail node, so M0 sinks the pair's 30 uA and the stack's
+5 uA. The protection devices that hold every cascode gate while IBIAS or VDDL is absent are not
+designed yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - domain
+     - use
+   * - IBIAS
+     - VDDH
+     - reference current in, gate and drain of MB0
+   * - TAIL
+     - VDDH
+     - tail node, drain of M0C and source of MR1
+   * - VBC2
+     - VDDH
+     - gate of M3/M4
+   * - VBP
+     - VDDH
+     - gate of M7/M8
+   * - VBNH
+     - VDDH
+     - gate of M10
+   * - VDDH
+     - 3.3 V
+     - sources of the thick pmos devices and MR5
+   * - VSS
+     - 0 V
+     - sources of the sinks
+
+opamp33_out
+-----------
+
+The second stage is the thick pmos common source M9 (gate on OUT1, body on VDDH) against the thick
+nmos sink M10 (gate on VBNH). Ports: OUT1, OUT, VBNH, VDDH, VSS.
+
+opamp33_comp
+------------
+
+CC (cap_mim_m3_1) runs from OUT to the node NC, and RZ (res_high_po, W = 1.41 um, body on VSS)
+from NC to OUT1. Ports: OUT1, OUT, VSS.
+
+opamp33
+-------
+
+The top cell joins opamp33_input, opamp33_load, opamp33_bias, opamp33_out and opamp33_comp. Its
+ports are INP, INN, OUT, IBIAS, VDDH and VSS. VDDL and TRIM[4:0] come with the trim DAC.
 
 Guard rings
 -----------

@@ -42,8 +42,12 @@ First review
      - high
      - VBC2 follows the tail through a replica level shift, and VBC1 and VBP come from replica
        stacks at the shielded device's current density and body bias.
-     - Common-mode sweep from 1.3 V to 1.9 V at ss_hot 3.0 V, ff_cold 3.6 V and tt 3.6 V, printing
-       Vds − Vdsat of M0, M1/M2 and M5/M6 and the loop figures. Not run yet.
+     - The sizing writes Vds − Vdsat of M0, M0C, M1/M2, M3/M4, M5/M6 and M7/M8 at the three corners
+       and at both ends of the common-mode range, and holds each at 0.1 V or more
+       (``tests/test_sizing.py``). ``tests/test_agreement.py`` compares the same figures with
+       ngspice's operating point at the three corners and holds them there too. The smallest
+       predicted figure at VDDH/2 is 0.135 V (M0, ff_cold). The common-mode sweep with the loop
+       figures at ss_hot 3.0 V, ff_cold 3.6 V and tt 3.6 V waits for the loop bench.
    * - R4
      - With a fixed VBC2, an input at a rail drives the pair's Vgd to 1.99 V (tt, 3.3 V) and
        2.31 V (ff_cold, 3.6 V), and a stress bench with the inputs at VDDH/2 would not see it.
@@ -83,15 +87,20 @@ First review
      - No upper bound on the phase margin. The target is at least 65 degrees after extraction.
        The fault scales only CC's value and keeps RZ, and an uncaught fault is listed, never
        designed for.
-     - Loop bench with CC and with CC/4 at the three corners, compared with a two-pole hand model
-       in a unit test. Not run yet.
+     - The sizing's targets hold the phase margin at 65 degrees or more and set no ceiling
+       (``tests/test_sizing.py``). The loop model of the sizing is compared with a hand calculation
+       (ugf 15.9 MHz, PM 83.7 degrees, and 5.7 degrees less without RZ) in
+       ``tests/test_sizing.py``. The loop bench with CC and CC/4 waits for the loop bench.
    * - R9
      - A 20/1 pair at 10 uA a side can't meet the noise stretch rows: about 282 nV/rtHz at
        1 kHz (row 150) and 23 to 28 nV/rtHz at 1 MHz (row 20).
      - low
      - The tail rises to 30 uA and the pair's area to about three times. Rows still out of reach
        are printed as unmet with the best figure.
-     - Noise bench at ss_hot with the pair-alone hand figure as the check. Not run yet.
+     - The sizing chooses the pair from the noise rows at ss_hot and states what it gives up: it
+       predicts 200 nV/rtHz at 1 kHz and 23.5 nV/rtHz at 1 MHz, because the pair's area is bounded
+       by its own right-half-plane zero (see below) and the mirror adds about as much white noise as
+       the pair. The noise bench with the pair-alone hand figure waits for the noise bench.
    * - R10
      - Five full rebuilds for the faults would pass the CI time limit.
      - medium
@@ -173,9 +182,55 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        held at common modes of 1.3 V and 1.9 V.
      - Held for the plan: at ss, 3.0 V, 1.9 V with the bodies on VSS, VBC2 must be
        3.05 V (−40 C) and 3.06 V (125 C). With the bodies on their sources it is 2.63 V and
-       2.60 V, leaving 0.37 V and 0.40 V. M3 keeps only 0.08 V above Vdsat at −40 C, because M5's
-       Vsg of 1.22 V puts MIR at 1.78 V. The rows ``*_cm_range`` in signoff/opamp33.toml are
-       pending until the benches exist.
+       2.60 V, leaving 0.37 V and 0.40 V. The sized design carries this point as the check point
+       ss_cold of ``designs/opamp33.toml``: the mirror takes the shortest allowed length at high
+       gm/ID for the least Vsg, and the sizing predicts 0.41 V above Vdsat for M3 there (the
+       hand-sized first stage had 0.08 V). ``tests/test_agreement.py`` runs ngspice's operating point
+       at the same point and holds M0, M1/M2, M3/M4 and M5/M6 at 0.1 V or more. The rows
+       ``*_cm_range`` in signoff/opamp33.toml stay pending until the benches exist.
 
 Budgets that the first review recomputed and found closed are kept in the plan's budget table and
 are checked again by the benches as they are written.
+
+Findings of the sizing
+----------------------
+
+These were found while the sizing was compared with ngspice (``python3 -m kurstack agree``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The kit's cards give the drain 40 % of the channel charge (xpart = 0), so a long pair has a
+       drain-gate transcapacitance of about a third of its gate capacitance. Current through it
+       reaches OUT1 through the cascode and makes a right-half-plane zero at gm1/Cdg. With the
+       pair at L = 4 um, chosen for the 1 kHz noise row, the zero sat near 80 MHz, and the loop in
+       ngspice had 72.5 degrees at tt and 65.7 degrees at ff_cold where the two-pole model
+       promised 86 and 84.
+     - high
+     - The loop model carries the zero and the pole of the node under the cascode. The pair is
+       chosen so that CC is at least six times its drain-gate transcapacitance
+       (``feedforward_ratio``), which shortens it to L = 2 um and gives up part of the 1 kHz noise
+       row.
+     - ``kurstack agree`` and ``tests/test_agreement.py``: the loop in ngspice against the
+       prediction at tt, within 3 dB, 15 % and 5 degrees.
+   * - S2
+     - The kit's devices change their current and gds per um with finger width. A 4 um finger
+       of nfet_g5v0d10v5 has 25 % more gds per um than a 5 um one, and a 0.9 um thin finger
+       carries 14 % less current per um than a wide one.
+     - medium
+     - Every finger is drawn at the tables' 5 um, and the thin triode devices of the replica stacks,
+       which need less than 2 um, are looked up in tables swept at 1 um.
+     - ``tests/test_agreement.py`` at every corner.
+   * - S3
+     - The model library gives about a third of the saturation current that the kit's e-test
+       tables list for the thick devices (IDSNS50H, IDSPS50H) at every corner.
+     - low
+     - None in the design, which uses the model. The figures stay listed with both values.
+     - ``tests/test_etest.py`` with ``tests/cases/etest_misses.toml``.

@@ -68,7 +68,11 @@ The sizing solves opamp33 in this order:
    the mirror's Vsg sets the headroom of M3/M4 at the top of the common-mode range.
 2. The pair M1/M2 is chosen from its allowed lengths and gm/ID at the noise corner so that the
    input-referred noise of pair and mirror meets the 1 kHz and 1 MHz targets, or else comes
-   closest to them. The figure that stays out of reach is written as a note.
+   closest to them, among the choices whose drain-gate transcapacitance stays under a sixth of
+   CC (``feedforward_ratio``). The kit's cards give the drain 40 % of the channel charge, so a
+   long pair feeds its input to OUT1 through that capacitance and makes a right-half-plane zero
+   at CC/Cdg times the unity-gain frequency, at every corner alike. The figure that stays out of
+   reach is written as a note.
 3. CC is set so that gm1 at the noise corner gives the design's unity-gain frequency with the MIM
    capacitor at its high corner.
 4. The bias units (the IBIAS reference, the thick pmos mirror, the thick nmos unit of VBNH) are
@@ -133,48 +137,34 @@ the load cell draws at most two fingers a cascode.
 Predicted figures
 -----------------
 
-From ``make size`` on the chip machine on 2026-12-22 (``build/opamp33/sizing.json``):
+From ``make size`` on the chip machine on 2026-12-22 (``build/opamp33/sizing.json``), at VDDH/2:
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)", "swing (Vpp)", "supply (uA)", "noise 1 kHz (nV/rtHz)", "noise 1 MHz (nV/rtHz)"
 
-   * - corner
-     - DC gain (dB)
-     - UGF (MHz)
-     - PM (deg)
-     - swing (Vpp)
-     - supply (uA)
-     - noise 1 kHz (nV/rtHz)
-     - noise 1 MHz (nV/rtHz)
-   * - tt
-     - 108.3
-     - 20.1
-     - 85.9
-     - 3.08
-     - 215.5
-     - 123
-     - 18.8
-   * - ss_hot
-     - 104.3
-     - 14.7
-     - 86.3
-     - 2.71
-     - 217.1
-     - 138
-     - 22.1
-   * - ff_cold
-     - 109.9
-     - 26.6
-     - 84.2
-     - 3.42
-     - 215.1
-     - 108
-     - 15.2
+   "tt", "107.0", "20.6", "80.5", "3.07", "215.5", "169", "19.8"
+   "ss_hot", "103.2", "14.7", "82.0", "2.70", "217.1", "200", "23.5"
+   "ff_cold", "108.6", "27.2", "77.7", "3.41", "215.1", "155", "16.3"
 
-The 1 MHz noise row (20 nV/rtHz, a stretch row) is given up at ss_hot. The mirror carries the
-same current as the pair at a gm/ID near the pair's, so it adds about as much white noise as the
-pair. A lower gm/ID in the mirror would cut that share but raise its Vsg, and at ss, -40 C,
-VDDH = 3.0 V and a common mode of 1.9 V the mirror's Vsg already leaves M3 only 0.39 V.
+Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
+on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and
+the loop in ngspice had 65.7 degrees at ff_cold. The mirror carries the pair's current at a gm/ID
+near the pair's, so it adds about as much white noise as the pair. A lower gm/ID in the mirror
+would cut that share but raise its Vsg, and at ss, -40 C, VDDH = 3.0 V and a common mode of 1.9 V
+the mirror's Vsg already leaves M3 only 0.41 V.
+
+opamp18
+-------
+
+``designs/opamp18.toml`` sizes the comparison design with the same tables: thin devices only on
+1.8 V (corners in ``designs/opamp18.corners.toml``, the specification's processes and
+temperatures with 1.62 V to 1.98 V), a simple nmos pair in its own p-well with the body on the
+tail, a pmos mirror, a pmos common source and an nmos sink, about the same 215 uA and the same
+2 pF load. Its common-mode range is 0.8 V to 0.95 V, where every device keeps 0.1 V above Vdsat,
+and its gain margin is 5 dB, because no length takes the gain much past 76 dB at ss_hot. It
+predicts 79 dB to 82 dB, 15 MHz to 29 MHz, 65 to 72 degrees and a swing of 1.2 Vpp to 1.6 Vpp,
+which misses the 2.0 Vpp row, as the comparison expects. doc/comparison.rst will set the two
+designs side by side once the benches exist.
 
 Agreement with ngspice
 ----------------------
@@ -186,8 +176,13 @@ gds within 30 % and Vgs within 25 mV. ``tests/test_agreement.py`` holds these to
 opamp33 and opamp18, and a figure outside them is listed in ``signoff/pending`` with both values.
 The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not compared.
 
+The same command breaks the follower's loop in ngspice (1 GH from OUT to INN, driven at INN
+through 1 F, with the 2 pF load) and sets the loop figures beside the sizing's. The test holds
+them at tt within 3 dB, 15 % and 5 degrees.
+
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-22. Each cell gives the predicted and the ngspice figure.
+machine on 2026-12-22. Each cell gives the predicted and the ngspice figure. No figure is outside
+its tolerance at any corner or check point, for either design.
 
 opamp33
 ~~~~~~~

@@ -1,4 +1,5 @@
 import importlib
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -84,11 +85,36 @@ def compare(sizes_path, run_root, workers=None):
     return rows, headroom
 
 
+def loop_check(sizes_path, corner, run_dir):
+    """DC gain, unity-gain frequency and phase margin of the follower's loop in ngspice, the loop
+    held closed at DC by 1 GH from OUT to INN and driven at INN through 1 F, with the 2 pF load."""
+    sizes = load_sizes(sizes_path)
+    topology = sizes["topology"]
+    _, supply = FOLLOWER[topology]
+    folder = Path(sizes_path).parent
+    design = read_toml(sizes["design"], "design file")
+    lines = [f"* loop gain of {topology}, corner {corner.name}", ngspice.header(corner).rstrip()]
+    lines += [f".include {(folder / f'{cell}.spice').resolve()}" for cell in CELLS[topology]]
+    lines += [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {corner.vdd / 2}",
+              f"ibias {supply} IBIAS {design['budget']['ibias_ua']}u",
+              f"xdut INP INN OUT IBIAS {supply} VSS {topology}", f"cload OUT 0 {design['load']['cl_pf']}p",
+              "lbreak OUT INN 1e9", "cdrive INN DRIVE 1", "vdrive DRIVE 0 0 ac 1",
+              ".control", "ac dec 50 1 1e10", "let loop = -v(out) / v(inn)", "let magnitude = abs(loop)",
+              "let phase = 180 / pi * cph(loop)", "meas ac ugf when magnitude=1 fall=1",
+              "meas ac gain find magnitude at=10", "meas ac crossing find phase when magnitude=1 fall=1",
+              "meas ac start find phase at=10", ".endc", ".end", ""]
+    values = ngspice.printed(ngspice.run("\n".join(lines), run_dir))
+    try:
+        return {"dc_gain_db": 20 * math.log10(values["gain"]), "ugf_mhz": values["ugf"] / 1e6,
+                "pm_deg": 180 + values["crossing"] - values["start"]}
+    except (KeyError, ValueError) as error:
+        raise DesignError(f"{run_dir}: the loop measures failed ({error})") from error
+
+
 def table(rows, headroom):
-    """The comparison as a reStructuredText list table, one row a device and point."""
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    header = ["point", "device", "id (uA)", "gm (uS)", "gds (uS)", "vgs (V)", "vds - vdsat (V)"]
-    lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(header)]
+    """The comparison as a reStructuredText table, one row a device and point."""
+    lines = [".. csv-table::",
+             '   :header: "point", "device", "id (uA)", "gm (uS)", "gds (uS)", "vgs (V)", "vds - vdsat (V)"', ""]
     merged = {}
     for point, device, key, p, s, error, within in rows:
         scale = 1 if key == "vgs" else 1e6
@@ -98,5 +124,5 @@ def table(rows, headroom):
         merged[(point, device)]["headroom"] = f"{p:.3f} / {s:.3f}"
     for (point, device), cells in merged.items():
         values = [point, device] + [cells[key] for key in ("id", "gm", "gds", "vgs", "headroom")]
-        lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(values)]
+        lines.append("   " + ", ".join(f'"{value}"' for value in values))
     return "\n".join(lines) + "\n"

@@ -16,6 +16,15 @@ def command_size(args):
     from .sizing import size_design
 
     target, result = size_design(args.design, args.out)
+    for name, entry in result["corners"].items():
+        figures = entry.get("block", {})
+        if figures:
+            print(f"{name:8} " + "  ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+        print(f"{name:8} Vds - Vdsat at {entry['vcm']:g} V: "
+              + "  ".join(f"{label} {value:.3f}" for label, value in entry["headroom"].items()))
+        for vcm, edge in entry.get("cm_range", {}).items():
+            print(f"{name:8} Vds - Vdsat at {vcm} V: "
+                  + "  ".join(f"{label} {value:.3f}" for label, value in edge["headroom"].items()))
     for note in result["notes"]:
         print(f"note: {note}")
     print(f"wrote {target}")
@@ -56,13 +65,22 @@ def command_devices(args):
 def command_agree(args):
     from pathlib import Path
 
-    from .agreement import compare, table
+    from .agreement import compare, loop_check, points, table
 
     rows, headroom = compare(args.sizes, Path(args.out) / "runs")
+    sizes, runs = points(args.sizes)
+    loop = ["", ".. csv-table::", '   :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)"', ""]
+    for corner, _ in runs:
+        if "block" not in sizes["corners"][corner.name]:
+            continue
+        predicted = sizes["corners"][corner.name]["block"]
+        simulated = loop_check(args.sizes, corner, Path(args.out) / "runs" / f"loop-{corner.name}")
+        loop.append(f'   "{corner.name}", ' + ", ".join(
+            f'"{predicted[key]:.4g} / {simulated[key]:.4g}"' for key in ("dc_gain_db", "ugf_mhz", "pm_deg")))
     target = Path(args.out) / "agreement.rst"
     note = (f".. written by `python3 -m kurstack agree {args.sizes}`: predicted / ngspice, "
             f"each device's figures summed over its fingers\n\n")
-    target.write_text(note + table(rows, headroom))
+    target.write_text(note + table(rows, headroom) + "\n".join(loop) + "\n")
     for point, device, key, predicted, simulated, error, within in rows:
         if not within:
             print(f"miss: {point} {device} {key} predicted {predicted:.4g} simulated {simulated:.4g}")

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from kurstack.agreement import compare
+from kurstack.agreement import compare, loop_check, points
 
 from conftest import ROOT
 
@@ -54,3 +54,16 @@ def test_headroom_in_ngspice(agreement):
     for point, device, predicted, simulated in headroom:
         if device in SHIELDED[topology]:
             assert simulated >= 0.1, f"{point} {device}: Vds - Vdsat is {simulated:.3f} V in ngspice"
+
+
+@pytest.mark.parametrize("topology", ["opamp33", "opamp18"])
+def test_loop_at_tt(request, topology, tmp_path):
+    sizes = request.getfixturevalue(f"sizes{topology[-2:]}")
+    _, runs = points(sizes)
+    corner = next(corner for corner, _ in runs if corner.name == "tt")
+    predicted = json.loads(sizes.read_text())["corners"]["tt"]["block"]
+    simulated = loop_check(sizes, corner, tmp_path)
+    print(f"{topology} tt: predicted {predicted}, ngspice {simulated}")
+    assert predicted["dc_gain_db"] == pytest.approx(simulated["dc_gain_db"], abs=3)
+    assert predicted["ugf_mhz"] == pytest.approx(simulated["ugf_mhz"], rel=0.15)
+    assert predicted["pm_deg"] == pytest.approx(simulated["pm_deg"], abs=5)
