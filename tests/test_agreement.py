@@ -67,3 +67,11 @@ def test_loop_at_tt(request, topology, tmp_path):
     assert predicted["dc_gain_db"] == pytest.approx(simulated["dc_gain_db"], abs=3)
     assert predicted["ugf_mhz"] == pytest.approx(simulated["ugf_mhz"], rel=0.15)
     assert predicted["pm_deg"] == pytest.approx(simulated["pm_deg"], abs=5)
+
+
+def test_headroom_agrees_with_ngspice(agreement):
+    # the group's figures describe the devices on the diode side of each matched pair
+    topology, _, _, headroom = agreement
+    for point, device, predicted, simulated in headroom:
+        if device in ("M0", "M1", "M3", "M5"):
+            assert predicted == pytest.approx(simulated, abs=0.03), f"{topology} {point} {device}"

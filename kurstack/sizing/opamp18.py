@@ -4,7 +4,7 @@ import numpy as np
 
 from ..design import DesignError
 from . import core
-from .core import comp_cell, passives
+from .core import comp_cell, extreme, passives, rz_length
 from .core import predict as core_predict
 from .core import choice, lengths, Device, Group, input_noise, loop_figures, quantize, root, table_for
 
@@ -180,13 +180,13 @@ def size(design, tables, corners):
                 steps.append(dict(steps[-1], **{name: choices[name][rank]}))
     for pick in steps:
         groups = size_widths(design, tables, corners, design_corner, budget, pick)
-        worst = min(solved(groups, tables, corner, design, vcm).loop()["dc_gain_db"]
-                    for corner in corners for vcm in [corner.vdd / 2] + list(design["supply"]["vcm"]))
-        if worst >= needed:
+        gains = {f"{corner.name} at {vcm:g} V": solved(groups, tables, corner, design, vcm).loop()["dc_gain_db"]
+                 for corner in corners for vcm in [corner.vdd / 2] + list(design["supply"]["vcm"])}
+        where, lowest = extreme(gains)
+        if lowest >= needed:
             break
     else:
-        notes.append(f"gain: the longest lengths give {worst:.1f} dB at the worst corner, short of {needed:g} dB "
-                     f"with margin")
+        notes.append(f"gain: the longest lengths give {lowest:.1f} dB at {where}, short of {needed:g} dB with margin")
 
     # CC again from the pair as solved at the noise corner, with its tail as M0 delivers it
     noise_corner = by_name[design["noise_corner"]]
@@ -197,10 +197,10 @@ def size(design, tables, corners):
     circuits = {corner.name: solved(groups, tables, corner, design, corner.vdd / 2) for corner in corners}
     circuit = circuits[design_corner.name]
     cc, _, c1, cl, _ = circuit.capacitances()
-    kit, width = design["passives"], design["comp"]["resistor_w"]
+    kit = design["passives"]
     value = (1 + (cl + c1) / cc) / circuit.point["driver"]["gm"]
-    head = kit["poly_head_ohm_um"] / (width + 0.1558)
-    design["comp_sizes"]["rz_l"] = max(round((value - head) / kit["poly_ohm_sq"] * width - 0.247, 2), 0.5)
+    design["comp_sizes"]["rz_l"] = rz_length(value, design["comp"]["resistor_w"], kit["poly_ohm_sq"],
+                                             kit["poly_head_ohm_um"])
     for _ in range(20):
         loops = {name: each.loop() for name, each in circuits.items()}
         if min(figures["pm_deg"] for figures in loops.values()) >= targets["phase_margin_deg"]:

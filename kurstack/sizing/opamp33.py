@@ -382,6 +382,14 @@ def size(design, tables, corners):
     value = (1 + (cl + c1) / cc) / gm9
     design["comp_sizes"]["rz_l"] = rz_length(value, design["comp"]["resistor_w"], kit["poly_ohm_sq"],
                                              kit["poly_head_ohm_um"])
+
+    # swing and loop, which the steps above do not choose, are checked at every corner
+    for corner in corners:
+        circuit = solved(groups, tables, corner, design, corner.vdd / 2)
+        figures = dict(circuit.loop(), swing_vpp=circuit.swing(targets.get("swing_load_kohm", 100.0)))
+        for key, target in (("swing_vpp", "swing_vpp"), ("ugf_mhz", "ugf_mhz"), ("pm_deg", "phase_margin_deg")):
+            if figures[key] < targets[target]:
+                notes.append(f"{key}: {figures[key]:.3g} at {corner.name}, short of {targets[target]:g}")
     return groups, notes
 
 
