@@ -106,8 +106,9 @@ First review
      - medium
      - Make targets for each stage, used as the faults' builds (``make layout CELL=...`` remakes
        one cell's layout).
-     - ``.ci/run`` timed on two cores and recorded in the README: 17 s with the two drawn
-       cells and one fault. The timing must be taken again as each fault is added.
+     - ``.ci/run`` timed on two cores and recorded in the README: 5 minutes with the device sweeps,
+       the sizing of both designs, the two drawn cells and one fault. The timing must be taken again
+       as each fault is added.
    * - R11
      - ``reset`` in ngspice 45 draws new kit mismatch, so a code search that resets between
        codes trims a different sample at every step.

@@ -1,11 +1,10 @@
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import DesignError
+from .design import DesignError, read_toml
 
 
 class SimulationError(DesignError):
@@ -62,13 +61,7 @@ def model_library(kit=KIT):
 
 
 def load_corners(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"corner file not found: {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
+    table = read_toml(path, "corner file")
     corners = []
     for entry in table.get("corner", []):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
@@ -87,13 +80,7 @@ def sweep_corners(design_paths):
         raise DesignError("no design file names the corners to sweep")
     found = {}
     for path in design_paths:
-        path = Path(path)
-        if not path.is_file():
-            raise DesignError(f"design file not found: {path}")
-        try:
-            design = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise DesignError(f"{path}: {error}") from error
+        design = read_toml(path, "design file")
         if "corners" not in design:
             raise DesignError(f"{path}: no corners file")
         for corner in load_corners(design["corners"]) + checks(design):

@@ -323,39 +323,27 @@ def size(design, tables, corners):
     side = round(math.sqrt(cc_high / (kit["mim_high_ff_um2"] * 1e-15)) - kit["mim_high_edge_um"], 2)
     design["comp_sizes"] = {"cc_w": side, "cc_l": side, "rz_w": design["comp"]["resistor_w"], "rz_l": 1.0}
 
-    # bias units
-    entry = choice(design, "reference")
-    table = tables(entry["model"], design_corner.name)
-    length = lengths(entry)[0]
-    vgs_guess = 0.7
-    width = table.width_for(budget.ref, entry["gm_id"], vgs_guess, 0.0, length)
-    w, fingers = quantize(width, entry["w_max"])
-    unit = group("reference", entry, w, length, fingers)
-    groups["reference"] = unit
-    groups["tail"] = copy("tail", unit, units=round(budget.tail / budget.ref))
-    groups["sink"] = copy("sink", unit)
+    # bias units, each at the stack current, and the devices that repeat them
+    def unit(name, group_name, vds, vsb):
+        entry = choice(design, name)
+        length = lengths(entry)[0]
+        width = tables(entry["model"], design_corner.name).width_for(budget.ref, entry["gm_id"], vds, vsb, length)
+        w, fingers = quantize(width, entry["w_max"])
+        groups[group_name] = group(group_name, entry, w, length, fingers)
+        return groups[group_name]
 
-    entry = choice(design, "tail_cascode")
-    table = tables(entry["model"], design_corner.name)
-    length = lengths(entry)[0]
-    width = table.width_for(budget.ref, entry["gm_id"], 0.5, triode_vds["vbc1_triode"], length)
-    w, fingers = quantize(width, entry["w_max"])
-    unit = group("vbc1_cascode", entry, w, length, fingers)
-    groups["vbc1_cascode"] = unit
-    groups["tail_cascode"] = copy("tail_cascode", unit, units=round(budget.tail / budget.ref))
-    groups["sink_cascode"] = copy("sink_cascode", unit)
-
-    entry = choice(design, "pmos_unit")
-    table = tables(entry["model"], design_corner.name)
-    length = lengths(entry)[0]
-    width = table.width_for(budget.ref, entry["gm_id"], 1.0, 0.0, length)
-    w, fingers = quantize(width, entry["w_max"])
-    unit = group("pmos_diode", entry, w, length, fingers)
-    groups["pmos_diode"] = unit
+    tail_units = round(budget.tail / budget.ref)
+    reference = unit("reference", "reference", 0.7, 0.0)
+    groups["tail"] = copy("tail", reference, units=tail_units)
+    groups["sink"] = copy("sink", reference)
+    cascode = unit("tail_cascode", "vbc1_cascode", 0.5, triode_vds["vbc1_triode"])
+    groups["tail_cascode"] = copy("tail_cascode", cascode, units=tail_units)
+    groups["sink_cascode"] = copy("sink_cascode", cascode)
+    pmos = unit("pmos_unit", "pmos_diode", 1.0, 0.0)
     for name in ("vbc1_source", "vbc2_source", "vbnh_source"):
-        groups[name] = copy(name, unit)
-    groups["clamp"] = group("clamp", choice(design, "clamp"), choice(design, "clamp")["w"], choice(design, "clamp")["l"],
-                            choice(design, "clamp")["fingers"])
+        groups[name] = copy(name, pmos)
+    clamp = choice(design, "clamp")
+    groups["clamp"] = group("clamp", clamp, clamp["w"], clamp["l"], clamp["fingers"])
 
     # lengths from the gain: cascodes, second stage and its mirror grow together
     gain_lengths = {name: lengths(choice(design, name)) for name in ("cascode", "load_cascode", "driver", "nmos_unit")}

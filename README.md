@@ -67,12 +67,17 @@ sign-off reports are written under build/.
 
 ## Run times
 
-Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from a fresh clone with an empty
-HOME. The runs differ by a few seconds from one run to the next. The two-core figures were taken with the run held to cores 0 and 1 by `taskset -c 0,1`.
+Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from fresh clones of commit d3fcd8a
+with an empty HOME. The two-core figures were taken with the run held to two cores by
+`taskset -c 0,1` (the make stages on cores 2 and 3, each stage after the one before). The runs
+differ by a few seconds from one run to the next.
 
 | run | cores | wall time |
 |---|---|---|
-| `bash .ci/run` (39 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 8 | 15 s |
-| `bash .ci/run`, the same | 2 | 17 s |
-| `make` (the same flow without the tests) | 8 | 17 s |
+| `bash .ci/run` (sweeps, sizing, 84 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 0 s |
+| `bash .ci/run`, the same | 8 | 2 min 42 s |
+| `make devices` (112 ngspice sweeps) | 2 | 2 min 44 s |
+| `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | 44 s |
+| `make test` after the sweeps and sizing (pytest, with 12 e-test runs, 7 operating points and 2 loop runs in ngspice) | 2 | 68 s |
+| `make layout guardring signoff` | 2 | 12 s |
 | `make -j2 -C studies/second_review` (five ngspice decks) | 2 | 22 s |
