@@ -118,12 +118,15 @@ of the replica stacks. Every current is a ratio of IBIAS.
      - MP3 into the thick diode MBH
      - the gate of M10 (thirty units of MBH) and of MN4
    * - VBP
-     - MN4 sinking from the thick diode MR7 (a third of M7, body on VDDH) under the thin MR5 in
+     - MN4 sinking from the thick diode MR7 (one finger of M7, body on VDDH) under the thin MR5 in
        triode, whose gate is VBP
      - the mirror's Vsd, 0.30 V at tt
 
 The VBC2 stack's current enters the tail node, so M0 sinks the pair's 30 uA and the stack's
-5 uA. The protection devices that hold every cascode gate while IBIAS or VDDL is absent are not
+5 uA. MR7 is one finger against M7's two, because the load cell draws at most two fingers a
+cascode, so it runs at two thirds of M7's current density and M5/M6 sit about 20 mV closer to
+their Vdsat than MR5. The sizing solves the stack with the drawn sizes, so its figures include
+this. The protection devices that hold every cascode gate while IBIAS or VDDL is absent are not
 designed yet.
 
 .. list-table::

@@ -82,7 +82,7 @@ The sizing solves opamp33 in this order:
    M9 is wide enough for its gm/ID and for a second pole that gives the phase margin target
    without help from RZ, at every corner. The phase margin has no upper bound.
 6. The replica stacks copy the devices that they bias: MR0C is one unit of M0C, MR3 a third of
-   M3, MR7 a third of M7. Each stack's thin foot device (MR0, MR1, MR5) is sized in triode to
+   M3, and MR7 the nearest whole number of M7's fingers to a third (one of two). Each stack's thin foot device (MR0, MR1, MR5) is sized in triode to
    carry the stack current at the Vds that the design file asks of the tail, the pair and the
    mirror.
 7. RZ is set so that the zero sits on the second pole at the design corner.
@@ -172,7 +172,8 @@ Agreement with ngspice
 ``kurstack agree`` runs ngspice's operating point on the rendered top schematic in a unity-gain
 follower (INP at VDDH/2, or at the check point's common mode), one ngspice process a corner, and
 compares every device with the sizing. A device's current must agree within 5 %, gm within 10 %,
-gds within 30 % and Vgs within 25 mV. ``tests/test_agreement.py`` holds these tolerances for
+gds within 30 % and Vgs within 25 mV, and the block's supply current (the supply source, which
+also feeds IBIAS) within 5 %. ``tests/test_agreement.py`` holds these tolerances for
 opamp33 and opamp18, and a figure outside them is listed in ``signoff/pending`` with both values.
 The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not compared.
 

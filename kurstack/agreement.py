@@ -48,7 +48,8 @@ def simulate(sizes_path, corner, vcm, run_dir):
     budget = read_toml(sizes["design"], "design file")["budget"]
     sources = [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {vcm}",
                f"ibias {supply} IBIAS {budget['ibias_ua']}u"]
-    return operating.operating_point(corner, netlists, topology, ports, sources, run_dir)
+    return operating.operating_point(corner, netlists, topology, ports, sources, run_dir,
+                                     {"supply_current": "-i(vsupply)"})
 
 
 def compare(sizes_path, run_root, workers=None):
@@ -68,7 +69,13 @@ def compare(sizes_path, run_root, workers=None):
         results = dict(pool.map(run, runs))
 
     rows, headroom = [], []
-    for name, (result, _) in results.items():
+    for name, (result, nodes) in results.items():
+        block = sizes["corners"][name].get("block")
+        if block:
+            simulated = nodes["supply_current"]
+            error = block["idd_ua"] * 1e-6 / simulated - 1
+            rows.append((name, "supply", "id", block["idd_ua"] * 1e-6, simulated, error,
+                         abs(error) <= TOLERANCE["id"]))
         predicted = sizes["corners"][name]["devices"]
         for group, (cell, _, label) in module.LAYOUT.items():
             if group in off:
@@ -123,6 +130,6 @@ def table(rows, headroom):
     for point, device, p, s in headroom:
         merged[(point, device)]["headroom"] = f"{p:.3f} / {s:.3f}"
     for (point, device), cells in merged.items():
-        values = [point, device] + [cells[key] for key in ("id", "gm", "gds", "vgs", "headroom")]
+        values = [point, device] + [cells.get(key, "") for key in ("id", "gm", "gds", "vgs", "headroom")]
         lines.append("   " + ", ".join(f'"{value}"' for value in values))
     return "\n".join(lines) + "\n"

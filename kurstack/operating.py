@@ -46,10 +46,13 @@ def bench(corner, netlists, top, ports, sources):
     return lines
 
 
-def operating_point(corner, netlists, top, ports, sources, run_dir):
-    """ngspice's .op of a top cell in a bench, every transistor's figures by instance."""
+def operating_point(corner, netlists, top, ports, sources, run_dir, probes=None):
+    """ngspice's .op of a top cell in a bench, every transistor's figures by instance, and the
+    node voltages with any probes ({name: expression}) among them."""
     devices = transistors(netlists, top)
     lines = bench(corner, netlists, top, ports, sources)
+    for name, expression in (probes or {}).items():
+        lines += [f"let {name} = {expression}", f"echo {name} = $&{name}"]
     for index, (path, _, _, _) in enumerate(devices):
         for parameter in PARAMETERS:
             lines.append(f"echo d{index}_{parameter} = $&@{path}[{parameter}]")

@@ -44,14 +44,28 @@ class Table:
             values = self.lookup.look_up(key, VGS=self.vgs_grid, VDS=vds, VSB=max(vsb, 0.0), L=length)
         return np.asarray(values, dtype=float)
 
+    def log_current(self, length, vds, vsb):
+        """log(ID) along the Vgs grid. Between swept Vsb the log is interpolated, because the
+        current moves exponentially with Vsb below threshold."""
+        grid = self.lookup["VSB"]
+        vsb = min(max(vsb, 0.0), float(grid[-1]))
+        upper = int(np.searchsorted(grid, vsb))
+        if upper == 0 or math.isclose(grid[upper], vsb):
+            return np.log(np.maximum(self.column("ID", length, vds, float(grid[upper])), 1e-18))
+        low, high = float(grid[upper - 1]), float(grid[upper])
+        weight = (vsb - low) / (high - low)
+        return ((1 - weight) * np.log(np.maximum(self.column("ID", length, vds, low), 1e-18))
+                + weight * np.log(np.maximum(self.column("ID", length, vds, high), 1e-18)))
+
     def current(self, vgs, vds, vsb, length, width):
         """Drain current at a gate voltage, interpolated in log(ID) along Vgs."""
-        column = np.maximum(self.column("ID", length, vds, vsb), 1e-18)
-        return float(np.exp(np.interp(vgs, self.vgs_grid, np.log(column)))) * width / self.width
+        self.check(length, vds, vsb)
+        return float(np.exp(np.interp(vgs, self.vgs_grid, self.log_current(length, vds, vsb)))) * width / self.width
 
     def vgs(self, current, vds, vsb, length, width):
         """Gate voltage that carries a drain current."""
-        column = np.maximum(self.column("ID", length, vds, vsb), 1e-18) * width / self.width
+        self.check(length, vds, vsb)
+        column = np.exp(self.log_current(length, vds, vsb)) * width / self.width
         if current <= 0 or current > column[-1]:
             raise DesignError(f"{self.path.name}: {current * 1e6:.3f} uA is out of reach of W = {width:g} um, "
                               f"L = {length:g} um at Vds = {vds:.3f} V")

@@ -74,7 +74,7 @@ differ by a few seconds from one run to the next.
 
 | run | cores | wall time |
 |---|---|---|
-| `bash .ci/run` (sweeps, sizing, 84 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 0 s |
+| `bash .ci/run` (sweeps, sizing, 84 tests at that commit, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 0 s |
 | `bash .ci/run`, the same | 8 | 2 min 42 s |
 | `make devices` (112 ngspice sweeps) | 2 | 2 min 44 s |
 | `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | 44 s |
