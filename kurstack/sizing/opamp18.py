@@ -4,9 +4,8 @@ import numpy as np
 
 from ..design import DesignError
 from . import core
-from .core import comp_cell, extreme, passives, rz_length
-from .core import predict as core_predict
-from .core import choice, lengths, Device, Group, input_noise, loop_figures, quantize, root, table_for
+from .core import (Device, Group, choice, comp_cell, extreme, input_noise, lengths, loop_figures, passives,
+                   quantize, root, rz_length, table_for)
 
 # group: cell, name in the cell's template, label
 LAYOUT = {
@@ -270,4 +269,4 @@ def size_widths(design, tables, corners, design_corner, budget, pick):
 
 
 def predict(groups, tables, corners, checks, design):
-    return core_predict(lambda corner, vcm: solved(groups, tables, corner, design, vcm), corners, checks, design)
+    return core.predict(lambda corner, vcm: solved(groups, tables, corner, design, vcm), corners, checks, design)

@@ -4,9 +4,8 @@ import numpy as np
 
 from ..design import DesignError
 from . import core
-from .core import comp_cell, passives, rz_length
-from .core import predict as core_predict
-from .core import choice, lengths, Device, Group, input_noise, loop_figures, quantize, root, table_for, extreme
+from .core import (Device, Group, choice, comp_cell, extreme, input_noise, lengths, loop_figures, passives,
+                   quantize, root, rz_length, table_for)
 
 # group: cell, name in the cell's template, label
 LAYOUT = {
@@ -26,10 +25,6 @@ LAYOUT = {
 
 # groups that conduct only in an overload; their current is leakage and is not sized
 OFF = ("clamp",)
-
-# groups with two matched devices (M1 and M2, and so on); figures are those of one device
-PAIRED = ("pair", "cascode", "mirror", "load_cascode", "clamp")
-
 
 class Budget:
     def __init__(self, design):
@@ -210,28 +205,28 @@ class Circuit(core.Circuit):
         cmir = 2 * p["mirror"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
         return cc, rz, c1, cl, cmir
 
-    def loop(self, cc=None):
+    def output_conductance(self):
+        """Conductance at OUT1: the cascoded pair's side and the cascoded mirror's side."""
         p = self.point
-        cc_value, rz, c1, cl, cmir = self.capacitances()
-        first = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
+        pair = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
         load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
                                                                 + p["load_cascode"]["gds"])
+        return pair + load
+
+    def loop(self):
+        p = self.point
+        cc, rz, c1, cl, cmir = self.capacitances()
         wiring = self.design["load"]["wiring_ff"] * 1e-15
         under_cascode = p["pair"]["cdd"] + p["cascode"]["cgs"] + wiring
-        return loop_figures(gm1=p["pair"]["gm"], go1=first + load, gm2=p["driver"]["gm"],
-                            go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl,
-                            cc=cc if cc is not None else cc_value, rz=rz, mirror_pole=p["mirror"]["gm"] / cmir,
-                            feedforward=p["pair"]["cdg"],
+        return loop_figures(gm1=p["pair"]["gm"], go1=self.output_conductance(), gm2=p["driver"]["gm"],
+                            go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl, cc=cc, rz=rz,
+                            mirror_pole=p["mirror"]["gm"] / cmir, feedforward=p["pair"]["cdg"],
                             cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode)
 
     def swing(self, load_kohm):
         """Output span over which the open-loop gain, with the swing bench's feedback resistor as a
         load, stays at or above the gain row."""
-        p = self.point
-        first = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
-        load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
-                                                                + p["load_cascode"]["gds"])
-        gain1 = p["pair"]["gm"] / (first + load)
+        gain1 = self.point["pair"]["gm"] / self.output_conductance()
         target = 10 ** (self.design["targets"]["dc_gain_db"] / 20)
         inside = []
         vbnh = self.nodes["VBNH"]
@@ -466,7 +461,7 @@ def size_triodes(design, tables, corner, budget, groups, triode_vds):
 
 
 def predict(groups, tables, corners, checks, design):
-    return core_predict(lambda corner, vcm: solved(groups, tables, corner, design, vcm), corners, checks, design)
+    return core.predict(lambda corner, vcm: solved(groups, tables, corner, design, vcm), corners, checks, design)
 
 
 def solved(groups, tables, corner, design, vcm):
