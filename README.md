@@ -70,15 +70,16 @@ sign-off reports are written under build/.
 
 ## Run times
 
-Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from fresh clones of commit d3fcd8a
-with an empty HOME. The two-core figures were taken with the run held to two cores by
-`taskset -c 0,1` (the make stages on cores 2 and 3, each stage after the one before). The runs
-differ by a few seconds from one run to the next.
+Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from fresh clones with an empty
+HOME: the two-core `.ci/run` at commit 85f573a, the other rows at commit d3fcd8a, whose code differs
+from it only in the sizing's interpolation across Vsb and in ten more tests. The two-core figures
+were taken with the run held to two cores by `taskset` (the make stages one after the other). The
+runs differ by a few seconds from one run to the next.
 
 | run | cores | wall time |
 |---|---|---|
-| `bash .ci/run` (sweeps, sizing, 84 tests at that commit, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 0 s |
-| `bash .ci/run`, the same | 8 | 2 min 42 s |
+| `bash .ci/run` (sweeps, sizing, 94 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 24 s |
+| `bash .ci/run` at d3fcd8a (84 tests) | 8 | 2 min 42 s |
 | `make devices` (112 ngspice sweeps) | 2 | 2 min 44 s |
 | `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | 44 s |
 | `make test` after the sweeps and sizing (pytest, with 12 e-test runs, 7 operating points and 2 loop runs in ngspice) | 2 | 68 s |
