@@ -71,8 +71,10 @@ sign-off reports are written under build/.
 ## Run times
 
 Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from fresh clones with an empty
-HOME: the two-core `.ci/run` at commit 85f573a, the other rows at commit d3fcd8a, whose code differs
-from it only in the sizing's interpolation across Vsb and in ten more tests. The two-core figures
+HOME: the two-core `.ci/run` at commit 85f573a, the studies row at commit e9e337c, and the other
+rows at commit d3fcd8a, whose code differs from 85f573a in the sizing's interpolation across Vsb,
+the supply-current comparison, two refactorings that leave the sizing unchanged, and ten more
+tests. The two-core figures
 were taken with the run held to two cores by `taskset` (the make stages one after the other). The
 runs differ by a few seconds from one run to the next.
 
