@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -22,3 +23,18 @@ def sizes33():
 def sizes18():
     built("build/opamp18/opamp18.spice")
     return built("build/opamp18/sizing.json")
+
+
+def netlist_devices(text):
+    """Nets, models, lengths and total width of every transistor label of a rendered cell."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"X(\w+?)_\d+ (.+) (sky130_fd_pr__\w+) W=(\S+) L=(\S+) nf=1$", line)
+        if match:
+            label, nets, model, w, l = match.groups()
+            entry = found.setdefault(label, {"nets": set(), "model": set(), "l": set(), "width": 0.0})
+            entry["nets"].add(nets)
+            entry["model"].add(model)
+            entry["l"].add(float(l))
+            entry["width"] += float(w)
+    return found

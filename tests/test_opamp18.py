@@ -2,13 +2,13 @@ import json
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from kurstack.sizing.opamp18 import LAYOUT
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, netlist_devices
+
 DESIGN = ROOT / "designs" / "opamp18.toml"
 STAMP = ROOT / "build" / "gm_id" / "tables.stamp"
 THIN = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
@@ -18,21 +18,6 @@ PORTS = "INP INN OUT IBIAS VDD VSS"
 def kurstack(*args):
     return subprocess.run([sys.executable, "-m", "kurstack", *args], cwd=ROOT, capture_output=True, text=True,
                           timeout=600)
-
-
-def devices(text):
-    """Nets, models, lengths and total width of every transistor label."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"X(\w+?)_\d+ (.+) (sky130_fd_pr__\w+) W=(\S+) L=(\S+) nf=1$", line)
-        if match:
-            label, nets, model, w, l = match.groups()
-            entry = found.setdefault(label, {"nets": set(), "model": set(), "l": set(), "width": 0.0})
-            entry["nets"].add(nets)
-            entry["model"].add(model)
-            entry["l"].add(float(l))
-            entry["width"] += float(w)
-    return found
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +36,7 @@ def test_netlist_is_thin_and_flat(sized):
     _, text = sized
     assert re.search(rf"^\.subckt opamp18 {PORTS}$", text, re.M)
     assert not re.search(r"\bm\s*=", text, re.I)
-    found = devices(text)
+    found = netlist_devices(text)
     assert set(found) == {"MB0", "M0", "M1", "M2", "M3", "M4", "M5", "M6"}
     assert all(entry["model"] <= THIN for entry in found.values())
     assert found["M1"]["nets"] == {"MIR INN TAIL TAIL"}
@@ -64,14 +49,14 @@ def test_netlist_is_thin_and_flat(sized):
 def test_labels_follow_the_layout(sized):
     sizing, text = sized
     labels = [label for _, _, label in LAYOUT.values()]
-    assert set(devices(text)) == {device for label in labels for device in label.split("/")}
+    assert set(netlist_devices(text)) == {device for label in labels for device in label.split("/")}
     assert sorted(entry["label"] for entry in sizing["cells"]["opamp18"].values()) == sorted(labels)
 
 
 def test_currents_add_up_to_the_budget(sized):
     sizing, text = sized
     budget = 5.0 + 30.0 + 180.0
-    found = devices(text)
+    found = netlist_devices(text)
     reference = found["MB0"]
     assert found["M0"]["l"] == found["M6"]["l"] == reference["l"]
     mirrored = 5.0 * (1 + (found["M0"]["width"] + found["M6"]["width"]) / reference["width"])

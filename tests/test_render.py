@@ -6,18 +6,7 @@ import pytest
 from kurstack.design import DesignError, load_sizes
 from kurstack.render import render_cells
 
-
-def devices(text):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"X(\S+)_\d+ (.+) (sky130_fd_pr__\S+) W=(\S+) L=(\S+) nf=1$", line)
-        if match:
-            name, nets, model, w, l = match.groups()
-            entry = found.setdefault(name, {"nets": set(), "model": model, "w": 0.0, "l": set()})
-            entry["nets"].add(nets)
-            entry["w"] += float(w)
-            entry["l"].add(float(l))
-    return found
+from conftest import netlist_devices
 
 
 def test_cells_carry_the_sizes(sizes33, tmp_path):
@@ -25,16 +14,16 @@ def test_cells_carry_the_sizes(sizes33, tmp_path):
     render_cells(sizes33, tmp_path)
     pair = cells["input"]["pair"]
 
-    cell = devices((tmp_path / "opamp33_input.spice").read_text())
+    cell = netlist_devices((tmp_path / "opamp33_input.spice").read_text())
     assert cell["M1"]["nets"] == {"N1 INN TAIL TAIL"}
     assert cell["M2"]["nets"] == {"N2 INP TAIL TAIL"}
-    assert cell["M1"]["w"] == pytest.approx(pair["w"] * pair["fingers"] * pair["units"])
-    assert cell["M1"]["w"] == cell["M2"]["w"]
+    assert cell["M1"]["width"] == pytest.approx(pair["w"] * pair["fingers"] * pair["units"])
+    assert cell["M1"]["width"] == cell["M2"]["width"]
     assert cell["M3"]["nets"] == {"MIR VBC2 N1 N1"}
     assert cell["M4"]["nets"] == {"OUT1 VBC2 N2 N2"}
-    assert cell["M3"]["model"] == "sky130_fd_pr__nfet_g5v0d10v5"
+    assert cell["M3"]["model"] == {"sky130_fd_pr__nfet_g5v0d10v5"}
 
-    load = devices((tmp_path / "opamp33_load.spice").read_text())
+    load = netlist_devices((tmp_path / "opamp33_load.spice").read_text())
     assert load["M5"]["nets"] == {"LA MIR VDDH VDDH"}
     assert load["M6"]["nets"] == {"LB MIR VDDH VDDH"}
     assert load["M7"]["nets"] == {"MIR VBP LA VDDH"}
@@ -45,12 +34,12 @@ def test_cells_carry_the_sizes(sizes33, tmp_path):
 
 def test_mirror_ratios_repeat_the_unit(sizes33, tmp_path):
     render_cells(sizes33, tmp_path)
-    bias = devices((tmp_path / "opamp33_bias.spice").read_text())
-    out = devices((tmp_path / "opamp33_out.spice").read_text())
-    assert bias["M0"]["w"] == pytest.approx(7 * bias["MB0"]["w"])
-    assert bias["MN0"]["w"] == pytest.approx(bias["MB0"]["w"])
-    assert out["M10"]["w"] == pytest.approx(30 * bias["MBH"]["w"])
-    assert bias["M0C"]["w"] == pytest.approx(7 * bias["MR0C"]["w"])
+    bias = netlist_devices((tmp_path / "opamp33_bias.spice").read_text())
+    out = netlist_devices((tmp_path / "opamp33_out.spice").read_text())
+    assert bias["M0"]["width"] == pytest.approx(7 * bias["MB0"]["width"])
+    assert bias["MN0"]["width"] == pytest.approx(bias["MB0"]["width"])
+    assert out["M10"]["width"] == pytest.approx(30 * bias["MBH"]["width"])
+    assert bias["M0C"]["width"] == pytest.approx(7 * bias["MR0C"]["width"])
     assert bias["MR3"]["nets"] == {"VBC2 VBC2 Y2 Y2"}
     assert bias["MR1"]["nets"] == {"Y2 VBC2 TAIL TAIL"}
 
@@ -66,8 +55,8 @@ def test_no_multiplier_and_only_kit_devices(sizes33, tmp_path):
 
 def test_dummies_are_shorted(sizes33, tmp_path):
     render_cells(sizes33, tmp_path)
-    assert devices((tmp_path / "opamp33_input.spice").read_text())["MD"]["nets"] == {"TAIL TAIL TAIL TAIL"}
-    assert devices((tmp_path / "opamp33_load.spice").read_text())["MD"]["nets"] == {"VDDH VDDH VDDH VDDH"}
+    assert netlist_devices((tmp_path / "opamp33_input.spice").read_text())["MD"]["nets"] == {"TAIL TAIL TAIL TAIL"}
+    assert netlist_devices((tmp_path / "opamp33_load.spice").read_text())["MD"]["nets"] == {"VDDH VDDH VDDH VDDH"}
 
 
 def test_missing_sizes_fail(tmp_path):
