@@ -11,9 +11,9 @@ SIZES := $(DESIGNS:designs/%.toml=build/%/sizing.json)
 
 layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 
-.PHONY: all setup devices size render layout guardring signoff test check lock clean
+.PHONY: all setup devices size render benches layout guardring signoff test check lock clean
 
-all: setup devices size render layout guardring signoff
+all: setup devices size render benches layout guardring signoff
 
 setup: build/setup.stamp
 
@@ -43,6 +43,9 @@ render:
 		$(KURSTACK) render $$sizes --out $$(dirname $$sizes) || exit 1; \
 	done
 
+benches:
+	$(KURSTACK) benches build/opamp33/sizing.json --out build/benches
+
 layout:
 	$(KURSTACK) layout build/opamp33/sizing.json --out build $(addprefix --cell ,$(layout_cells))
 
@@ -54,7 +57,7 @@ guardring:
 signoff:
 	signoff run $(CONFIG)
 
-test: setup devices size render
+test: setup devices size render benches
 	$(PYTHON) -m pytest -q
 
 check: test

@@ -34,6 +34,6 @@
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)"
 
-   "tt", "81.13 / 81.18", "20.89 / 19.73", "69.21 / 68.15"
-   "ss_hot", "79.32 / 79.34", "14.93 / 14.08", "72.02 / 71.72"
-   "ff_cold", "82.01 / 81.92", "28.56 / 26.47", "65 / 63.81"
+   "tt", "81.13 / 81.18", "20.91 / 19.66", "69.58 / 65.87"
+   "ss_hot", "79.32 / 79.34", "14.94 / 14.06", "72.47 / 69.86"
+   "ff_cold", "82.01 / 81.92", "28.57 / 26.27", "65.22 / 61.1"

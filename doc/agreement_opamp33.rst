@@ -118,6 +118,6 @@
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)"
 
-   "tt", "107 / 107.2", "20.58 / 18.62", "80.49 / 82.55"
-   "ss_hot", "103.2 / 104.1", "14.7 / 13.73", "81.97 / 85.42"
-   "ff_cold", "108.6 / 108.8", "27.21 / 24.07", "77.69 / 78.61"
+   "tt", "107 / 107.3", "20.58 / 18.67", "79 / 76.41"
+   "ss_hot", "103.2 / 104.1", "14.7 / 13.77", "80.96 / 79.71"
+   "ff_cold", "108.6 / 108.9", "27.15 / 24.1", "75.56 / 72.81"

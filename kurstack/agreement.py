@@ -11,6 +11,8 @@ from .sizing import TOPOLOGIES
 # tolerances of the sizing against ngspice's operating point
 TOLERANCE = {"id": 0.05, "gm": 0.10, "gds": 0.30, "vgs": 0.025}
 
+LOOP_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg")
+
 # unity-gain follower of each topology: ports of the top cell and the supply's name
 FOLLOWER = {"opamp33": ("INP OUT OUT IBIAS VDDH VSS", "VDDH"), "opamp18": ("INP OUT OUT IBIAS VDD VSS", "VDD")}
 
@@ -93,29 +95,16 @@ def compare(sizes_path, run_root, workers=None):
 
 
 def loop_check(sizes_path, corner, run_dir):
-    """DC gain, unity-gain frequency and phase margin of the follower's loop in ngspice, the loop
-    held closed at DC by 1 GH from OUT to INN and driven at INN through 1 F, with the 2 pF load."""
+    """DC gain, unity-gain frequency and phase margin of the loop bench at one corner."""
+    from .benches import render_benches, run
+
     sizes = load_sizes(sizes_path)
-    topology = sizes["topology"]
-    _, supply = FOLLOWER[topology]
-    folder = Path(sizes_path).parent
-    design = read_toml(sizes["design"], "design file")
-    lines = [f"* loop gain of {topology}, corner {corner.name}", ngspice.header(corner).rstrip()]
-    lines += [f".include {(folder / f'{cell}.spice').resolve()}" for cell in CELLS[topology]]
-    lines += [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {corner.vdd / 2}",
-              f"ibias {supply} IBIAS {design['budget']['ibias_ua']}u",
-              f"xdut INP INN OUT IBIAS {supply} VSS {topology}", f"cload OUT 0 {design['load']['cl_pf']}p",
-              "lbreak OUT INN 1e9", "cdrive INN DRIVE 1", "vdrive DRIVE 0 0 ac 1",
-              ".control", "ac dec 50 1 1e10", "let loop = -v(out) / v(inn)", "let magnitude = abs(loop)",
-              "let phase = 180 / pi * cph(loop)", "meas ac ugf when magnitude=1 fall=1",
-              "meas ac gain find magnitude at=10", "meas ac crossing find phase when magnitude=1 fall=1",
-              "meas ac start find phase at=10", ".endc", ".end", ""]
-    values = ngspice.printed(ngspice.run("\n".join(lines), run_dir))
-    try:
-        return {"dc_gain_db": 20 * math.log10(values["gain"]), "ugf_mhz": values["ugf"] / 1e6,
-                "pm_deg": 180 + values["crossing"] - values["start"]}
-    except (KeyError, ValueError) as error:
-        raise DesignError(f"{run_dir}: the loop measures failed ({error})") from error
+    [bench] = render_benches(sizes_path, run_dir, ["loop"])
+    values = run(bench, corner, Path(sizes_path).parent, sizes["topology"], Path(run_dir) / "run")
+    missing = [key for key in LOOP_FIGURES if key not in values]
+    if missing:
+        raise DesignError(f"{run_dir}: the loop bench printed no {', '.join(missing)}")
+    return {key: values[key] for key in LOOP_FIGURES}
 
 
 def table(rows, headroom):

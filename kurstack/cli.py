@@ -7,7 +7,7 @@ from .design import DesignError
 def command_render(args):
     from .render import render_cells
 
-    for path in render_cells(args.sizes, args.out):
+    for path in render_cells(args.sizes, args.out, args.cell):
         print(f"wrote {path}")
     return 0
 
@@ -88,6 +88,27 @@ def command_agree(args):
     return 0
 
 
+def command_benches(args):
+    from .benches import render_benches
+
+    for path in render_benches(args.sizes, args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_noise(args):
+    from .noise import main as noise_main
+
+    return noise_main(args)
+
+
+def command_plot(args):
+    from .plots import draw
+
+    print(f"wrote {draw(args.kind, args.data, args.out, args.title or args.kind)}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kurstack")
     commands = top.add_subparsers(dest="command", required=True)
@@ -105,7 +126,24 @@ def parser():
     render = commands.add_parser("render", help="render the cell schematics from a sizing result")
     render.add_argument("sizes")
     render.add_argument("--out", default="build/opamp33")
+    render.add_argument("--cell", action="append", help="one cell; repeat for more")
     render.set_defaults(run=command_render)
+
+    benches = commands.add_parser("benches", help="render the benches of a sizing result")
+    benches.add_argument("sizes")
+    benches.add_argument("--out", default="build/benches")
+    benches.set_defaults(run=command_benches)
+
+    noise = commands.add_parser("noise", help="input-referred noise and cut contributions of a noise bench run")
+    noise.add_argument("raw", help="ASCII raw file of the noise bench")
+    noise.set_defaults(run=command_noise)
+
+    plot = commands.add_parser("plot", help="draw a bench's data as PNG")
+    plot.add_argument("kind", choices=("loop", "slew", "swing"))
+    plot.add_argument("data")
+    plot.add_argument("--out", required=True)
+    plot.add_argument("--title")
+    plot.set_defaults(run=command_plot)
 
     layout = commands.add_parser("layout", help="write Magic Tcl for each cell and run it")
     layout.add_argument("sizes")

@@ -50,7 +50,7 @@ BY_MODEL = {device.model: device for device in DEVICES.values() if not device.na
 
 # operating-point parameters of the kit's BSIM4 cards, as pygmid names them
 QUANTITIES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmbs", "VT": "vth", "VDSAT": "vdsat",
-              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd"}
+              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd", "CGSO": "cgso", "CGDO": "cgdo"}
 
 
 def device(name, narrow=False):

@@ -26,6 +26,9 @@ def render_cells(sizes_path, out_dir, cells=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
+    unknown = [cell for cell in cells or () if cell not in CELLS[sizes["topology"]]]
+    if unknown:
+        raise DesignError(f"{sizes_path}: {sizes['topology']} has no cell {', '.join(unknown)}")
     for cell in cells or CELLS[sizes["topology"]]:
         try:
             text = environment().get_template(f"{cell}.spice.j2").render(**sizes["cells"])

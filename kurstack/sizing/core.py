@@ -209,16 +209,31 @@ def white_and_flicker(table, length, gm_id, frequency):
     return flicker, gamma
 
 
+def gate_noise(table, group, point, frequency):
+    """Gate-referred density (V^2/Hz) of one device of a group at its operating point."""
+    flicker, gamma = white_and_flicker(table, group.l, point["gm"] / point["id"], frequency)
+    return flicker / (group.width * group.l) + 4 * BOLTZMANN * table.kelvin * gamma / point["gm"]
+
+
 def input_noise(table_pair, pair, table_load, load, point_pair, point_load, frequency):
     """Input-referred density (V/rtHz) of a pair with a mirror load: both halves of each."""
     total = 0.0
     for table, group, point, weight in ((table_pair, pair, point_pair, 1.0),
                                         (table_load, load, point_load, (point_load["gm"] / point_pair["gm"]) ** 2)):
-        gm_id = point["gm"] / point["id"]
-        flicker, gamma = white_and_flicker(table, group.l, gm_id, frequency)
-        density = flicker / (group.width * group.l) + 4 * BOLTZMANN * table.kelvin * gamma / point["gm"]
-        total += 2 * weight * density
+        total += 2 * weight * gate_noise(table, group, point, frequency)
     return math.sqrt(total)
+
+
+def two_pole(gm1, gm2, cc, c1, cl, rz):
+    """Hand figures of a Miller amplifier with a nulling resistor: the integrator gm1/CC rolled off
+    by the second pole gm2 CC / (C1 CL + CC (C1 + CL)), the zero 1 / (CC (RZ - 1/gm2)) and the
+    pole 1 / (RZ C1). Returns the unity-gain frequency (Hz) and the phase margin (deg)."""
+    integrator = gm1 / cc
+    second = gm2 * cc / (c1 * cl + cc * (c1 + cl))
+    unity = second * math.sqrt((math.sqrt(1 + 4 * (integrator / second) ** 2) - 1) / 2)
+    lead = math.atan(unity * cc * (rz - 1 / gm2))
+    margin = 90 - math.degrees(math.atan(unity / second) - lead + math.atan(unity * rz * c1))
+    return unity / (2 * math.pi), margin
 
 
 def predict(solved, corners, checks, design):

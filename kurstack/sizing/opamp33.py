@@ -201,7 +201,10 @@ class Circuit(core.Circuit):
         cc, rz = passives(self.design, self.corner)
         wiring = self.design["load"]["wiring_ff"] * 1e-15
         c1 = p["driver"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
-        cl = self.design["load"]["cl_pf"] * 1e-12 + p["driver"]["cgd"] + p["sink_out"]["cgd"] + wiring
+        # In unity-gain feedback INN's gate loads OUT. Its source and body sit on the tail, which
+        # follows half of the differential signal, so all but Cgd counts at half.
+        follower = (p["pair"]["cgg"] + p["pair"]["cgd"]) / 2
+        cl = self.design["load"]["cl_pf"] * 1e-12 + p["driver"]["cgd"] + p["sink_out"]["cgd"] + follower + wiring
         cmir = 2 * p["mirror"]["cgg"] + p["cascode"]["cgd"] + p["load_cascode"]["cgd"] + wiring
         return cc, rz, c1, cl, cmir
 

@@ -80,6 +80,13 @@ class Table:
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
         for key in ("VT", "VDSAT"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb)))
+
+        # BSIM4's cgg, cgs and cgd leave out the overlap capacitances, which ngspice gives apart
+        overlap = {key.lower(): float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
+                   for key in ("CGSO", "CGDO")}
+        figures["cgs"] += overlap["cgso"]
+        figures["cgd"] += overlap["cgdo"]
+        figures["cgg"] += overlap["cgso"] + overlap["cgdo"]
         return figures
 
     def width_for(self, current, gm_id, vds, vsb, length):

@@ -1,0 +1,238 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from kurstack import benches, ngspice, noise, plots, render
+from kurstack.design import DesignError, read_toml
+from kurstack.sizing import Tables, core
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def corner(name, design="designs/opamp33.toml"):
+    corners = ngspice.load_corners(read_toml(ROOT / design, "design file")["corners"])
+    return next(entry for entry in corners if entry.name == name)
+
+
+@pytest.fixture(scope="module")
+def rendered(sizes33, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    return {path.stem: path for path in benches.render_benches(sizes33, folder)}
+
+
+# rendering
+
+def test_every_bench_renders(rendered):
+    assert set(rendered) == set(benches.BENCHES)
+    for name, path in rendered.items():
+        text = path.read_text()
+        assert text.startswith("* opamp33 "), name
+        assert "vddh VDDH 0 {vdd}" in text, name
+        assert any(line.startswith("xdut ") and line.endswith(" opamp33") for line in text.splitlines()), name
+        assert " m=" not in text.lower(), name
+
+
+def test_benches_need_a_sizing(tmp_path):
+    with pytest.raises(DesignError):
+        benches.render_benches(tmp_path / "sizing.json", tmp_path)
+    (tmp_path / "sizing.json").write_text("{ not json")
+    with pytest.raises(DesignError):
+        benches.render_benches(tmp_path / "sizing.json", tmp_path)
+
+
+def test_unknown_bench_fails(sizes33, tmp_path):
+    with pytest.raises(DesignError, match="no bench template"):
+        benches.render_benches(sizes33, tmp_path, ["nokit"])
+
+
+def test_deck_needs_title_bench_and_cells(rendered, sizes33, tmp_path):
+    typical = corner("tt")
+    with pytest.raises(DesignError, match="not found"):
+        benches.deck(tmp_path / "absent.spice", typical, sizes33.parent, "opamp33")
+    untitled = tmp_path / "untitled.spice"
+    untitled.write_text("vddh VDDH 0 {vdd}\n")
+    with pytest.raises(DesignError, match="title"):
+        benches.deck(untitled, typical, sizes33.parent, "opamp33")
+    with pytest.raises(DesignError, match="cell netlist"):
+        benches.deck(rendered["loop"], typical, tmp_path, "opamp33")
+
+
+def test_corner_parameters_follow_the_deck(rendered, sizes33):
+    text = benches.deck(rendered["loop"], corner("ss_hot"), sizes33.parent, "opamp33", (("vcm", 1.9),))
+    lines = text.splitlines()
+    assert lines.index(".param vdd=3.0") > lines.index(".param vcm={vdd/2}")
+    assert lines[-2:] == [".param vcm=1.9", ".end"]
+
+
+# design review R8: the loop bench against the two-pole hand model, with CC and with CC/4
+
+def comp_variant(sizes_path, folder, scale):
+    sizes = json.loads(sizes_path.read_text())
+    variant = copy.deepcopy(sizes)
+    capacitor = variant["cells"]["comp"]["capacitor"]
+    capacitor["w"] = round(capacitor["w"] * math.sqrt(scale), 3)
+    capacitor["l"] = round(capacitor["l"] * math.sqrt(scale), 3)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizing.json").write_text(json.dumps(variant))
+    render.render_cells(folder / "sizing.json", folder)
+    return sizes
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_two_pole_hand_model(name, sizes33, rendered, tmp_path):
+    design = read_toml(ROOT / "designs/opamp33.toml", "design file")
+    point = corner(name)
+    figures = {}
+    for scale in (1.0, 0.25):
+        sizes = comp_variant(sizes33, tmp_path / f"cc{scale:g}", scale)
+        comp = sizes["cells"]["comp"]
+        design["comp_sizes"] = {"cc_w": comp["capacitor"]["w"], "cc_l": comp["capacitor"]["l"],
+                                "rz_w": comp["resistor"]["w"], "rz_l": comp["resistor"]["l"]}
+        cc, rz = core.passives(design, point)
+        devices = sizes["corners"][name]["devices"]
+        ugf, pm = core.two_pole(devices["pair"]["gm"], devices["driver"]["gm"], cc * scale, devices["driver"]["cgg"],
+                                design["load"]["cl_pf"] * 1e-12, rz)
+        simulated = benches.run(rendered["loop"], point, tmp_path / f"cc{scale:g}", "opamp33", tmp_path / f"run{scale:g}")
+        figures[scale] = (ugf / 1e6, pm, simulated["ugf_mhz"], simulated["pm_deg"])
+        print(f"{name} CC x {scale:g}: hand {ugf / 1e6:.2f} MHz {pm:.1f} deg, "
+              f"loop bench {simulated['ugf_mhz']:.2f} MHz {simulated['pm_deg']:.1f} deg")
+        assert ugf / 1e6 == pytest.approx(simulated["ugf_mhz"], rel=0.2)
+        assert pm == pytest.approx(simulated["pm_deg"], abs=10)
+    hand_drop = figures[1.0][1] - figures[0.25][1]
+    bench_drop = figures[1.0][3] - figures[0.25][3]
+    assert hand_drop == pytest.approx(bench_drop, abs=5)
+    assert figures[0.25][0] / figures[1.0][0] == pytest.approx(figures[0.25][2] / figures[1.0][2], rel=0.15)
+
+
+def test_two_pole_senses():
+    parts = dict(gm1=300e-6, gm2=2e-3, cc=2e-12, c1=0.5e-12, cl=2e-12, rz=1.2e3)
+    ugf, pm = core.two_pole(**parts)
+    # the integrator alone: 300 uS / 2 pF is 23.9 MHz, and the second pole pulls the crossing below it
+    assert 20e6 < ugf < 300e-6 / 2e-12 / (2 * math.pi)
+    assert core.two_pole(**{**parts, "cc": 4e-12})[0] < ugf
+    assert core.two_pole(**{**parts, "cc": 4e-12})[1] > pm
+    assert core.two_pole(**{**parts, "rz": 0.0})[1] < pm
+    assert core.two_pole(**{**parts, "gm2": 4e-3})[1] > pm
+
+
+# design review R9: the pair's own noise by hand against the noise bench at ss_hot
+
+@pytest.fixture(scope="module")
+def noise_ss_hot(rendered, sizes33, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    values = benches.run(rendered["noise"], corner("ss_hot"), sizes33.parent, "opamp33", folder)
+    return values, noise.audit(folder / "noise.raw")
+
+
+def test_noise_bench_is_not_cut(noise_ss_hot):
+    values, (figures, cut) = noise_ss_hot
+    assert cut == []
+    for label in noise.SPOTS:
+        assert figures[f"en_{label}_nv"] == pytest.approx(values[f"en_{label}_nv"], rel=1e-6)
+
+
+def test_pair_noise_by_hand(noise_ss_hot, sizes33):
+    _, (figures, _) = noise_ss_hot
+    sizes = json.loads(sizes33.read_text())
+    design = read_toml(ROOT / sizes["design"], "design file")
+    pair = sizes["cells"]["input"]["pair"]
+    group = core.Group("pair", "input", pair["label"], pair["model"], pair["w"], pair["l"], pair["fingers"], pair["units"])
+    table = Tables(ROOT / design["tables"])(pair["model"], "ss_hot")
+    point = sizes["corners"]["ss_hot"]["devices"]["pair"]
+    for label, frequency in noise.SPOTS.items():
+        hand = math.sqrt(2 * core.gate_noise(table, group, point, frequency)) * 1e9
+        print(f"pair alone at {frequency:g} Hz: hand {hand:.1f}, noise bench {figures[f'pair_en_{label}_nv']:.1f} nV/rtHz")
+        assert hand == pytest.approx(figures[f"pair_en_{label}_nv"], rel=0.25)
+        assert figures[f"pair_en_{label}_nv"] < figures[f"en_{label}_nv"]
+
+
+# the noise audit
+
+def test_fully_on_thick_switch_is_cut(tmp_path):
+    deck = (CASES / "noise_trap.spice").read_text().replace(".end\n", "")
+    ngspice.run(deck.replace("* models\n", ngspice.header(corner("tt"))) + ".end\n", tmp_path)
+    _, cut = noise.audit(tmp_path / "trap.raw")
+    assert "onoise.m.xswitch.msky130_fd_pr__nfet_g5v0d10v5" in cut
+    assert not [name for name in cut if name.startswith("onoise_r")]
+
+
+def raw(names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]:.10e}")
+        lines += [f"\t{value:.10e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise.m.xa.m", "onoise.m.xa.m.id", "onoise.m.xa.m.1overf",
+         "onoise_r.xb.r", "onoise_r.xb.r_thermal", "onoise_spectrum"]
+
+
+def rows(a_id=3e-9, a_flicker=4e-9, b=12e-9):
+    a = math.hypot(a_id, a_flicker)
+    total = math.hypot(a, b)
+    return [[frequency, total, a, a_id, a_flicker, b, b, total] for frequency in (1e3, 1e6)]
+
+
+def test_audit_sums_and_pair(tmp_path):
+    path = tmp_path / "good.raw"
+    path.write_text(raw(NAMES, rows()))
+    figures, cut = noise.audit(path)
+    assert cut == []
+    assert figures["en_1khz_nv"] == pytest.approx(13.0)
+    assert figures["pair_en_1khz_nv"] == 0
+
+
+@pytest.mark.parametrize("change", [dict(a_id=float("nan")), dict(a_id=-3e-9)])
+def test_audit_cuts_bad_generators(tmp_path, change):
+    path = tmp_path / "bad.raw"
+    path.write_text(raw(NAMES, rows(**change)))
+    _, cut = noise.audit(path)
+    assert "onoise.m.xa.m" in cut
+
+
+def test_audit_cuts_generators_that_do_not_add_up(tmp_path):
+    table = rows()
+    for row in table:
+        row[4] *= 1.01
+    path = tmp_path / "sum.raw"
+    path.write_text(raw(NAMES, table))
+    assert noise.audit(path)[1] == ["onoise.m.xa.m"]
+
+
+def test_audit_fails_on_missing_or_garbled_data(tmp_path):
+    with pytest.raises(DesignError, match="not found"):
+        noise.audit(tmp_path / "absent.raw")
+    path = tmp_path / "short.raw"
+    path.write_text(raw(NAMES, rows())[:-40])
+    with pytest.raises(DesignError):
+        noise.audit(path)
+    path.write_text(raw(NAMES[:2] + ["onoise_spectrum"], [row[:2] + [row[-1]] for row in rows()]))
+    with pytest.raises(DesignError, match="no device contributions"):
+        noise.audit(path)
+    path.write_text(raw(NAMES, [[2e3] + row[1:] for row in rows()]))
+    with pytest.raises(DesignError, match="no point at 1000 Hz"):
+        noise.audit(path)
+
+
+# plots
+
+def test_plots_need_their_columns(tmp_path):
+    data = tmp_path / "loop.data"
+    np.savetxt(data, [[1, 100, 1, 0], [10, 80, 10, -10], [100, 60, 100, -45]])
+    assert plots.draw("loop", data, tmp_path / "loop.png", "loop").stat().st_size > 0
+    with pytest.raises(DesignError, match="columns"):
+        plots.draw("swing", data, tmp_path / "swing.png", "swing")
+    data.write_text("1 2 x\n")
+    with pytest.raises(DesignError):
+        plots.draw("loop", data, tmp_path / "loop.png", "loop")
+    with pytest.raises(DesignError, match="not found"):
+        plots.draw("slew", tmp_path / "absent.data", tmp_path / "slew.png", "slew")
