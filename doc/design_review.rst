@@ -46,8 +46,10 @@ First review
        and at both ends of the common-mode range, and holds each at 0.1 V or more
        (``tests/test_sizing.py``). ``tests/test_agreement.py`` compares the same figures with
        ngspice's operating point at the three corners and holds them there too. The smallest
-       predicted figure at VDDH/2 is 0.135 V (M0, ff_cold). The common-mode sweep with the loop
-       figures at ss_hot 3.0 V, ff_cold 3.6 V and tt 3.6 V waits for the loop bench.
+       predicted figure at VDDH/2 is 0.135 V (M0, ff_cold). The common-mode sweep
+       (``make -C studies/cm_sweep``, run once outside CI) runs the loop bench and the follower's
+       operating point from 1.3 V to 1.9 V at ss_hot 3.0 V, ff_cold 3.6 V and tt 3.6 V. Its
+       result is in the table below this one.
    * - R4
      - With a fixed VBC2, an input at a rail drives the pair's Vgd to 1.99 V (tt, 3.3 V) and
        2.31 V (ff_cold, 3.6 V), and a stress bench with the inputs at VDDH/2 would not see it.
@@ -90,7 +92,9 @@ First review
      - The sizing's targets hold the phase margin at 65 degrees or more and set no ceiling
        (``tests/test_sizing.py``). The loop model of the sizing is compared with a hand calculation
        (ugf 15.9 MHz, PM 83.7 degrees, and 5.7 degrees less without RZ) in
-       ``tests/test_sizing.py``. The loop bench with CC and CC/4 waits for the loop bench.
+       ``tests/test_sizing.py``. ``tests/test_benches.py`` runs the loop bench with CC and with
+       CC/4 at the three corners against the two-pole hand model (table below). The fault
+       ``comp_cap_quarter`` is caught by ``signoff run`` with 26.9 to 39.2 degrees.
    * - R9
      - A 20/1 pair at 10 uA a side can't meet the noise stretch rows: about 282 nV/rtHz at
        1 kHz (row 150) and 23 to 28 nV/rtHz at 1 MHz (row 20).
@@ -100,7 +104,10 @@ First review
      - The sizing chooses the pair from the noise rows at ss_hot and states what it gives up: it
        predicts 200 nV/rtHz at 1 kHz and 23.5 nV/rtHz at 1 MHz, because the pair's area is bounded
        by its own right-half-plane zero (see below) and the mirror adds about as much white noise as
-       the pair. The noise bench with the pair-alone hand figure waits for the noise bench.
+       the pair. The noise bench gives 183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at
+       ss_hot (commit f01fe89), so both stretch rows stay unmet. The pair alone gives 152 and
+       21.9 nV/rtHz in the noise bench against 167 and 20.3 nV/rtHz by hand
+       (``tests/test_benches.py``, within 25 %).
    * - R10
      - Five full rebuilds for the faults would pass the CI time limit.
      - medium
@@ -190,6 +197,55 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        at the same point and holds M0, M1/M2, M3/M4 and M5/M6 at 0.1 V or more. The rows
        ``*_cm_range`` in signoff/opamp33.toml stay pending until the benches exist.
 
+Common-mode sweep of R3
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Written by ``make -C studies/cm_sweep`` on the chip machine at commit f01fe89. Each of M0, M1,
+M2, M5 and M6 gives Vds − Vdsat in volts, from ngspice's operating point of the follower at the
+common mode, beside the loop bench's figures at the same point.
+
+.. csv-table::
+   :header: "corner", "VDDH (V)", "vcm (V)", "M0", "M1", "M2", "M5", "M6", "DC gain (dB)", "UGF (MHz)", "PM (deg)"
+
+   "ss_hot", "3", "1.3", "0.307", "0.328", "0.321", "0.147", "0.153", "105.1", "13.76", "79.7"
+   "ss_hot", "3", "1.45", "0.308", "0.319", "0.311", "0.147", "0.152", "104.4", "13.77", "79.7"
+   "ss_hot", "3", "1.6", "0.309", "0.310", "0.302", "0.147", "0.152", "103.5", "13.77", "79.7"
+   "ss_hot", "3", "1.75", "0.309", "0.301", "0.291", "0.146", "0.152", "102.2", "13.78", "79.7"
+   "ss_hot", "3", "1.9", "0.310", "0.290", "0.278", "0.146", "0.152", "100.1", "13.78", "79.6"
+   "ff_cold", "3.6", "1.3", "0.134", "0.180", "0.178", "0.177", "0.179", "110.7", "24.03", "72.9"
+   "ff_cold", "3.6", "1.45", "0.134", "0.175", "0.173", "0.177", "0.179", "110.3", "24.06", "72.9"
+   "ff_cold", "3.6", "1.6", "0.134", "0.170", "0.167", "0.177", "0.179", "109.8", "24.08", "72.9"
+   "ff_cold", "3.6", "1.75", "0.135", "0.164", "0.161", "0.177", "0.179", "109.1", "24.10", "72.8"
+   "ff_cold", "3.6", "1.9", "0.135", "0.158", "0.155", "0.176", "0.179", "108.3", "24.11", "72.8"
+   "tt", "3.6", "1.3", "0.200", "0.245", "0.241", "0.159", "0.163", "109.8", "18.64", "76.7"
+   "tt", "3.6", "1.45", "0.201", "0.239", "0.235", "0.159", "0.163", "109.4", "18.66", "76.7"
+   "tt", "3.6", "1.6", "0.201", "0.233", "0.228", "0.159", "0.163", "109.0", "18.68", "76.7"
+   "tt", "3.6", "1.75", "0.201", "0.226", "0.222", "0.159", "0.162", "108.4", "18.69", "76.7"
+   "tt", "3.6", "1.9", "0.202", "0.219", "0.215", "0.159", "0.162", "107.8", "18.70", "76.6"
+
+The least Vds − Vdsat is 0.134 V (M0, ff_cold), and the pair keeps at least 0.155 V (M2, ff_cold
+at 1.9 V). The DC gain falls by 5 dB across the range at ss_hot, where the cascodes lose
+headroom at 1.9 V, and the unity-gain frequency and phase margin hardly move.
+
+Loop bench against the two-pole hand model (R8)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``tests/test_benches.py::test_two_pole_hand_model`` at commit f01fe89, with CC and with CC
+cut to a quarter (RZ kept). The hand model is gm1/CC rolled off by the second pole, with the
+RZ zero and the RZ C1 pole (C1 is M9's gate capacitance, CL the 2 pF). Each cell gives hand /
+loop bench.
+
+.. csv-table::
+   :header: "corner", "UGF, CC (MHz)", "PM, CC (deg)", "UGF, CC/4 (MHz)", "PM, CC/4 (deg)"
+
+   "tt", "20.3 / 18.7", "84.7 / 76.4", "60.7 / 51.3", "41.1 / 32.7"
+   "ss_hot", "14.6 / 13.8", "85.7 / 79.7", "46.2 / 39.8", "46.4 / 39.2"
+   "ff_cold", "26.7 / 24.1", "82.6 / 72.8", "75.8 / 63.2", "36.0 / 26.9"
+
+The hand model lacks the mirror's doublet and the pole under the cascode, so it puts the phase
+margin 6 to 10 degrees high, but it gives the drop from CC to CC/4 within 1.2 degrees (43.6
+against 43.7 degrees at tt).
+
 Budgets that the first review recomputed and found closed are kept in the plan's budget table and
 are checked again by the benches as they are written.
 
@@ -213,7 +269,8 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        reaches OUT1 through the cascode and makes a right-half-plane zero at gm1/Cdg. With the
        pair at L = 4 um, chosen for the 1 kHz noise row, the zero sat near 80 MHz, and the loop in
        ngspice had 72.5 degrees at tt and 65.7 degrees at ff_cold where the two-pole model
-       promised 86 and 84.
+       promised 86 and 84. Those ngspice figures came from the loop check that S4 found about
+       7 degrees high, so the long pair was worse than they say.
      - high
      - The loop model carries the zero and the pole of the node under the cascode. The pair is
        chosen so that CC is at least six times its drain-gate transcapacitance
@@ -235,3 +292,21 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
      - low
      - None in the design, which uses the model. The figures stay listed with both values.
      - ``tests/test_etest.py`` with ``tests/cases/etest_misses.toml``.
+   * - S4
+     - The loop check of ``kurstack agree`` broke the loop with 1 GH and drove INN through 1 F, so
+       INN's gate capacitance did not load OUT, and it took the phase margin against the phase at
+       10 Hz, which the dominant pole near 80 Hz already turns by about 7 degrees. It reported
+       82.6 degrees at tt where the loop bench (double injection) gives 75.0 on the same sizing.
+     - medium
+     - ``kurstack agree`` takes its loop figures from the loop bench, and the sizing's loop model
+       loads OUT with INN's input capacitance.
+     - ``tests/test_agreement.py``: the sizing against the loop bench at tt; doc/sizing.rst at
+       the three corners.
+   * - S5
+     - BSIM4's operating-point capacitances in ngspice (cgg, cgs, cgd) leave out the overlap
+       capacitances, about 0.3 fF per um of width for the thick devices, so the tables gave M9
+       a Cgd of 0.01 fF and the pair a Cgd of 5 fF.
+     - low
+     - The sweeps record cgso and cgdo, and the lookup adds them to Cgs, Cgd and Cgg.
+     - The loop comparison above: with them the sizing predicts the phase margin 1.3 to
+       2.8 degrees above the loop bench.

@@ -40,7 +40,9 @@ parallel.
 Each finger in the tables is 5 um wide (1 um for the narrow tables) with nf = 1. Every voltage and
 current is a magnitude, so a pfet's Vgs is its Vsg. Each run also records the drain-current noise
 at 1 kHz, 1 MHz and 1 GHz at three gate voltages, from which the white factor (1 GHz) and the
-flicker density at 1 kHz and 1 MHz are taken. The tables are pygmid lookup files
+flicker density at 1 kHz and 1 MHz are taken. BSIM4's operating-point capacitances (cgg, cgs,
+cgd) leave out the overlap capacitances, so the sweeps also record ngspice's cgso and cgdo, and
+the lookup adds them to Cgs, Cgd and Cgg. The tables are pygmid lookup files
 (``build/gm_id/DEVICE-CORNER.pkl``) and are read through pygmid's ``Lookup``. They take about
 100 MB and are built by ``make devices``, never committed.
 
@@ -91,7 +93,10 @@ At each corner the operating point of a unity-gain follower is then solved from 
 the topology's own equations: the bias loop (VBN, VBPM, VBC1, VBNH, VBP) first, then the first
 stage with its tracking VBC2, the load and the second stage, by fixed-point iteration. The small
 signal figures of every device follow from its bias. The loop gain comes from the nodal equations
-of the two stage outputs with CC and RZ, times the doublet of the mirror pole. Swing is the output
+of the two stage outputs with CC and RZ, times the doublet of the mirror pole. OUT carries the
+2 pF load, the wiring allowance and the input capacitance of INN, whose source and body sit on a
+tail that follows half of the differential signal, so all of its gate capacitance but Cgd counts
+at half. Swing is the output
 span over which the open-loop gain, loaded by the swing bench's 100 kOhm feedback resistor, stays
 at or above the gain row. Noise is the input-referred density of the pair and the mirror.
 
@@ -137,18 +142,23 @@ the load cell draws at most two fingers a cascode.
 Predicted figures
 -----------------
 
-From ``make size`` on the chip machine on 2026-12-22 (``build/opamp33/sizing.json``), at VDDH/2:
+From ``make size`` on the chip machine on 2026-12-23 at commit f01fe89
+(``build/opamp33/sizing.json``), at VDDH/2:
 
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)", "swing (Vpp)", "supply (uA)", "noise 1 kHz (nV/rtHz)", "noise 1 MHz (nV/rtHz)"
 
-   "tt", "107.0", "20.6", "80.5", "3.07", "215.5", "169", "19.8"
-   "ss_hot", "103.2", "14.7", "82.0", "2.70", "217.1", "200", "23.5"
-   "ff_cold", "108.6", "27.2", "77.7", "3.41", "215.1", "155", "16.3"
+   "tt", "107.0", "20.6", "79.0", "3.07", "215.5", "169", "19.8"
+   "ss_hot", "103.2", "14.7", "81.0", "2.70", "217.1", "200", "23.5"
+   "ff_cold", "108.6", "27.2", "75.6", "3.41", "215.1", "155", "16.3"
+
+The benches measure the same figures on the schematic (doc/benches.rst). The noise bench gives
+183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at ss_hot, 8 % under and 9 % over the sizing.
 
 Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
 on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and
-the loop in ngspice had 65.7 degrees at ff_cold. The mirror carries the pair's current at a gm/ID
+the loop check of that time, which read the phase margin about 7 degrees high (design review,
+S4), gave 65.7 degrees at ff_cold. The mirror carries the pair's current at a gm/ID
 near the pair's, so it adds about as much white noise as the pair. A lower gm/ID in the mirror
 would cut that share but raise its Vsg, and at ss, -40 C, VDDH = 3.0 V and a common mode of 1.9 V
 the mirror's Vsg already leaves M3 only 0.41 V.
@@ -177,12 +187,23 @@ also feeds IBIAS) within 5 %. ``tests/test_agreement.py`` holds these tolerances
 opamp33 and opamp18, and a figure outside them is listed in ``signoff/pending`` with both values.
 The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not compared.
 
-The same command breaks the follower's loop in ngspice (1 GH from OUT to INN, driven at INN
-through 1 F, with the 2 pF load) and sets the loop figures beside the sizing's. The test holds
-them at tt within 3 dB, 15 % and 5 degrees.
+The same command runs the loop bench (doc/benches.rst) at the three corners and sets its figures
+beside the sizing's. ``tests/test_agreement.py`` holds them at tt within 3 dB, 15 % and
+5 degrees. At commit f01fe89 the sizing predicts the unity-gain frequency 7 % (ss_hot) to 13 %
+(ff_cold) high and the phase margin 1.3 to 2.8 degrees high, and no figure at ss_hot or ff_cold
+is outside those tolerances either.
+
+Before the loop bench existed, ``kurstack agree`` broke the loop with 1 GH from OUT to INN and
+drove INN through 1 F. That left INN's gate capacitance off OUT, and it took the phase margin
+against the phase at 10 Hz, which the dominant pole near 80 Hz already turns by about 7 degrees,
+so it reported the phase margin 7.6 degrees high at tt on the sizing of commit d4b9393 (82.6
+against the loop bench's 75.0 degrees). The figures
+of the earlier sizing notes that came from it (finding S1 of doc/design_review.rst) carry that
+error. Adding the tables' missing overlap capacitances and INN's load on OUT took the sizing's own
+prediction at tt from 80.5 to 79.0 degrees.
 
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-22. Each cell gives the predicted and the ngspice figure. No figure is outside
+machine on 2026-12-23 at commit f01fe89. Each cell gives the predicted and the ngspice figure. No figure is outside
 its tolerance at any corner or check point, for either design.
 
 opamp33

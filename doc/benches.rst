@@ -1,0 +1,142 @@
+Benches
+=======
+
+Every figure of the specification is measured by a plain ngspice deck. The decks are Jinja2
+templates in ``kurstack/templates/benches/``, one a bench and named after it, and
+``make benches`` (``python3 -m kurstack benches build/opamp33/sizing.json``) renders them into
+``build/benches/`` with the design's load, reference current and gain row. Each deck instantiates
+the top cell ``opamp33`` as ``xdut``, feeds it from ``{vdd}`` and prints its figures as
+"name = number". ``signoff run signoff/opamp33.toml`` supplies the models, the temperature, the
+cells and the corner's parameters (``vdd``, ``vddl``, and ``vcm`` for the common-mode rows), which
+follow the deck's own defaults and so win over them. Until the top cell is laid out, signoff holds
+each row to the schematic.
+
+Each deck sets the input common mode at VDDH/2 (``vcm = {vdd/2}``), sources IBIAS's 5 uA from
+VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the block yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - bench
+     - method
+     - prints
+   * - loop
+     - Unity-gain follower with the loop broken at INN by double injection (Tian): a zero-volt
+       source from INN to OUT and a current source into INN, each driven in turn by one AC run
+       from 0.1 Hz to 10 GHz, 50 points a decade. The loop gain is Middlebrook's combination
+       (Tv Ti − 1)/(Tv + Ti + 2) of the voltage return ratio Tv = −v(OUT)/v(INN) and the current
+       return ratio Ti. DC gain is read at 1 Hz, the unity-gain frequency at the first fall
+       through 0 dB, and the phase margin as 180 degrees plus the continuous phase there.
+     - dc_gain_db, ugf_mhz, pm_deg
+   * - swing
+     - Inverting gain of −1 with 100 kOhm input and feedback resistors and INP at vcm. The output
+       is stepped from 20 mV above VSS to 20 mV below VDDH in 20 mV steps. At each step an
+       operating point gives the output, and an AC point at 0.1 Hz gives the open-loop gain
+       −v(OUT)/v(INN). The span is the run of steps round the middle whose gain is at or above the
+       70 dB row, with its ends interpolated to 70 dB.
+     - swing_vpp, and out_low_v, out_high_v and gain_middle_db
+   * - supply
+     - Operating point of the follower, with IBIAS sourced from its own supply so that each current
+       is read apart. idd_ua is the sum of the VDDH, VDDL and IBIAS currents.
+     - idd_ua, and iddh_ua and ibias_ua
+   * - cmrr
+     - DC transfer (``tf``) of the follower from one source that moves both INP (through a unit
+       VCVS on the common mode) and INN (through a unit VCVS in the feedback path). The output then
+       moves by the input change over the CMRR.
+     - cmrr_db
+   * - psrr
+     - DC transfer (``tf``) of the follower from VDDH to OUT, which is the supply gain over the
+       open-loop gain.
+     - psrr_db
+   * - noise
+     - ``.noise`` of the follower from 100 Hz to 100 MHz, ten points a decade, with each device's
+       contribution kept (one point a summary). The input-referred density is read at the grid
+       points 1 kHz and 1 MHz. The deck writes the noise plot as an ASCII raw file, which
+       ``python3 -m kurstack noise`` reads (see below).
+     - en_1khz_nv, en_1mhz_nv, and from the audit pair_en_1khz_nv, pair_en_1mhz_nv and
+       cut_contributions
+   * - slew
+     - A 1 V step (1 ns edges) from vcm − 0.5 V to vcm + 0.5 V and back at the follower's input.
+       Each rate is taken between 20 % and 80 % of the step (vcm ∓ 0.3 V at OUT). slew_vus is the
+       lower of the rising and falling rates.
+     - slew_vus, and rise_vus and fall_vus
+
+The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
+``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.
+
+Plots
+-----
+
+The loop, swing and slew benches write their curves with ``wrdata``, and the ``post`` command of
+each bench in signoff/opamp33.toml draws them with matplotlib (``python3 -m kurstack plot``) as
+PNG files under ``build/plots/``: ``loop-CORNER.png`` (and ``loop-CORNER-vcmV.png`` for the
+common-mode rows), the Bode plot of the loop gain; ``swing-CORNER.png``, the open-loop gain
+against the output level; and ``slew-CORNER.png``, the step response of INP and OUT. The plots
+are built files and are not committed.
+
+Noise audit
+-----------
+
+The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise, which ngspice writes as nan for
+that generator and subtracts from the total, so a conducting thick switch can cut the result.
+``python3 -m kurstack noise RAW``, the noise bench's ``post``, reads every device's contribution
+at 1 kHz and 1 MHz and lists a device as cut when one of its generators is not a finite,
+non-negative density, or when its generators' power does not add up to the device's. It also
+checks that the devices' power adds up to the total output noise within 1e-6. It prints the
+number of cut contributions and exits non-zero when there is any, which voids the noise run.
+It also prints the input pair's own share, referred to the input (``pair_en_*``).
+``tests/cases/noise_trap.spice``, a divider through a fully-on nfet_g5v0d10v5, is the case that
+must be cut (``tests/test_benches.py``). In opamp33 every thick device (the cascodes M3/M4, M0C,
+M7/M8, the replica stacks, M9 and M10) is in saturation, and the audit finds no cut contribution
+at any corner. The trim DAC's switches are not in the block yet.
+
+Hand checks
+-----------
+
+signoff re-simulates every figure that a row names. The figures that it does not re-simulate are
+compared with a hand calculation in ``tests/test_benches.py``:
+
+- the two-pole hand model of the loop (``kurstack.sizing.core.two_pole``: gm1/CC rolled off by the
+  second pole, with the RZ zero and the RZ·C1 pole) with CC and with CC/4 against the loop bench at
+  tt, ss_hot and ff_cold (design review R8). Each unity-gain frequency must agree within 20 % and
+  each phase margin within 10 degrees, the drop in phase margin from CC to CC/4 within 5 degrees,
+  and the rise in unity-gain frequency within 15 %;
+- the input pair's own noise, 2 (4kTγ/gm1 + flicker/(W L)) from the gm/ID tables at the sizing's
+  bias, against the pair's share that the noise audit reads from the noise bench at ss_hot
+  (design review R9), within 25 % at 1 kHz and 1 MHz.
+
+The sizing's own loop prediction is held against the loop bench at tt within 3 dB, 15 % and
+5 degrees (``tests/test_agreement.py``), and doc/sizing.rst sets it beside the bench at the three
+corners.
+
+Results on the schematic
+------------------------
+
+From ``signoff run signoff/opamp33.toml`` at commit f01fe89 on the chip machine, on the schematic
+(the top cell is not laid out yet). The worst corner is named for each row.
+
+.. csv-table::
+   :header: "row", "limit", "unit", "tt", "ss_hot", "ff_cold"
+
+   "dc_gain", "≥ 70", "dB", "107.3", "104.1", "108.9"
+   "ugf", "≥ 10", "MHz", "18.67", "13.77", "24.1"
+   "phase_margin", "≥ 55", "deg", "76.41", "79.71", "72.81"
+   "swing", "≥ 2.0", "Vpp", "3.087", "2.719", "3.424"
+   "supply_current", "≤ 300", "uA", "215.5", "224.2", "215.2"
+   "cmrr", "≥ 90 (stretch)", "dB", "93.2", "88.79", "96.16"
+   "psrr", "≥ 80 (stretch)", "dB", "92.29", "87.85", "95.52"
+   "noise_1khz", "≤ 150 (stretch)", "nV/rtHz", "162.5", "183.2", "150.6"
+   "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "19.82", "25.57", "16.22"
+   "slew", "≥ 10 (stretch)", "V/us", "11.74", "10.73", "12.81"
+   "dc_gain_cm_range", "≥ 70", "dB", "105.7 to 108.6", "100.1 to 105.1", "108.3 to 110.7"
+   "ugf_cm_range", "≥ 10", "MHz", "18.63 to 18.68", "13.76 to 13.78", "24.03 to 24.11"
+   "phase_margin_cm_range", "≥ 55", "deg", "76.34 to 76.45", "79.65 to 79.74", "72.77 to 72.94"
+
+Every binding row that has a bench is met on the schematic at every corner and, for the
+common-mode rows, at both ends of the range. The trimmed-offset and overstress rows wait for the
+trim DAC and the overstress checker. Three stretch rows miss: CMRR at ss_hot (88.8 dB against
+90), the 1 kHz noise at every corner, and the 1 MHz noise at ss_hot (25.6 nV/rtHz against 20).
+The noise rows were given up in the sizing (design review R9). The planted fault
+``comp_cap_quarter`` (CC cut to a quarter, RZ kept) is caught in the same run, with phase margins
+of 26.9 to 39.2 degrees on the schematic.

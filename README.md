@@ -5,8 +5,10 @@ devices stay inside the 1.8 V oxide class: thin input and mirror devices sit und
 (g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp. Its whole schematic
 but the trim DAC is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
 first stage is drawn as two cells, the stacked input pair `opamp33_input` and the cascoded load
-`opamp33_load` (doc/cells.rst). The layouts of the bias, second stage, compensation and top cell,
-and the trim DAC, follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
+`opamp33_load` (doc/cells.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise and
+slew run in `signoff` at every corner (doc/benches.rst), and every binding row that they measure
+is met on the schematic. The layouts of the bias, second stage, compensation and top cell, and the
+trim DAC, follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
 tables for comparison.
 
 ## Commands
@@ -15,23 +17,25 @@ On a fresh machine these two commands do all set-up, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, renders the schematics, writes the layouts through Magic, checks the guard rings and runs `signoff run signoff/opamp33.toml` |
+| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, renders the schematics and the benches, writes the layouts through Magic, checks the guard rings and runs `signoff run signoff/opamp33.toml` |
 | `make check` | the same set-up, sweeps, sizing and rendering, the tests (pytest), then the layouts, guard rings and `signoff run` |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
-Smaller targets: `make devices`, `make size`, `make render`, `make layout` (or
+Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `make layout` (or
 `make layout CELL=opamp33_input` for one cell), `make guardring`, `make signoff` and `make test`.
 `make lock` copies the locked specification from the shared lock and is for developers only.
 `python3 -m kurstack agree build/opamp33/sizing.json` compares a sizing with ngspice's operating
 point and loop gain and writes build/opamp33/agreement.rst, from which doc/agreement_opamp33.rst
-is copied (likewise for opamp18).
+is copied (likewise for opamp18). `signoff sim signoff/opamp33.toml loop --corner tt --schematic`
+runs one bench while designing, and the loop, swing and slew benches leave their plots in
+build/plots/.
 
 ## Tools
 
 The project needs these tools on PATH, all of which the chip machine ships: `signoff`, Magic,
 netgen, ngspice 45 and KLayout, with the SKY130 kit in `$PDK_ROOT/sky130A`. The Python packages
-(Jinja2, numpy, scipy, pygmid, klayout, pytest) are listed in requirements.txt and installed by
-`make`.
+(Jinja2, numpy, scipy, pygmid, klayout, matplotlib, pytest) are listed in requirements.txt and
+installed by `make`.
 
 pygmid's `Lookup` reads the gm/ID tables. Its sweep is not used, because it writes Spectre
 netlists and reads Spectre's PSF output, so it can't drive ngspice. Lookup interpolates the drain
@@ -56,17 +60,17 @@ part of the specification that is not built yet (rows under `brief:`), each with
 
 | folder | contents |
 |---|---|
-| kurstack/ | the Python package (`python3 -m kurstack`): device sweeps, sizing, rendering, operating-point comparison, layout generators, guard-ring check |
+| kurstack/ | the Python package (`python3 -m kurstack`): device sweeps, sizing, rendering, operating-point comparison, bench rendering, noise audit, plots, layout generators, guard-ring check |
 | kurstack/sizing/ | table lookup, shared equations, and one module a topology (opamp33, opamp18) |
-| kurstack/templates/ | Jinja2 templates of the cell schematics |
+| kurstack/templates/ | Jinja2 templates of the cell schematics, and of the benches in benches/ |
 | designs/ | design files of targets and device choices (opamp33.toml, opamp18.toml) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| studies/ | short simulation studies of the design review (`make -C studies/second_review`) |
-| doc/ | cells, sizing with its generated agreement tables, design review |
+| studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`) |
+| doc/ | cells, sizing with its generated agreement tables, benches, design review |
 | tests/ | pytest, with the cases in cases/, the kit's e-test figures in fixtures/ and the planted faults in faults/ |
 
-Nothing built is committed: gm/ID tables, sizing results, schematics, Tcl, GDS, ring records and
-sign-off reports are written under build/.
+Nothing built is committed: gm/ID tables, sizing results, schematics, benches, plots, Tcl, GDS,
+ring records and sign-off reports are written under build/.
 
 ## Run times
 
