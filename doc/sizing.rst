@@ -153,7 +153,8 @@ From ``make size`` on the chip machine on 2026-12-23 at commit f01fe89
    "ff_cold", "108.6", "27.2", "75.6", "3.41", "215.1", "155", "16.3"
 
 The benches measure the same figures on the schematic (doc/benches.rst). The noise bench gives
-183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at ss_hot, 8 % under and 9 % over the sizing.
+183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at ss_hot, 8 % under and 9 % over the sizing. The swing bench gives 3.09 Vpp, 2.72 Vpp and 3.42 Vpp at tt, ss_hot and
+ff_cold, within 0.02 V of the prediction.
 
 Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
 on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and

@@ -12,7 +12,10 @@ BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew")
 def context(sizes_path):
     sizes = load_sizes(sizes_path)
     design = read_toml(sizes["design"], "design file")
-    typical = next(corner for corner in ngspice.load_corners(design["corners"]) if corner.name == design["design_corner"])
+    corners = {corner.name: corner for corner in ngspice.load_corners(design["corners"])}
+    if design.get("design_corner") not in corners:
+        raise DesignError(f"{sizes['design']}: the design corner is not a corner of {design['corners']}")
+    typical = corners[design["design_corner"]]
     supply = design["supply"]
     return {"cell": sizes["name"], "vdd": supply.get("vddh", supply.get("vdd")), "vddl": dict(typical.params).get("vddl", 1.8),
             "ibias_ua": design["budget"]["ibias_ua"], "cl_pf": design["load"]["cl_pf"],

@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -35,6 +36,13 @@ def test_every_bench_renders(rendered):
         assert "vddh VDDH 0 {vdd}" in text, name
         assert any(line.startswith("xdut ") and line.endswith(" opamp33") for line in text.splitlines()), name
         assert " m=" not in text.lower(), name
+
+
+def test_swing_holds_the_gain_row(rendered):
+    limits = read_toml(ROOT / "signoff/opamp33.limits.toml", "limits")
+    row = next(entry for entry in limits["spec"] if entry["name"] == "dc_gain")
+    found = re.search(r"^let floor_db = (\S+)$", rendered["swing"].read_text(), re.M)
+    assert found and float(found.group(1)) == row["min"]
 
 
 def test_benches_need_a_sizing(tmp_path):
