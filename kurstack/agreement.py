@@ -1,5 +1,4 @@
 import importlib
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
