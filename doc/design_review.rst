@@ -106,7 +106,7 @@ First review
        by its own right-half-plane zero (see below) and the mirror adds about as much white noise as
        the pair. The noise bench gives 183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at
        ss_hot (commit f01fe89), so both stretch rows stay unmet. The pair alone gives 152 and
-       21.9 nV/rtHz in the noise bench against 167 and 20.3 nV/rtHz by hand
+       21.9 nV/rtHz in the noise bench against 167 and 20.3 nV/rtHz from the hand formula
        (``tests/test_benches.py``, within 25 %).
    * - R10
      - Five full rebuilds for the faults would pass the CI time limit.

@@ -1,10 +1,8 @@
 from pathlib import Path
 
-import jinja2
-
 from . import ngspice
 from .design import DesignError, load_sizes, read_toml
-from .render import CELLS, environment
+from .render import CELLS, write_template
 
 BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew")
 
@@ -26,16 +24,8 @@ def render_benches(sizes_path, out_dir, names=BENCHES):
     values = context(sizes_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in names:
-        try:
-            text = environment().get_template(f"benches/{name}.spice.j2").render(**values)
-        except jinja2.TemplateNotFound as error:
-            raise DesignError(f"no bench template {error.name}") from error
-        target = out_dir / f"{name}.spice"
-        target.write_text(text)
-        written.append(target)
-    return written
+    return [write_template(f"benches/{name}.spice.j2", values, out_dir / f"{name}.spice", f"bench {name}")
+            for name in names]
 
 
 def deck(bench_path, corner, cells_dir, topology, params=()):

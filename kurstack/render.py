@@ -25,16 +25,22 @@ def render_cells(sizes_path, out_dir, cells=None):
         raise DesignError(f"{sizes_path}: unknown topology {sizes.get('topology')}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
     unknown = [cell for cell in cells or () if cell not in CELLS[sizes["topology"]]]
     if unknown:
         raise DesignError(f"{sizes_path}: {sizes['topology']} has no cell {', '.join(unknown)}")
+    written = []
     for cell in cells or CELLS[sizes["topology"]]:
-        try:
-            text = environment().get_template(f"{cell}.spice.j2").render(**sizes["cells"])
-        except jinja2.UndefinedError as error:
-            raise DesignError(f"{sizes_path}: {cell} needs {error.message}") from error
-        target = out_dir / f"{cell}.spice"
-        target.write_text(text)
-        written.append(target)
+        written.append(write_template(f"{cell}.spice.j2", sizes["cells"], out_dir / f"{cell}.spice",
+                                      f"{sizes_path}: {cell}"))
     return written
+
+
+def write_template(name, values, target, what):
+    try:
+        text = environment().get_template(name).render(**values)
+    except jinja2.TemplateNotFound as error:
+        raise DesignError(f"no template {error.name}") from error
+    except jinja2.UndefinedError as error:
+        raise DesignError(f"{what} needs {error.message}") from error
+    target.write_text(text)
+    return target

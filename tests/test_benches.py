@@ -54,7 +54,7 @@ def test_benches_need_a_sizing(tmp_path):
 
 
 def test_unknown_bench_fails(sizes33, tmp_path):
-    with pytest.raises(DesignError, match="no bench template"):
+    with pytest.raises(DesignError, match="no template"):
         benches.render_benches(sizes33, tmp_path, ["nokit"])
 
 
@@ -128,7 +128,7 @@ def test_two_pole_senses():
     assert core.two_pole(**{**parts, "gm2": 4e-3})[1] > pm
 
 
-# design review R9: the pair's own noise by hand against the noise bench at ss_hot
+# design review R9: the pair's own noise from the hand formula against the noise bench at ss_hot
 
 @pytest.fixture(scope="module")
 def noise_ss_hot(rendered, sizes33, tmp_path_factory):
