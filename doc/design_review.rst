@@ -113,9 +113,10 @@ First review
      - medium
      - Make targets for each stage, used as the faults' builds (``make layout CELL=...`` remakes
        one cell's layout).
-     - ``.ci/run`` timed on two cores and recorded in the README: 5 minutes with the device sweeps,
-       the sizing of both designs, the two drawn cells and one fault. The timing must be taken again
-       as each fault is added.
+     - ``.ci/run`` timed on two cores and recorded in the README: 7 min 47 s at commit e9c9aab
+       with the device sweeps, the sizing of both designs, the two drawn cells, seven benches at
+       three corners and two faults. The fault comp_cap_quarter renders only opamp33_comp
+       (``kurstack render --cell``). The timing must be taken again as each fault is added.
    * - R11
      - ``reset`` in ngspice 45 draws new kit mismatch, so a code search that resets between
        codes trims a different sample at every step.

@@ -74,20 +74,18 @@ ring records and sign-off reports are written under build/.
 
 ## Run times
 
-Measured on the chip machine (8 cores, 24 GiB) on 2026-12-22, from fresh clones with an empty
-HOME: the two-core `.ci/run` at commit 85f573a, the studies row at commit e9e337c, and the other
-rows at commit d3fcd8a, whose code differs from 85f573a in the sizing's interpolation across Vsb,
-the supply-current comparison, two refactorings that leave the sizing unchanged, and ten more
-tests. The two-core figures
-were taken with the run held to two cores by `taskset` (the make stages one after the other). The
-runs differ by a few seconds from one run to the next.
+Measured on the chip machine (8 cores, 24 GiB) from fresh clones with an empty HOME. The two-core
+figures were taken with the run held to two cores by `taskset` (the make stages one after the
+other). Each row names the commit and the day of its run. The runs differ by a few seconds from
+one run to the next.
 
-| run | cores | wall time |
-|---|---|---|
-| `bash .ci/run` (sweeps, sizing, 94 tests, layout of both cells, `signoff run` with drc, lvs, pex and one fault) | 2 | 5 min 24 s |
-| `bash .ci/run` at d3fcd8a (84 tests) | 8 | 2 min 42 s |
-| `make devices` (112 ngspice sweeps) | 2 | 2 min 44 s |
-| `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | 44 s |
-| `make test` after the sweeps and sizing (pytest, with 12 e-test runs, 7 operating points and 2 loop runs in ngspice) | 2 | 68 s |
-| `make layout guardring signoff` | 2 | 12 s |
-| `make -j2 -C studies/second_review` (five ngspice decks) | 2 | 22 s |
+| run | cores | commit, day | wall time |
+|---|---|---|---|
+| `bash .ci/run` (sweeps, sizing, 113 tests, layout of both cells, `signoff run` with drc, lvs, pex, seven benches at three corners and the common-mode points, and two faults) | 2 | e9c9aab, 2026-12-23 | 7 min 47 s |
+| `bash .ci/run` (84 tests, no benches) | 8 | d3fcd8a, 2026-12-22 | 2 min 42 s |
+| `make devices` (112 ngspice sweeps) | 2 | d3fcd8a, 2026-12-22 | 2 min 44 s |
+| `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | d3fcd8a, 2026-12-22 | 44 s |
+| pytest within `make test`, after the sweeps and sizing (112 tests, with e-test runs, operating points, loop, noise and two-pole runs in ngspice) | 2 | 72f72c3, 2026-12-23 | 91 s |
+| `make layout guardring signoff` (the swing bench, about 55 s a corner, is the longest run) | 2 | e9c9aab, 2026-12-23 | 1 min 48 s |
+| `make -C studies/cm_sweep JOBS=2` (15 loop-bench runs and 15 operating points) | 2 | e9c9aab, 2026-12-23 | 36 s |
+| `make -j2 -C studies/second_review` (five ngspice decks) | 2 | e9e337c, 2026-12-22 | 22 s |
