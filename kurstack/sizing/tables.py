@@ -76,17 +76,16 @@ class Table:
         """Small-signal figures at a bias."""
         self.check(length, vds, vsb)
         figures = {"id": self.current(vgs, vds, vsb, length, width), "vgs": vgs, "vds": vds, "vsb": vsb}
-        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDG", "CDD"):
+        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDG", "CDD", "CGSO", "CGDO"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
         for key in ("VT", "VDSAT"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb)))
 
         # BSIM4's cgg, cgs and cgd leave out the overlap capacitances, which ngspice gives apart
-        overlap = {key.lower(): float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
-                   for key in ("CGSO", "CGDO")}
-        figures["cgs"] += overlap["cgso"]
-        figures["cgd"] += overlap["cgdo"]
-        figures["cgg"] += overlap["cgso"] + overlap["cgdo"]
+        source, drain = figures.pop("cgso"), figures.pop("cgdo")
+        figures["cgs"] += source
+        figures["cgd"] += drain
+        figures["cgg"] += source + drain
         return figures
 
     def width_for(self, current, gm_id, vds, vsb, length):
