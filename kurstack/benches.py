@@ -4,7 +4,36 @@ from . import ngspice
 from .design import DesignError, load_sizes, read_toml
 from .render import CELLS, write_template
 
-BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew")
+BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew", "stress")
+
+# levels as fractions of VDDH; follower 1 ties INN to OUT, force 1 holds OUT at its level through 100 Ohm
+STRESS_STATES = [
+    ("normal", "follower at VDDH/2", {"follower": 1}),
+    ("inp_low", "INP at 0 V, INN at VDDH/2", {"inp": 0}),
+    ("inp_high", "INP at VDDH, INN at VDDH/2", {"inp": 1}),
+    ("inn_low", "INN at 0 V, INP at VDDH/2", {"inn": 0}),
+    ("inn_high", "INN at VDDH, INP at VDDH/2", {"inn": 1}),
+    ("inp_high_inn_low", "inputs at opposite rails, INP at VDDH", {"inp": 1, "inn": 0}),
+    ("inp_low_inn_high", "inputs at opposite rails, INN at VDDH", {"inp": 0, "inn": 1}),
+    ("out_low", "follower at VDDH/2 with OUT driven to VSS", {"follower": 1, "force": 1, "out": 0}),
+    ("out_high", "follower at VDDH/2 with OUT driven to VDDH", {"follower": 1, "force": 1, "out": 1}),
+    ("ibias_absent_low", "IBIAS absent, both inputs at 0 V", {"inp": 0, "inn": 0, "ibias": 0}),
+    ("ibias_absent_high", "IBIAS absent, both inputs at VDDH", {"inp": 1, "inn": 1, "ibias": 0}),
+]
+
+SOURCES = {"inp": "vinp_level", "inn": "vinn_level", "follower": "vfollower", "force": "vforce",
+           "out": "vout_level", "ibias": "ibias"}
+BASE = {"inp": 0.5, "inn": 0.5, "follower": 0, "force": 0, "out": 0, "ibias": 1}
+
+
+def stress_states(ibias_ua):
+    """The level of every source in each state; IBIAS is present (1) or absent (0)."""
+    states = []
+    for name, about, levels in STRESS_STATES:
+        dc = {SOURCES[key]: value for key, value in (BASE | levels).items()}
+        dc["ibias"] = f"{dc['ibias'] * ibias_ua:g}u"
+        states.append({"name": name, "about": about, "dc": dc})
+    return states
 
 
 def context(sizes_path):
@@ -17,7 +46,7 @@ def context(sizes_path):
     supply = design["supply"]
     return {"cell": sizes["name"], "vdd": supply.get("vddh", supply.get("vdd")), "vddl": dict(typical.params).get("vddl", 1.8),
             "ibias_ua": design["budget"]["ibias_ua"], "cl_pf": design["load"]["cl_pf"],
-            "gain_db": design["targets"]["dc_gain_db"]}
+            "gain_db": design["targets"]["dc_gain_db"], "states": stress_states(design["budget"]["ibias_ua"])}
 
 
 def render_benches(sizes_path, out_dir, names=BENCHES):

@@ -102,6 +102,12 @@ def command_noise(args):
     return noise_main(args)
 
 
+def command_stress(args):
+    from .stress import main as stress_main
+
+    return stress_main(args)
+
+
 def command_plot(args):
     from .plots import draw
 
@@ -137,6 +143,16 @@ def parser():
     noise = commands.add_parser("noise", help="input-referred noise and cut contributions of a noise bench run")
     noise.add_argument("raw", help="ASCII raw file of the noise bench")
     noise.set_defaults(run=command_noise)
+
+    stress = commands.add_parser("stress", help="hold every kit device of a bench run against the limit table")
+    stress.add_argument("netlist", nargs="+", help="netlists of the cells; a cell's first definition wins")
+    stress.add_argument("--deck", required=True, help="bench deck that writes each state as state_NAME.raw")
+    models = stress.add_mutually_exclusive_group(required=True)
+    models.add_argument("--header", help="file of the model, .temp and .param lines")
+    models.add_argument("--corner", help="corner of signoff/opamp33.limits.toml")
+    stress.add_argument("--dir", help="run folder (default build/runs/stress/DECK-CORNER)")
+    stress.add_argument("--limits", help="limit table (default kurstack/data/limits.toml)")
+    stress.set_defaults(run=command_stress)
 
     plot = commands.add_parser("plot", help="draw a bench's data as PNG")
     plot.add_argument("kind", choices=("loop", "slew", "swing"))

@@ -47,6 +47,13 @@ def load_design(path):
     return design
 
 
+# passives and stacks, which the templates draw from these keys alone
+PASSIVE_KEYS = {("comp", "capacitor"): ("model", "w", "l"), ("comp", "resistor"): ("model", "w", "l"),
+                ("protect", "resistor"): ("model", "w", "l"),
+                ("input", "bleed"): ("model", "w", "l"), ("bias", "startup"): ("model", "w", "l", "stack"),
+                ("bias", "keepalive"): ("model", "w", "l", "stack")}
+
+
 def load_sizes(path):
     """The cells of a sizing result, each group with its model, finger width, length and counts."""
     path = Path(path)
@@ -61,10 +68,10 @@ def load_sizes(path):
         raise DesignError(f"{path}: no cells")
     for cell, groups in cells.items():
         for name, entry in groups.items():
-            keys = ("model", "w", "l") if cell == "comp" else DEVICE_KEYS
+            keys = PASSIVE_KEYS.get((cell, name), DEVICE_KEYS)
             missing = [key for key in keys if key not in entry]
             if missing:
                 raise DesignError(f"{path}: {cell}.{name} lacks {', '.join(missing)}")
-            if entry["w"] <= 0 or entry["l"] <= 0 or entry.get("fingers", 1) < 1:
+            if any(entry[key] <= 0 for key in keys if key != "model") or entry.get("fingers", 1) < 1:
                 raise DesignError(f"{path}: {cell}.{name} has a size that is not positive")
     return sizes

@@ -1,33 +1,13 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
 from .design import DesignError
+from .rawfile import read_raw
 
 SPOTS = {"1khz": 1e3, "1mhz": 1e6}
 PAIR = re.compile(r"\.xinput\.xm[12]_")
-
-
-def read_raw(path):
-    """The vectors of an ASCII raw file of one real noise plot, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"noise data not found: {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split("\t")[2] for index in range(count)]
-        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise DesignError(f"{path}: not an ASCII raw file of a noise plot ({error})") from error
-    if len(values) != count * points:
-        raise DesignError(f"{path}: {len(values)} values, where {points} points of {count} vectors need {count * points}")
-    data = np.array(values).reshape(points, count)
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def parts(vectors):

@@ -25,6 +25,30 @@ def sizes18():
     return built("build/opamp18/sizing.json")
 
 
+def listed_misses(topology, kinds=None):
+    """Rows brief:agreement-TOPOLOGY-POINT-DEVICE-KEY of signoff/pending, by (point, device, key);
+    kinds keeps the devices named in it, and None keeps the rest."""
+    special = ("loop", "hand")
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        match = re.match(rf"brief:agreement-{topology}-(\S+)-(\S+)-(\S+)\s", line)
+        if match and ((match.group(2) in kinds) if kinds else (match.group(2) not in special)):
+            rows[match.groups()] = line
+    return rows
+
+
+def check_misses(topology, misses, kinds, points=None):
+    """Every miss must be listed in signoff/pending, and every listed row at the points compared
+    must still miss."""
+    known = {key: row for key, row in listed_misses(topology, kinds).items() if points is None or key[0] in points}
+    for key, text in sorted(misses.items()):
+        print(f"listed miss: {topology} {' '.join(key)}: {text}")
+    unlisted = sorted(set(misses) - set(known))
+    assert not unlisted, f"misses not in signoff/pending: {unlisted}"
+    stale = sorted(set(known) - set(misses))
+    assert not stale, f"rows in signoff/pending that now agree: {stale}"
+
+
 def netlist_devices(text):
     """Nets, models, lengths and total width of every transistor label of a rendered cell."""
     found = {}

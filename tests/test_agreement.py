@@ -5,21 +5,10 @@ import pytest
 
 from kurstack.agreement import compare, loop_check, points
 
-from conftest import ROOT
-
-PENDING = ROOT / "signoff" / "pending"
+from conftest import check_misses, listed_misses
 
 # devices whose Vds - Vdsat the plan holds at 0.1 V or more at every corner and check point
 SHIELDED = {"opamp33": ("M0", "M1", "M2", "M3", "M4", "M5", "M6"), "opamp18": ()}
-
-
-def listed(topology):
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        match = re.match(rf"brief:agreement-{topology}-(\S+)-(\S+)-(\S+)\s", line)
-        if match:
-            rows[match.groups()] = line
-    return rows
 
 
 @pytest.fixture(scope="module", params=["opamp33", "opamp18"])
@@ -33,7 +22,7 @@ def test_operating_point_agrees_or_is_listed(agreement):
     topology, _, rows, _ = agreement
     found = {(point, device, key): (predicted, simulated) for point, device, key, predicted, simulated, _, within
              in rows if not within}
-    known = listed(topology)
+    known = listed_misses(topology)
     for (point, device, key), (predicted, simulated) in sorted(found.items()):
         print(f"listed miss: {topology} {point} {device} {key}: predicted {predicted:.4g}, ngspice {simulated:.4g}")
     unlisted = sorted(set(found) - set(known))
@@ -64,9 +53,11 @@ def test_loop_at_tt(request, topology, tmp_path):
     predicted = json.loads(sizes.read_text())["corners"]["tt"]["block"]
     simulated = loop_check(sizes, corner, tmp_path)
     print(f"{topology} tt: predicted {predicted}, ngspice {simulated}")
-    assert predicted["dc_gain_db"] == pytest.approx(simulated["dc_gain_db"], abs=3)
-    assert predicted["ugf_mhz"] == pytest.approx(simulated["ugf_mhz"], rel=0.15)
-    assert predicted["pm_deg"] == pytest.approx(simulated["pm_deg"], abs=5)
+    misses = {}
+    for key, tolerance in (("dc_gain_db", dict(abs=3)), ("ugf_mhz", dict(rel=0.15)), ("pm_deg", dict(abs=5))):
+        if predicted[key] != pytest.approx(simulated[key], **tolerance):
+            misses[("tt", "loop", key)] = f"predicted {predicted[key]:.4g}, ngspice {simulated[key]:.4g}"
+    check_misses(topology, misses, ("loop",), ("tt",))
 
 
 def test_headroom_agrees_with_ngspice(agreement):

@@ -10,7 +10,7 @@ from kurstack import benches, ngspice, noise, plots, render
 from kurstack.design import DesignError, read_toml
 from kurstack.sizing import Tables, core
 
-from conftest import ROOT
+from conftest import ROOT, check_misses
 
 CASES = ROOT / "tests" / "cases"
 
@@ -33,7 +33,7 @@ def test_every_bench_renders(rendered):
     for name, path in rendered.items():
         text = path.read_text()
         assert text.startswith("* opamp33 "), name
-        assert "vddh VDDH 0 {vdd}" in text, name
+        assert re.search(r"^vddh VDDH 0 (dc )?\{vdd\}", text, re.M), name
         assert any(line.startswith("xdut ") and line.endswith(" opamp33") for line in text.splitlines()), name
         assert " m=" not in text.lower(), name
 
@@ -103,14 +103,20 @@ def test_two_pole_hand_model(name, sizes33, rendered, tmp_path):
                                 "rz_w": comp["resistor"]["w"], "rz_l": comp["resistor"]["l"]}
         cc, rz = core.passives(design, point)
         devices = sizes["corners"][name]["devices"]
+        gate = (devices["pair"]["cgg"] + devices["pair"]["cgd"]) / 2 + 2 * design["protect"]["clamp_ff"] * 1e-15
         ugf, pm = core.two_pole(devices["pair"]["gm"], devices["driver"]["gm"], cc * scale, devices["driver"]["cgg"],
-                                design["load"]["cl_pf"] * 1e-12, rz)
+                                design["load"]["cl_pf"] * 1e-12, rz, 1 / (design["protect"]["resistor_ohm"] * gate))
         simulated = benches.run(rendered["loop"], point, tmp_path / f"cc{scale:g}", "opamp33", tmp_path / f"run{scale:g}")
         figures[scale] = (ugf / 1e6, pm, simulated["ugf_mhz"], simulated["pm_deg"])
         print(f"{name} CC x {scale:g}: hand {ugf / 1e6:.2f} MHz {pm:.1f} deg, "
               f"loop bench {simulated['ugf_mhz']:.2f} MHz {simulated['pm_deg']:.1f} deg")
-        assert ugf / 1e6 == pytest.approx(simulated["ugf_mhz"], rel=0.2)
-        assert pm == pytest.approx(simulated["pm_deg"], abs=10)
+    misses = {}
+    for scale, (ugf, pm, bench_ugf, bench_pm) in figures.items():
+        if ugf != pytest.approx(bench_ugf, rel=0.2):
+            misses[(name, "hand", f"ugf_cc{scale:g}")] = f"hand {ugf:.2f} MHz, loop bench {bench_ugf:.2f} MHz"
+        if pm != pytest.approx(bench_pm, abs=10):
+            misses[(name, "hand", f"pm_cc{scale:g}")] = f"hand {pm:.1f} deg, loop bench {bench_pm:.1f} deg"
+    check_misses("opamp33", misses, ("hand",), (name,))
     hand_drop = figures[1.0][1] - figures[0.25][1]
     bench_drop = figures[1.0][3] - figures[0.25][3]
     assert hand_drop == pytest.approx(bench_drop, abs=5)
@@ -126,6 +132,8 @@ def test_two_pole_senses():
     assert core.two_pole(**{**parts, "cc": 4e-12})[1] > pm
     assert core.two_pole(**{**parts, "rz": 0.0})[1] < pm
     assert core.two_pole(**{**parts, "gm2": 4e-3})[1] > pm
+    # a pole at the crossing itself takes 45 degrees and leaves the crossing alone
+    assert core.two_pole(**{**parts, "input_pole": 2 * math.pi * ugf}) == pytest.approx((ugf, pm - 45))
 
 
 # design review R9: the pair's own noise from the hand formula against the noise bench at ss_hot

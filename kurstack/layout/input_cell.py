@@ -1,6 +1,6 @@
 from . import LayoutError
-from .magic import (MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon, ring, shift,
-                    tap_strip, via1)
+from .magic import (CONTACT, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon, ring,
+                    shift, tap_strip, via1)
 
 CELL = "opamp33_input"
 
@@ -27,6 +27,22 @@ PTAP_TO_NWELL = 0.3
 NWELL_STRIP = 1.0
 NWELL_RING = 1.6
 NWELL_OUTSIDE_DNWELL = 0.5
+
+# bleed resistors, in the spacing and end geometry of the kit's xhigh_po generator
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+SEGMENT_SPACING = 0.48
+SEGMENT_GRID = 0.01
+OVERRUN = 0.52
+HEAD = 2.16
+RESISTOR_TO_TAP = 0.5
+RESISTOR_INSET = 0.5
+WIRE = 0.3
+VIA_MARGIN = 0.3
+
+# Magic measures a snake along its centre line, which adds the segment spacing less w at each
+# bend and 0.6 um at each end, and LVS holds that length to the schematic's l. The segments are
+# shortened to suit, because segments that merely add up to l come out about 3% long.
+MEASURED_END = 0.6
 
 
 def horizontal(x0, x1, y, width=TRACK):
@@ -122,7 +138,8 @@ def draw_pair(script, pair):
 
     outer = ring(script, inner, "ptap")
     return {"devices": devices, "outer": outer,
-            "n1": (via_x, channel["N1"]), "n2": (via_x, channel["N2"])}
+            "n1": (via_x, channel["N1"]), "n2": (via_x, channel["N2"]),
+            "n1_track": (0.0, via_x, channel["N1"]), "tail_track": (0.0, right, channel["TAIL"])}
 
 
 def draw_cascode(script, cascode, name, x, y, side):
@@ -168,6 +185,103 @@ def draw_cascode(script, cascode, name, x, y, side):
     outer = ring(script, tuple(inner), "mvptap", MV_TAP_WIDTH)
     return {"device": (name, shift(mos.outline(), x, y)), "outer": outer,
             "gate": (x, via_y), "drain": drain}
+
+
+class Snake:
+    """The kit's xhigh_po generator with snake 1 and guard 0, centred on its origin.
+
+    Segments run up and down at a pitch of w plus 0.48 um. The first segment ends in a contact
+    at the bottom and, for an odd count, the last one in a contact at the top. Each contact is
+    li1 as wide as the resistor and 2.16 um long, 0.52 um beyond the end of its segment.
+    """
+
+    def __init__(self, w, segment, count):
+        self.w, self.segment, self.count = w, segment, count
+        self.half_width = (count - 1) * (w + SEGMENT_SPACING) / 2 + w / 2
+        self.half_height = segment / 2 + OVERRUN + HEAD
+
+    @classmethod
+    def fitted(cls, length, w, room):
+        """The odd snake with the most segments across room that Magic measures as length."""
+        count = int((room + SEGMENT_SPACING) / (w + SEGMENT_SPACING))
+        count -= 1 - count % 2
+        bends = (count - 1) * (SEGMENT_SPACING - w)
+        segment = round((length - bends - 2 * MEASURED_END) / count / SEGMENT_GRID) * SEGMENT_GRID
+        snake = cls(w, round(segment, 2), count)
+        if count < 3 or segment <= 0 or abs(snake.measured() / length - 1) > 0.002:
+            raise LayoutError(f"{length} um of resistor {w} um wide does not fit {room:.2f} um as a snake")
+        return snake
+
+    def measured(self):
+        return (self.count * self.segment + (self.count - 1) * (SEGMENT_SPACING - self.w)
+                + 2 * MEASURED_END)
+
+    def parameters(self):
+        return {"w": self.w, "l": self.segment, "nx": self.count, "snake": 1, "guard": 0}
+
+    def origin(self):
+        return 0.0
+
+    def outline(self):
+        return (-self.half_width, -self.half_height, self.half_width, self.half_height)
+
+    def ends(self):
+        x = self.half_width - self.w / 2
+        inner = self.half_height - HEAD
+        return ((-x - self.w / 2, -self.half_height, -x + self.w / 2, -inner),
+                (x - self.w / 2, inner, x + self.w / 2, self.half_height))
+
+
+def landing(script, end):
+    """met1 over a resistor contact, with a column of mcons."""
+    x0, y0, x1, y1 = end
+    middle = (x0 + x1) / 2
+    script.paint("viali", (middle - CONTACT / 2, y0 + 0.12, middle + CONTACT / 2, y1 - 0.12))
+    script.paint("metal1", end)
+    return middle, (y0 + y1) / 2
+
+
+def drop(script, start, end, jog):
+    """met2 from a via at start to a via at end, across at height jog."""
+    (x0, y0), (x1, y1) = start, end
+    via1(script, x0, y0)
+    script.paint("metal2", vertical(x0, y0, jog, WIRE))
+    script.paint("metal2", horizontal(min(x0, x1) - WIRE / 2, max(x0, x1) + WIRE / 2, jog, WIRE))
+    script.paint("metal2", vertical(x1, jog, y1, WIRE))
+    via1(script, x1, y1)
+
+
+def draw_bleeds(script, bleed, substrate, pair, m4):
+    """RB1 and RB2 side by side under the substrate tap, on the cell's own p-substrate."""
+    w = bleed["w"]
+    if w not in RESISTOR_WIDTHS:
+        widths = ", ".join(map(str, RESISTOR_WIDTHS))
+        raise LayoutError(f"the kit draws {bleed['model']} only {widths} um wide")
+    generator = f"{bleed['model']}_{w:.2f}".replace(".", "p")
+    room = (substrate[2] - substrate[0] - 2 * RESISTOR_INSET - SEGMENT_SPACING) / 2
+    snake = Snake.fitted(bleed["l"], w, room)
+
+    # RB1 left of RB2, first contacts at the bottom and last at the top
+    y = substrate[1] - RESISTOR_TO_TAP - snake.half_height
+    middle = (substrate[0] + substrate[2]) / 2
+    offset = snake.half_width + SEGMENT_SPACING / 2
+    ends = {}
+    for name, x in (("RB1", middle - offset), ("RB2", middle + offset)):
+        script.device(generator, name, x, y, snake)
+        ends[name] = [landing(script, shift(end, x, y)) for end in snake.ends()]
+
+    # tail along the bottom
+    (x0, bottom), (x1, _) = ends["RB1"][0], ends["RB2"][0]
+    script.paint("metal1", horizontal(x0 - w / 2, x1 + w / 2, bottom, w))
+
+    # met2 from the tail and N1 tracks and from M4's ring, across over the substrate tap
+    n2_side = (m4["outer"][0], m4["outer"][2], m4["outer"][1] + MV_TAP_WIDTH / 2)
+    jog = (substrate[1] + substrate[3]) / 2
+    for (x0, x1, track), end in ((pair["tail_track"], ends["RB2"][0]),
+                                 (pair["n1_track"], ends["RB1"][1]),
+                                 (n2_side, ends["RB2"][1])):
+        x = min(max(end[0], x0 + VIA_MARGIN), x1 - VIA_MARGIN)
+        drop(script, (x, track), end, jog)
 
 
 def draw(design, gds_path):
@@ -219,6 +333,7 @@ def draw(design, gds_path):
     substrate = (nwell[0], nwell[1] - PTAP_TO_NWELL - TAP_WIDTH, nwell[2], nwell[1] - PTAP_TO_NWELL)
     tap_strip(script, substrate, "ptap")
     script.port("VSS", "metal1", grow(substrate, -0.04))
+    draw_bleeds(script, design["input"]["bleed"], substrate, pair, m4)
 
     script.origin_at_lower_left()
 

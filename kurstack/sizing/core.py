@@ -164,18 +164,18 @@ class Device:
 
 
 def loop_response(gm1, go1, gm2, go2, c1, cl, cc, rz, mirror_pole, frequencies, feedforward=0.0,
-                  cascode_pole=math.inf):
+                  cascode_pole=math.inf, input_pole=math.inf):
     """Open-loop gain of a two-stage Miller amplifier with a nulling resistor, from the nodal
     equations of the two stage outputs and the node between RZ and CC, times the doublet of the
     mirror. The first stage's current carries the pair's drain-gate transcapacitance (feedforward,
     F), which gives a right-half-plane zero at gm1 / feedforward, and the pole of the node under
-    its cascode (rad/s)."""
+    its cascode and the pole of a series resistor at the input (rad/s)."""
     gains = []
     for frequency in frequencies:
         s = 2j * math.pi * frequency
         yc = 1 / (rz + 1 / (s * cc))
         matrix = np.array([[go1 + s * c1 + yc, -yc], [gm2 - yc, go2 + s * cl + yc]])
-        drive = (gm1 - s * feedforward) / (1 + s / cascode_pole)
+        drive = (gm1 - s * feedforward) / (1 + s / cascode_pole) / (1 + s / input_pole)
         first, second = np.linalg.solve(matrix, np.array([drive, 0.0]))
         doublet = (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole)
         gains.append(second * doublet)
@@ -224,15 +224,17 @@ def input_noise(table_pair, pair, table_load, load, point_pair, point_load, freq
     return math.sqrt(total)
 
 
-def two_pole(gm1, gm2, cc, c1, cl, rz):
+def two_pole(gm1, gm2, cc, c1, cl, rz, input_pole=math.inf):
     """Hand figures of a Miller amplifier with a nulling resistor: the integrator gm1/CC rolled off
-    by the second pole gm2 CC / (C1 CL + CC (C1 + CL)), the zero 1 / (CC (RZ - 1/gm2)) and the
-    pole 1 / (RZ C1). Returns the unity-gain frequency (Hz) and the phase margin (deg)."""
+    by the second pole gm2 CC / (C1 CL + CC (C1 + CL)), the zero 1 / (CC (RZ - 1/gm2)), the
+    pole 1 / (RZ C1) and a pole at the input (rad/s). Returns the unity-gain frequency (Hz) and
+    the phase margin (deg)."""
     integrator = gm1 / cc
     second = gm2 * cc / (c1 * cl + cc * (c1 + cl))
     unity = second * math.sqrt((math.sqrt(1 + 4 * (integrator / second) ** 2) - 1) / 2)
     lead = math.atan(unity * cc * (rz - 1 / gm2))
-    margin = 90 - math.degrees(math.atan(unity / second) - lead + math.atan(unity * rz * c1))
+    margin = 90 - math.degrees(math.atan(unity / second) - lead + math.atan(unity * rz * c1)
+                               + math.atan(unity / input_pole))
     return unity / (2 * math.pi), margin
 
 

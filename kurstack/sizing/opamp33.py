@@ -62,6 +62,14 @@ def cells(groups, design):
         cell, key, _ = LAYOUT[name]
         found.setdefault(cell, {})[key] = g.entry()
     found["comp"] = comp_cell(design)
+    protect = design["protect"]
+    found["protect"] = {
+        "resistor": {"label": "RP/RN", "model": protect["resistor"], "w": protect["resistor_w"], "l": protect["resistor_l"]},
+        "clamp": {"label": "MCP/MCN", "units": 1} | {key: design["device"]["gate_clamp"][key]
+                                                        for key in ("model", "w", "l", "fingers")}}
+    found["input"]["bleed"] = {"label": "RB1/RB2"} | {key: design["bleed"][key] for key in ("model", "w", "l")}
+    for name, label in (("startup", "MS1"), ("keepalive", "MS2")):
+        found["bias"][name] = {"label": label} | {key: design[name][key] for key in ("model", "w", "l", "stack")}
     return found
 
 
@@ -211,7 +219,9 @@ class Circuit(core.Circuit):
     def output_conductance(self):
         """Conductance at OUT1: the cascoded pair's side and the cascoded mirror's side."""
         p = self.point
-        pair = p["cascode"]["gds"] * p["pair"]["gds"] / (p["cascode"]["gm"] + p["cascode"]["gds"])
+        # the bleed from each pair drain to the tail sits across the pair device
+        below = p["pair"]["gds"] + 1 / self.design["bleed"]["ohm"]
+        pair = p["cascode"]["gds"] * below / (p["cascode"]["gm"] + p["cascode"]["gds"])
         load = p["load_cascode"]["gds"] * p["mirror"]["gds"] / (p["load_cascode"]["gm"] + p["load_cascode"]["gmb"]
                                                                 + p["load_cascode"]["gds"])
         return pair + load
@@ -221,10 +231,14 @@ class Circuit(core.Circuit):
         cc, rz, c1, cl, cmir = self.capacitances()
         wiring = self.design["load"]["wiring_ff"] * 1e-15
         under_cascode = p["pair"]["cdd"] + p["cascode"]["cgs"] + wiring
+        # INN's series resistor against the gate it drives and both clamps
+        protect = self.design["protect"]
+        gate = (p["pair"]["cgg"] + p["pair"]["cgd"]) / 2 + 2 * protect["clamp_ff"] * 1e-15
         return loop_figures(gm1=p["pair"]["gm"], go1=self.output_conductance(), gm2=p["driver"]["gm"],
                             go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl, cc=cc, rz=rz,
                             mirror_pole=p["mirror"]["gm"] / cmir, feedforward=p["pair"]["cdg"],
-                            cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode)
+                            cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode,
+                            input_pole=1 / (protect["resistor_ohm"] * gate))
 
     def swing(self, load_kohm):
         """Output span over which the open-loop gain, with the swing bench's feedback resistor as a
@@ -254,8 +268,11 @@ class Circuit(core.Circuit):
         return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbp"] + c["pair"] + c["second"]) * 1e6
 
     def noise(self, frequency):
-        return input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
-                           self.point["pair"], self.point["mirror"], frequency) * 1e9
+        amplifier = input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
+                                self.point["pair"], self.point["mirror"], frequency)
+        # both input resistors are in series with the inputs of a follower
+        resistors = 2 * 4 * core.BOLTZMANN * self.corner.kelvin * self.design["protect"]["resistor_ohm"]
+        return math.sqrt(amplifier ** 2 + resistors) * 1e9
 
 
 def size(design, tables, corners):

@@ -1,7 +1,8 @@
 * opamp33: two-stage Miller op-amp on the 3.3 V rail, trim DAC not yet in
 
 .subckt opamp33 INP INN OUT IBIAS VDDH VSS
-xinput INP INN TAIL VBC2 MIR OUT1 VDDH VSS opamp33_input
+xprotect INP INN GP GN TAIL VSS opamp33_protect
+xinput GP GN TAIL VBC2 MIR OUT1 VDDH VSS opamp33_input
 xload VDDH VBP MIR OUT1 LA LB opamp33_load
 xbias IBIAS TAIL VBC2 VBP VBNH VDDH VSS opamp33_bias
 xout OUT1 OUT VBNH VDDH VSS opamp33_out

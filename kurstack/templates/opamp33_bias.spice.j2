@@ -27,4 +27,12 @@
 {{- repeat("MN4", "VBP VBNH VSS VSS", b.vbp_sink) }}
 {{- repeat("MR7", "VBP VBP Z VDDH", b.vbp_cascode) }}
 {{- repeat("MR5", "Z VBP VDDH VDDH", b.vbp_triode) }}
+* always-on thick pmos stacks, gates on VSS: start-up of the VBC1 loop, and a keep-alive
+* reference current while IBIAS is absent
+{%- for name, label, node in (("startup", "MS1", "VBC1"), ("keepalive", "MS2", "IBIAS")) %}
+{%- set s = b[name] %}
+{%- for index in range(s.stack) %}
+X{{ label }}_{{ index }}0 {{ node if loop.last else label ~ "_" ~ index }} VSS {{ "VDDH" if loop.first else label ~ "_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
+{%- endfor %}
+{%- endfor %}
 .ends opamp33_bias

@@ -1,6 +1,7 @@
 * opamp33_input: thin nmos pair in an isolated p-well under thick nmos cascodes
 {%- set p = input.pair %}
 {%- set c = input.cascode %}
+{%- set b = input.bleed %}
 
 .subckt opamp33_input INP INN TAIL VBC2 MIR OUT1 VDDH VSS
 * pair, body on the tail
@@ -27,4 +28,7 @@ XM3_{{ finger }} MIR VBC2 N1 N1 {{ c.model }} W={{ c.w }} L={{ c.l }} nf=1
 {%- for finger in range(c.fingers) %}
 XM4_{{ finger }} OUT1 VBC2 N2 N2 {{ c.model }} W={{ c.w }} L={{ c.l }} nf=1
 {%- endfor %}
+* bleeds that keep M3 and M4 conducting while their pair device is off
+XRB1 N1 TAIL VSS {{ b.model }} W={{ b.w }} L={{ b.l }}
+XRB2 N2 TAIL VSS {{ b.model }} W={{ b.w }} L={{ b.l }}
 .ends opamp33_input

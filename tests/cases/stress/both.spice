@@ -1,0 +1,3 @@
+* the extracted cascode ahead of the drawn one, by inclusion
+.include extracted.spice
+.include schematic.spice
