@@ -12,7 +12,8 @@ follow the deck's own defaults and so win over them. Until the top cell is laid 
 each row to the schematic.
 
 Each deck sets the input common mode at VDDH/2 (``vcm = {vdd/2}``), sources IBIAS's 5 uA from
-VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the block yet.
+VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the block yet. The
+stress bench sets its own input levels for each state.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +62,11 @@ VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the
        Each rate is taken between 20 % and 80 % of the step (vcm ∓ 0.3 V at OUT). slew_vus is the
        lower of the rising and falling rates.
      - slew_vus, and rise_vus and fall_vus
+   * - stress
+     - Operating points of the normal and overload states (doc/stress.rst), each written as an
+       ASCII raw file. signoff runs ``python3 -m kurstack stress`` on the netlist that it
+       simulates, with this deck and the corner's header, so it is a ``command`` bench.
+     - violations, margin_mv, and devices, states, passed_over_r and passed_over_c
 
 The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
 ``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.
@@ -113,30 +119,36 @@ corners.
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/opamp33.toml`` at commit f01fe89 on the chip machine, on the schematic
-(the top cell is not laid out yet). The worst corner is named for each row.
+From ``signoff run signoff/opamp33.toml`` at commit 9962753 on the chip machine, on the schematic
+(the top cell is not laid out yet), with the input resistors, gate clamps, bleeds and bias stacks
+of doc/stress.rst in the block.
 
 .. csv-table::
    :header: "row", "limit", "unit", "tt", "ss_hot", "ff_cold"
 
-   "dc_gain", "≥ 70", "dB", "107.3", "104.1", "108.9"
-   "ugf", "≥ 10", "MHz", "18.67", "13.77", "24.1"
-   "phase_margin", "≥ 55", "deg", "76.41", "79.71", "72.81"
-   "swing", "≥ 2.0", "Vpp", "3.087", "2.719", "3.424"
-   "supply_current", "≤ 300", "uA", "215.5", "224.2", "215.2"
-   "cmrr", "≥ 90 (stretch)", "dB", "93.2", "88.79", "96.16"
-   "psrr", "≥ 80 (stretch)", "dB", "92.29", "87.85", "95.52"
-   "noise_1khz", "≤ 150 (stretch)", "nV/rtHz", "162.5", "183.2", "150.6"
-   "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "19.82", "25.57", "16.22"
-   "slew", "≥ 10 (stretch)", "V/us", "11.74", "10.73", "12.81"
-   "dc_gain_cm_range", "≥ 70", "dB", "105.7 to 108.6", "100.1 to 105.1", "108.3 to 110.7"
-   "ugf_cm_range", "≥ 10", "MHz", "18.63 to 18.68", "13.76 to 13.78", "24.03 to 24.11"
-   "phase_margin_cm_range", "≥ 55", "deg", "76.34 to 76.45", "79.65 to 79.74", "72.77 to 72.94"
+   "dc_gain", "≥ 70", "dB", "105.5", "102.1", "107.2"
+   "ugf", "≥ 10", "MHz", "18.56", "13.54", "24.37"
+   "phase_margin", "≥ 55", "deg", "70.17", "74.22", "65.98"
+   "swing", "≥ 2.0", "Vpp", "3.068", "2.694", "3.408"
+   "supply_current", "≤ 300", "uA", "221.3", "227.6", "225.5"
+   "overstress", "≤ 0", "count", "0", "0", "0"
+   "stress_margin", "≥ 100 (stretch)", "mV", "265.4", "349.3", "210.1"
+   "cmrr", "≥ 90 (stretch)", "dB", "90.66", "85.38", "94.3"
+   "psrr", "≥ 80 (stretch)", "dB", "89.87", "84.79", "93.71"
+   "noise_1khz", "≤ 150 (stretch)", "nV/rtHz", "163.7", "185", "151.5"
+   "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "21.46", "27.74", "17.44"
+   "slew", "≥ 10 (stretch)", "V/us", "11.47", "10.29", "12.84"
+   "dc_gain_cm_range", "≥ 70", "dB", "103.8 to 106.9", "97.63 to 103.2", "106.7 to 109.1"
+   "ugf_cm_range", "≥ 10", "MHz", "18.51 to 18.59", "13.52 to 13.56", "24.28 to 24.39"
+   "phase_margin_cm_range", "≥ 55", "deg", "70.07 to 70.25", "74.13 to 74.27", "65.91 to 66.19"
 
 Every binding row that has a bench is met on the schematic at every corner and, for the
-common-mode rows, at both ends of the range. The trimmed-offset and overstress rows wait for the
-trim DAC and the overstress checker. Three stretch rows miss: CMRR at ss_hot (88.8 dB against
-90), the 1 kHz noise at every corner, and the 1 MHz noise at ss_hot (25.6 nV/rtHz against 20).
-The noise rows were given up in the sizing (design review R9). The planted fault
-``comp_cap_quarter`` (CC cut to a quarter, RZ kept) is caught in the same run, with phase margins
-of 26.9 to 39.2 degrees on the schematic.
+common-mode rows, at both ends of the range. The overstress row holds the operating points only;
+the supply ramps and the other transient states are not in the bench yet (doc/stress.rst). The
+trimmed-offset rows wait for the trim DAC. Stretch rows that miss: CMRR at ss_hot (85.4 dB against
+90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot (27.7 nV/rtHz at
+ss_hot against 20), which the input resistors raised from 25.6 (design review A4). The noise rows
+were given up in the sizing (design review R9). The planted faults are caught in the same run:
+``comp_cap_quarter`` (CC cut to a quarter, RZ kept) on phase_margin, ``cascode_gate_to_rail`` on
+overstress, ``limit_classes_swapped`` by the checker's tests and ``guard_ring_gap`` by the
+guard-ring check.

@@ -22,6 +22,13 @@ body effect raises the VBC2 that the pair needs to about VDDH itself at VDDH = 3
 common mode of 1.9 V (second review, case 4). The VBC2 replica in the bias block must tie its thick
 device the same way. The deep n-well is closed by an n-tap ring on VDDH.
 
+The bleeds RB1 and RB2 (res_xhigh_po, 0.35 um wide, about 1 MOhm) run from N1 and N2 to TAIL and
+keep M3 and M4 conducting when their pair device is off (doc/stress.rst). They sit on the
+substrate below the VSS tap, outside the deep n-well, so their body terminal is VSS. The kit's
+generator draws each as 27 segments, and each segment is shortened until Magic's measured length
+(0.6 um more at each end and 0.48 um less the width at each bend) equals the schematic's 135 um,
+because LVS compares that length within 1 %.
+
 .. list-table::
    :header-rows: 1
 
@@ -30,10 +37,10 @@ device the same way. The deep n-well is closed by an n-tap ring on VDDH.
      - use
    * - INP
      - VDDH
-     - non-inverting input, gate of M2
+     - gate of M2, GP of the protection cell
    * - INN
      - VDDH
-     - inverting input, gate of M1
+     - gate of M1, GN of the protection cell
    * - TAIL
      - VDDH
      - common source of the pair and body of the pair's p-well, fed by the tail sink
@@ -126,8 +133,23 @@ The VBC2 stack's current enters the tail node, so M0 sinks the pair's 30 uA and 
 5 uA. MR7 is one finger against M7's two, because the load cell draws at most two fingers a
 cascode, so it runs at two thirds of M7's current density and M5/M6 sit about 20 mV closer to
 their Vdsat than MR5. The sizing solves the stack with the drawn sizes, so its figures include
-this. The protection devices that hold every cascode gate while IBIAS or VDDL is absent are not
-designed yet.
+this.
+
+Two always-on stacks of twelve thick pmos (0.42 um by 20 um, gates on VSS) feed VBC1 and IBIAS.
+The first starts the VBC1 loop, which has a zero-current state (design review S7). The second
+keeps a small reference current while IBIAS is absent, so every cascode gate and the tail stay
+biased (second review, case 3). Together they put the bias currents up to 9 % above the sizing's.
+A stack that holds the cascode gates while VDDL is absent comes with the trim DAC, the only part
+on VDDL.
+
+opamp33_protect
+---------------
+
+The series resistors RP and RN (res_high_po, 5.73 um by 34 um, 2 kOhm, body on VSS) run from INP
+and INN to the pair's gates GP and GN. Between the gates sit the clamps MCP and MCN, each four
+fingers of nfet_01v8 (5 um by 0.5 um), diode-connected one each way, with the body on TAIL. They
+must be drawn in an isolated p-well on TAIL, like the pair's. Ports: INP, INN, GP, GN, TAIL, VSS.
+The layout is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +194,8 @@ from NC to OUT1. Ports: OUT1, OUT, VSS.
 opamp33
 -------
 
-The top cell joins opamp33_input, opamp33_load, opamp33_bias, opamp33_out and opamp33_comp. Its
+The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, opamp33_out and
+opamp33_comp. Its
 ports are INP, INN, OUT, IBIAS, VDDH and VSS. VDDL and TRIM[4:0] come with the trim DAC.
 
 Guard rings

@@ -25,16 +25,19 @@ First review
      - high
      - The inverters are thick devices, which must still switch fully at VDDL = 1.62 V, ss,
        −40 C. No thin device sits across VDDL or a TRIM pin.
-     - Stress bench at ff_cold, and a checker case with a thin inverter at 1.96 V that must fail.
-       Not run yet.
+     - ``tests/test_stress.py::test_thin_inverter_and_body_on_source_clamps_fail``: a thin
+       inverter on 1.96 V reports violations. The stress bench at ff_cold waits for the trim DAC
+       and its inverters (``brief:review-r1``).
    * - R2
      - A cascode-gate fault placed on M3 is not caught, because M5 clamps M3's drain near
        VDDH − 1.2 V and M1 keeps its Vds under 1.1 V at every corner.
      - high
      - The fault is placed on M7's gate. M7 turns off and M5/M6 see a Vgs of about −2.2 V (tt)
        to −2.4 V (ff_cold).
-     - ``signoff run --only faults``, with the M3 variant run once and its result kept here.
-       Not run yet.
+     - The fault cascode_gate_to_rail fails spec:overstress in ``signoff run``. The M3 variant,
+       run once by ``make -C studies/stress`` at commit 9962753, is caught as well in this design:
+       40, 32 and 48 violations at tt, ss_hot and ff_cold, all in the state with IBIAS absent
+       and both inputs at 0 V, where nothing holds N1 below M3's gate (doc/stress.rst).
    * - R3
      - With a fixed VBC2 and the cascodes' body effect of about 0.4 V, the pair's drains sit at
        1.26 V to 1.35 V. At a common mode of 1.9 V the pair's Vds falls to 0.05 V and the
@@ -56,7 +59,9 @@ First review
      - medium
      - The tracking VBC2 bounds Vgd. The stress bench adds overload states: each input at 0 V and
        at VDDH, the output at each rail, a follower that starts at OUT = VDDH, and IBIAS absent.
-     - Stress bench overload states at ff_cold. Not run yet.
+     - The stress bench at ff_cold, signoff run at commit 9962753: no violation in the overload
+       states, smallest margin 210 mV (a gate clamp's reverse Vbs, inputs at opposite rails).
+       The follower that starts at VDDH is not in the bench yet (``brief:stress-follower-start``).
    * - R5
      - A code search repeated at every corner hides the drift of Iunit/gm1. A part trimmed once
        at 27 C with an offset of 2.5 mV shows −0.58 mV at 125 C, while the per-corner search
@@ -72,16 +77,18 @@ First review
      - medium
      - A poly class cited from the kit's resistor pages. Model-less R and C elements are counted
        and passed over by type, and an unknown model still fails.
-     - ``kurstack stress`` on the netlist from ``signoff extract``, and a case with a made-up
-       model that must fail. Not run yet.
+     - ``make -C studies/stress``: the stress bench on the extracted opamp33_input and
+       opamp33_load at three corners, 0 violations, 49 C and 2 R passed over.
+       ``tests/test_stress.py`` holds the made-up model nokit_nfet, an unparsed line and a missing
+       node as errors.
    * - R7
      - The stress margin is stuck at 0 mV, because a body tied to its source sits exactly on the
        thick class's forward-bias limit of 0 V.
      - low
      - The margin is taken only over terminal pairs on different nets, and forward Vbs is judged
        pass or fail.
-     - Unit case: a tied-body thick device and a thin device at 1.80 V report 150 mV. Not run
-       yet.
+     - ``tests/test_stress.py::test_tied_body_keeps_the_margin``: a tied-body thick device and
+       a thin device at 1.80 V report 150 mV.
    * - R8
      - A phase-margin window of 60 to 75 degrees, set so that the quarter-CC fault would bite,
        weakens the design for a fault.
@@ -149,13 +156,17 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        the mirror makes M1 carry half the tail and M2 still sees about 2.4 V. No cascode bias
        cures either state, and the overload list never set the inputs to opposite rails.
      - high
-     - Series resistors at the inputs and thick anti-parallel clamps between the pair's
-       gates, each clamp in its own p-well with its body on its source, hold the gates within
-       about 0.6 V of each other. The stress bench gets both opposite-rail states. Not built yet.
+     - Series resistors at the inputs and anti-parallel clamps between the pair's gates. The
+       later review (A1) showed that the rule is on the pair's Vgs and Vgd, and that thick MOS
+       clamps leave M2 at 1.96 V to 2.37 V, so the plan took p+ in n-well junction clamps. The
+       kit's pd2nw model does not solve in ngspice 45 (S6), so the design takes thin nmos diodes
+       (4 fingers of 5 um by 0.5 um a side) in the pair's p-well, body on TAIL, with 2 kOhm
+       resistors. The stress bench has both opposite-rail states.
      - Held in the study at ff, −40 C, 3.6 V: M2's Vgs is 3.60 V (INN at 0 V) and
-       2.43 V (INN at 1.8 V), and M1's Vgd is −2.15 V with a fixed VBC2. With 2 kOhm and clamps of
-       W = 5 um, L = 0.5 um, the worst thin terminal pair falls to 1.19 V to 1.47 V. Listed as
-       ``brief:input-protection`` and ``brief:bench-stress``.
+       2.43 V (INN at 1.8 V), and M1's Vgd is −2.15 V with a fixed VBC2. In the design, signoff
+       run at commit 9962753: M2's Vgs is 1.69 V (tt), 1.60 V (ss_hot) and 1.74 V (ff_cold) with
+       the inputs at opposite rails, and the clamps hold the gate difference at 0.75 V to 1.1 V.
+       The junction form stays listed as ``brief:input-protection-junction``.
    * - 2
      - At VDDH = 3.6 V with INN at 0 V and INP at 1.8 V, the end trim code that
        steers all 31 units to LB pulls LB towards VSS while the mirror is off, and the thin M6
@@ -176,11 +187,17 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
      - The protection must hold the tail and both pair drains within 1.95 V of the
        gates with a real current above the junction leakage at 125 C (at VDDH = 3.6 V and inputs
        at VDDH, between 1.65 V and 1.95 V), not by cutting the stage off. The IBIAS-absent state
-       and both ramps run with the inputs at 0 V and at VDDH too. Not built yet.
+       and both ramps run with the inputs at 0 V and at VDDH too. The design keeps a real current:
+       an always-on keep-alive stack (twelve thick pmos of 0.42 um by 20 um in series, gates on
+       VSS) feeds the IBIAS diode, so every bias stack, the cascode gates among them, runs at
+       about 1 % of its current while IBIAS is absent.
      - Held, and worse than stated: with every bias off the nodes float, and at
        125 C leakage takes them to 3 mV, so Vgs and Vgd reach 3.60 V. A fixed hold of VBC2 at
-       1.8 V still left Vgd at −2.28 V with the inputs at 0 V and −40 C. Listed as
-       ``brief:cell-bias`` and ``brief:review2-case3``.
+       1.8 V still left Vgd at −2.28 V with the inputs at 0 V and −40 C. In the design, signoff
+       run at commit 9962753: no violation with IBIAS absent and both inputs at 0 V or at VDDH
+       at the three corners; with the inputs at VDDH the tail and the pair's drains sit 0.59 V
+       (ss_hot) to 1.22 V (ff_cold) below the gates. The ramps are not in the bench yet
+       (``brief:stress-ramps``).
    * - 4
      - At VDDH = 3.0 V and an input common mode of 1.9 V, the cascodes' body effect
        asks for a VBC2 at or above VDDH, so the pair and the cascodes leave saturation. Every bench
@@ -197,6 +214,57 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        hand-sized first stage had 0.08 V). ``tests/test_agreement.py`` runs ngspice's operating point
        at the same point and holds M0, M1/M2, M3/M4 and M5/M6 at 0.1 V or more. The rows
        ``*_cm_range`` in signoff/opamp33.toml stay pending until the benches exist.
+
+Review of the amended plan
+--------------------------
+
+A later review read the plan after the cascodes went into isolated p-wells and the load clamps,
+input protection and overload states were added. Its cases are listed with the fix taken in the
+design and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - A1
+     - A gate clamp that holds the gate difference at 1.5 V still leaves M2 at 2.0 V to 2.4 V,
+       because the mirror gives M2 only what M1 draws, so M2 sees the difference plus M1's Vgs. A
+       thick MOS clamp leaves 1.96 V to 2.37 V.
+     - high
+     - The rule is on the pair's Vgs and Vgd. Thin nmos diode clamps on the tail hold the
+       difference at 0.75 V to 1.1 V (the plan's junction clamps, see S6).
+     - Stress bench, inputs at opposite rails both ways and one input at VDDH against VDDH/2, at
+       the three corners in ``signoff run`` and at ss, −40 C in ``make -C studies/stress``
+       (commit 9962753): M2's Vgs is at most 1.74 V (ff_cold, and ss at −40 C), no violation.
+   * - A2
+     - With INP at 0 V and INN at VDDH/2, M4 carries no current and N2 floats up to VBC2, which
+       puts M2's Vgd at −2.04 V to −2.35 V.
+     - high
+     - Bleeds of about 1 MOhm from N1 and N2 to the tail (res_xhigh_po in opamp33_input). Their
+       mismatch is 8 uV of offset (doc/sizing.rst). The wells' junctions are not simulated (S6,
+       ``brief:stress-wells``).
+     - Stress bench, one input at 0 V and the other at VDDH/2, at the three corners, at ss,
+       −40 C and at tt, 125 C (commit 9962753): M2's Vgd is −0.50 V to −0.88 V.
+   * - A3
+     - The checker held Vgs, Vds, Vgd and Vbs only, so a body-on-source clamp whose drain
+       junction conducts 0.76 mA was not a violation.
+     - high
+     - The checker holds Vbd with Vbs's forward limit, and reads diodes against the diode class.
+     - ``tests/test_stress.py::test_thin_inverter_and_body_on_source_clamps_fail``: thick
+       body-on-source clamps between nodes at opposite rails fail on Vbd (about 0.80 V forward).
+   * - A4
+     - Two 2 kOhm input resistors put the 1 MHz noise at ss_hot at 22.5 nV/rtHz against the row's
+       20.
+     - low
+     - The resistors are 2 kOhm, which with the clamps keeps the clamp current near 0.6 mA at
+       3.6 V. The 1 MHz row stays unmet.
+     - Noise bench at ss_hot in ``signoff run`` (commit 9962753): 27.7 nV/rtHz with the
+       resistors, 25.6 without them at commit f01fe89.
 
 Common-mode sweep of R3
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,3 +379,26 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
      - The sweeps record cgso and cgdo, and the lookup adds them to Cgs, Cgd and Cgg.
      - The loop comparison above: with them the sizing predicts the phase margin 1.3 to
        2.8 degrees above the loop bench.
+   * - S6
+     - The kit's junction diodes do not solve in ngspice 45. A diode_pd2nw_05v5 of 25 um2 between
+       two nodes fed through 2 kOhm from 1.65 V gives an operating point in which 5.8 uA enters
+       the anode and leaves by no terminal, with the anode stuck at 1.6384 V whatever the
+       drive; with the clamps in the design, two of the stress bench's operating points and every
+       transient (the slew bench among them) stopped. diode_pw2dn on the isolated wells settles
+       the tail at −0.47 V with every supply at 0 V and stops transients within picoseconds.
+     - high
+     - The gate clamps are thin nmos diodes in the pair's p-well, and the wells' junctions are
+       left out of the decks (``brief:input-protection-junction``, ``brief:stress-wells``).
+     - ``tests/test_stress.py::test_kit_diode_does_not_solve``, on
+       ``tests/cases/stress/diode_trap.spice``, holds the failure as it stands, so it fails
+       once a model release mends it.
+   * - S7
+     - The VBC1 loop of the bias (MN0C's gate from a copy of MPD's current) has a zero-current
+       state. A supply ramp of 10 us on the first design left the bias off until VDDH reached
+       2.4 V, and the operating point found the running state only by the solver's path.
+     - medium
+     - An always-on start-up stack (twelve thick pmos of 0.42 um by 20 um in series, gates on
+       VSS) feeds VBC1. It and the keep-alive stack put the bias currents up to 9 % above the
+       sizing's at ss_hot, ss_cold and ff_cold, which the sizing does not model; those devices
+       are listed as ``brief:agreement-opamp33-...`` rows.
+     - The stress and loop benches; the ramps wait (``brief:stress-ramps``).

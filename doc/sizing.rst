@@ -89,6 +89,18 @@ The sizing solves opamp33 in this order:
    mirror.
 7. RZ is set so that the zero sits on the second pole at the design corner.
 
+The protection parts are set in the design file, not solved: the input resistors (2 kOhm), the
+thin nmos gate clamps, the bleeds of about 1 MOhm and the start-up and keep-alive stacks. Their
+reasons and their figures in the stress bench are in doc/stress.rst.
+
+The bleeds carry about 0.24 uA each at tt, from a pair drain about 0.24 V above the tail. Their
+mismatch enters the offset: the kit gives res_xhigh_po a body mismatch of 4.64 % over the square
+root of its area in um2, 0.68 % for 0.35 um by 135 um, so the two bleeds differ by 0.95 % (one
+sigma) and their currents by 2.3 nA, which is 8 uV at the input with gm1 of 277 uS. The bleeds
+take 0.5 uA of the 30 uA tail, matched, and lower the first stage's output resistance. With the
+protection in, the loop bench's DC gain at tt fell by 3.7 dB and the CMRR at ss_hot by 3.4 dB
+(85.4 dB against the stretch row's 90).
+
 At each corner the operating point of a unity-gain follower is then solved from the tables by
 the topology's own equations: the bias loop (VBN, VBPM, VBC1, VBNH, VBP) first, then the first
 stage with its tracking VBC2, the load and the second stage, by fixed-point iteration. The small
@@ -96,9 +108,12 @@ signal figures of every device follow from its bias. The loop gain comes from th
 of the two stage outputs with CC and RZ, times the doublet of the mirror pole. OUT carries the
 2 pF load, the wiring allowance and the input capacitance of INN, whose source and body sit on a
 tail that follows half of the differential signal, so all of its gate capacitance but Cgd counts
-at half. Swing is the output
+at half. INN's series resistor of the protection cell and the gate that it drives (that
+capacitance and both clamps) add a pole at the input, and the bleed from each pair drain to the
+tail sits across the pair device in the first stage's output conductance. Swing is the output
 span over which the open-loop gain, loaded by the swing bench's 100 kOhm feedback resistor, stays
-at or above the gain row. Noise is the input-referred density of the pair and the mirror.
+at or above the gain row. Noise is the input-referred density of the pair and the mirror with the
+thermal noise of both input resistors added.
 
 Design file
 -----------
@@ -142,19 +157,21 @@ the load cell draws at most two fingers a cascode.
 Predicted figures
 -----------------
 
-From ``make size`` on the chip machine on 2026-12-23 at commit f01fe89
+From ``make size`` on the chip machine on 2026-12-23 at commit 9962753
 (``build/opamp33/sizing.json``), at VDDH/2:
 
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)", "swing (Vpp)", "supply (uA)", "noise 1 kHz (nV/rtHz)", "noise 1 MHz (nV/rtHz)"
 
-   "tt", "107.0", "20.6", "79.0", "3.07", "215.5", "169", "19.8"
-   "ss_hot", "103.2", "14.7", "81.0", "2.70", "217.1", "200", "23.5"
-   "ff_cold", "108.6", "27.2", "75.6", "3.41", "215.1", "155", "16.3"
+   "tt", "105.4", "20.5", "75.4", "3.05", "215.5", "169", "21.4"
+   "ss_hot", "101.5", "14.7", "78.4", "2.67", "217.1", "200", "25.3"
+   "ff_cold", "107.3", "27.1", "70.6", "3.39", "215.1", "155", "17.8"
 
-The benches measure the same figures on the schematic (doc/benches.rst). The noise bench gives
-183 nV/rtHz at 1 kHz and 25.6 nV/rtHz at 1 MHz at ss_hot, 8 % under and 9 % over the sizing. The swing bench gives 3.09 Vpp, 2.72 Vpp and 3.42 Vpp at tt, ss_hot and
-ff_cold, within 0.02 V of the prediction.
+The benches measure the same figures on the schematic (doc/benches.rst). In ``signoff run`` at
+the same commit the noise bench gives 185 nV/rtHz at 1 kHz and 27.7 nV/rtHz at 1 MHz at ss_hot,
+8 % under and 10 % over the sizing. The swing bench gives 2.69 Vpp at ss_hot and 3.41 Vpp at
+ff_cold. The supply current is 221 uA to 228 uA, up to 5 % over the sizing, because the
+always-on start-up and keep-alive stacks of the bias are not in the sizing's model.
 
 Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
 on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and
@@ -190,9 +207,11 @@ The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not
 
 The same command runs the loop bench (doc/benches.rst) at the three corners and sets its figures
 beside the sizing's. ``tests/test_agreement.py`` holds them at tt within 3 dB, 15 % and
-5 degrees. At commit f01fe89 the sizing predicts the unity-gain frequency 7 % (ss_hot) to 13 %
-(ff_cold) high and the phase margin 1.3 to 2.8 degrees high, and no figure at ss_hot or ff_cold
-is outside those tolerances either.
+5 degrees. At commit 9962753 the sizing predicts the unity-gain frequency 8 % (ss_hot) to 11 %
+(ff_cold) high and the phase margin 4.2 to 5.2 degrees high. At tt the phase margin misses by
+5.2 degrees and is listed. Since the input resistors and clamps came in, the loop bench lost about
+6 degrees against the sizing's 3.6: the model's input pole takes only the pair's gate and the
+clamps' capacitance.
 
 Before the loop bench existed, ``kurstack agree`` broke the loop with 1 GH from OUT to INN and
 drove INN through 1 F. That left INN's gate capacitance off OUT, and it took the phase margin
@@ -204,8 +223,12 @@ error. Adding the tables' missing overlap capacitances and INN's load on OUT too
 prediction at tt from 80.5 to 79.0 degrees.
 
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-23 at commit f01fe89. Each cell gives the predicted and the ngspice figure. No figure is outside
-its tolerance at any corner or check point, for either design.
+machine on 2026-12-23, for opamp33 at commit 9962753 and for opamp18 at commit f01fe89. Each cell
+gives the predicted and the ngspice figure. For opamp33 the drain currents of sixteen bias and
+second-stage devices at ss_hot, ss_cold and ff_cold lie 5 % to 9 % above the sizing, because the
+start-up and keep-alive stacks add current that the sizing leaves out (design review S7); each is
+a ``brief:agreement-opamp33-...`` row of signoff/pending. No other figure is outside its
+tolerance.
 
 opamp33
 ~~~~~~~

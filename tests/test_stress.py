@@ -292,3 +292,14 @@ def test_thin_inverter_and_body_on_source_clamps_fail(tmp_path, limits):
     assert {("xinv.xn", "vds"), ("xinv.xp", "vgs")} <= set(found)
     assert {("xclamp.xa", "vbd_forward"), ("xclamp.xb", "vbd_forward")} <= set(found)
     assert not [pair for pair in found if pair[0] == "xiso" or pair[1] == "vbs_forward"]
+
+
+# design review S6: the operating point breaks Kirchhoff's current law at the clamp's anode
+def test_kit_diode_does_not_solve(tmp_path):
+    corner = next(corner for corner in ngspice.load_corners(ROOT / "signoff" / "opamp33.limits.toml")
+                  if corner.name == "tt")
+    lines = (ROOT / "tests" / "cases" / "stress" / "diode_trap.spice").read_text().splitlines()
+    text = ngspice.run("\n".join([lines[0], ngspice.header(corner), *lines[1:], ".end", ""]), tmp_path)
+    figures = ngspice.printed(text)
+    assert abs(figures["anode_ua"] - figures["cathode_ua"]) > 1.0
+    assert figures["anode_v"] != pytest.approx(1.65, abs=1e-3)

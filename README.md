@@ -5,10 +5,12 @@ devices stay inside the 1.8 V oxide class: thin input and mirror devices sit und
 (g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp. Its whole schematic
 but the trim DAC is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
 first stage is drawn as two cells, the stacked input pair `opamp33_input` and the cascoded load
-`opamp33_load` (doc/cells.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise and
-slew run in `signoff` at every corner (doc/benches.rst), and every binding row that they measure
-is met on the schematic. The layouts of the bias, second stage, compensation and top cell, and the
-trim DAC, follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
+`opamp33_load` (doc/cells.rst). Input resistors and gate clamps, bleeds on the pair's drains and
+always-on start-up and keep-alive stacks in the bias protect the thin devices in overload
+(doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
+overstress run in `signoff` at every corner (doc/benches.rst), and every binding row that they
+measure is met on the schematic. The layouts of the protection, bias, second stage, compensation
+and top cell, the trim DAC, and the supply-ramp states of the stress bench follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
 tables for comparison.
 
 ## Commands
@@ -28,7 +30,9 @@ Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `ma
 point and loop gain and writes build/opamp33/agreement.rst, from which doc/agreement_opamp33.rst
 is copied (likewise for opamp18). `signoff sim signoff/opamp33.toml loop --corner tt --schematic`
 runs one bench while designing, and the loop, swing and slew benches leave their plots in
-build/plots/.
+build/plots/. `python3 -m kurstack stress NETLIST... --deck build/benches/stress.spice --corner tt`
+holds every device of a netlist against the limit table (kurstack/data/limits.toml) in each
+state of the stress bench.
 
 ## Tools
 
@@ -60,13 +64,14 @@ part of the specification that is not built yet (rows under `brief:`), each with
 
 | folder | contents |
 |---|---|
-| kurstack/ | the Python package (`python3 -m kurstack`): device sweeps, sizing, rendering, operating-point comparison, bench rendering, noise audit, plots, layout generators, guard-ring check |
+| kurstack/ | the Python package (`python3 -m kurstack`): device sweeps, sizing, rendering, operating-point comparison, bench rendering, noise audit, overstress checker, plots, layout generators, guard-ring check |
+| kurstack/data/ | the limit table of the overstress checker, each number cited from the kit's device pages |
 | kurstack/sizing/ | table lookup, shared equations, and one module a topology (opamp33, opamp18) |
 | kurstack/templates/ | Jinja2 templates of the cell schematics, and of the benches in benches/ |
 | designs/ | design files of targets and device choices (opamp33.toml, opamp18.toml) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`) |
-| doc/ | cells, sizing with its generated agreement tables, benches, design review |
+| studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`, `make -C studies/stress`) |
+| doc/ | cells, sizing with its generated agreement tables, benches, overstress, design review |
 | tests/ | pytest, with the cases in cases/, the kit's e-test figures in fixtures/ and the planted faults in faults/ |
 
 Nothing built is committed: gm/ID tables, sizing results, schematics, benches, plots, Tcl, GDS,
