@@ -26,7 +26,7 @@ The bleeds RB1 and RB2 (res_xhigh_po, 0.35 um wide, about 1 MOhm) run from N1 an
 keep M3 and M4 conducting when their pair device is off (doc/stress.rst). They sit on the
 substrate below the VSS tap, outside the deep n-well, so their body terminal is VSS. The kit's
 generator draws each as 27 segments, and each segment is shortened until Magic's measured length
-(0.6 um more at each end and 0.48 um less the width at each bend) equals the schematic's 135 um,
+(0.6 um more at each end, and 0.48 um less the width at each bend) equals the schematic's 135 um,
 because LVS compares that length within 1 %.
 
 .. list-table::

@@ -98,6 +98,10 @@ Three additions keep the thin devices inside their class in the overload states.
      - opamp33_input
      - res_xhigh_po, 0.35 um by 135 um, about 1 MOhm, N1 and N2 to TAIL
      - keep M3 and M4 conducting while their pair device is off
+   * - ramp clamp MCZ
+     - opamp33_bias
+     - diode-connected pfet_g5v0d10v5, 2 um by 1 um, from VDDH to Z
+     - holds MR5's drain within a thick threshold of VDDH while the bias starts
    * - start-up MS1, keep-alive MS2
      - opamp33_bias
      - twelve pfet_g5v0d10v5 of 0.42 um by 20 um in series each, gates on VSS
@@ -124,8 +128,8 @@ reached 2.4 V (S7).
 Stress bench
 ------------
 
-``kurstack/templates/benches/stress.spice.j2`` renders ``build/benches/stress.spice``. Each state
-is an operating point with the levels below (fractions of VDDH), IBIAS at 5 uA unless absent, and
+``kurstack/templates/benches/stress.spice.j2`` renders ``build/benches/stress.spice``. The
+operating points hold the levels below (fractions of VDDH), IBIAS at 5 uA unless absent, and
 2 pF on OUT.
 
 .. list-table::
@@ -160,20 +164,94 @@ is an operating point with the levels below (fractions of VDDH), IBIAS at 5 uA u
      - 0, VDDH
      - IBIAS absent
 
-Not in the bench yet, each listed in signoff/pending: the two supply-ramp orders
-(``brief:stress-ramps``), the follower whose output starts at VDDH
-(``brief:stress-follower-start``), the trim codes 0, 15, 16 and 31 (``brief:review2-case2``) and
-the p-well to deep n-well junctions (``brief:stress-wells``). Transient ramps of the first design
-stopped in ngspice with "timestep too small" and showed junctions forward-biased by up to 0.5 V at
-power-down, where the nodes keep their charge after the bias has gone. The kit's diode_pw2dn in a
-deck settles the tail at −0.47 V with every supply at 0 V and stops transients within
-picoseconds, so the wells are not in the decks.
+Seven transients follow. In follower_start the follower's output is pulled to VDDH through
+100 Ohm from 1 us to 3 us and then let go (8 us in all). The ramps bring one supply up over 10 us,
+the other 20 us after it is up, and take them down in reverse order (110 us in all, 100 ns steps),
+with both inputs at 0 V, VDDH/2 or VDDH of the moment and IBIAS following VDDH with 0.2 V of
+compliance, in both orders (``ramp_vddh_first_*``, ``ramp_vddl_first_*``). A ramp starts with
+every node at 0 V (``uic``), which is the circuit's state with the supplies at 0 V.
+
+The signoff bench prints ``violations`` and ``margin_mv`` for the overstress and stress_margin
+rows, and ``operating_point_violations`` for the project's own row overstress_operating_points,
+which holds the operating points alone. Not in the bench yet, each listed in signoff/pending: the
+trim codes 0, 15, 16 and 31 (``brief:review2-case2``) and the p-well to deep n-well junctions
+(``brief:stress-wells``). The kit's diode_pw2dn in a deck settles the tail at −0.47 V with every
+supply at 0 V and stops transients within picoseconds, so the wells are not in the decks.
 
 Results
 -------
 
-From ``signoff run signoff/opamp33.toml`` on the schematic at commit 9962753 (the top cell is not
-laid out), and from ``make -C studies/stress`` at the same commit for the other rows.
+From ``signoff run signoff/opamp33.toml`` on the schematic at commit 46f3c5e (the top cell is not
+laid out). The operating points meet the row, and the transients do not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - violations
+     - of them in operating points
+     - gate, drain-source or reverse
+     - margin (mV)
+   * - tt
+     - 1043
+     - 0
+     - 64
+     - −359
+   * - ss_hot
+     - 1157
+     - 0
+     - 64
+     - −97
+   * - ff_cold
+     - 1017
+     - 0
+     - 64
+     - −369
+
+The 64 gate violations at each corner are M5 and M6 at the end of a ramp up with the inputs at
+VDDH/2: the pair's tail current comes with IBIAS while VBP waits for the bias loop, so M7 stays off
+and the pair pulls MIR, the mirror's gate, to 2.05 V (ss_hot) to 2.32 V (ff_cold) below VDDH for a
+few hundred nanoseconds. Every other violation is a forward-biased junction. 92 % to 96 % of
+those lie on the ramps down. There the bias stops below about 1 V of VDDH, its nodes keep their
+charge, and as VDDH falls to 0 V the p+ drains of the thick pmos on them (MP1, MP3, the start-up
+and keep-alive stacks) forward-bias by up to 0.56 V. On the ramps up a gate clamp's source sits up
+to 0.59 V below the tail for a moment, and in follower_start M8's drain rises 0.09 V above VDDH
+when OUT is pulled up.
+
+Three designs were run through the transients, each at the three corners with ``kurstack stress``
+on the rendered cells (attempts 1 and 2 with a deck of the transients alone, whose operating
+points add nothing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - violations (tt, ss_hot, ff_cold)
+     - result
+   * - 1
+     - the design without ramp clamps
+     - 993, 1105, 966
+     - MR5's Vds reaches 2.45 V and M5/M6's Vgs 2.31 V at the end of a ramp up
+   * - 2
+     - diode-connected thick pmos from VDDH to Z (MCZ) and to MIR
+     - 1021, 1119, 1009
+     - no gate, drain-source or reverse violation (margin 209 mV), but the MIR clamp leaks 150 nA
+       to 460 nA into the mirror in normal use and moves the follower's offset by 0.5 mV to
+       1.4 mV, so it was taken out
+   * - 3
+     - MCZ, and a thick and a thin pmos diode in series from VDDH to MIR
+     - 1043, 1157, 1017 with devices of 2 um by 1 um; 1009, 1157, 1015 with two fingers of 5 um
+       by 0.5 um each
+     - the stack leaks under 1 nA, but holds MIR only to 2.3 V below VDDH
+
+The design keeps MCZ alone. By analysis, a node with no path to VSS keeps its charge when the supply
+collapses, so no bias or clamp of this design can hold the thick class's 0 V forward limit on the
+ramps down; that needs the n-wells of those pmos switched to the highest of VDDH and their own
+drains. The M5/M6 case needs a clamp on MIR that conducts only when MIR is more than about 1.5 V
+below VDDH. Neither is designed, and the overstress row stays open with these figures.
+
+The operating points, held alone, give:
 
 .. list-table::
    :header-rows: 1
@@ -215,12 +293,14 @@ laid out), and from ``make -C studies/stress`` at the same commit for the other 
      - 210.1
      - as on the schematic
 
-The study's runs at ss, −40 C and at tt, 125 C hold every state of the bench, the opposite-rail and
-one-input-low states among them. With one input at 0 V and the other at VDDH/2 the clamps hold the
-low gate 0.37 V to 0.49 V above 0 V, and with the bleed M2's Vgd is −0.67 V (tt), −0.84 V (ss_hot)
-and −0.57 V (ff_cold), −0.50 V at ss, −40 C and −0.88 V at tt, 125 C, where the first review
-found −2.04 V to −2.35 V without it (A2). With the inputs at opposite rails M2's Vgs equals the
-clamp's reverse Vbs in the table, 1.60 V to 1.74 V.
+The first three rows are from ``signoff run`` at commit 9962753, before the transients were in the
+bench, and the others from ``make -C studies/stress`` at the same commit, whose deck then held the
+operating points only. The study's runs at ss, −40 C and at tt, 125 C hold every operating point,
+the opposite-rail and one-input-low states among them. With one input at 0 V and the other at
+VDDH/2 the clamps hold the low gate 0.37 V to 0.49 V above 0 V, and with the bleed M2's Vgd is
+−0.67 V (tt), −0.84 V (ss_hot) and −0.57 V (ff_cold), −0.50 V at ss, −40 C and −0.88 V at tt, 125 C,
+where the first review found −2.04 V to −2.35 V without it (A2). With the inputs at opposite rails
+M2's Vgs equals the clamp's reverse Vbs in the table, 1.60 V to 1.74 V.
 
 Planted faults
 --------------
@@ -233,7 +313,8 @@ Planted faults
      - caught by
    * - cascode_gate_to_rail
      - M7's gate on VDDH in the load template and layout
-     - spec:overstress on the schematic
+     - spec:overstress_operating_points on the schematic, because the overstress row fails
+       without the fault
    * - limit_classes_swapped
      - thin and thick numbers of limits.toml exchanged
      - ``pytest tests/test_stress.py``, which prints

@@ -26,13 +26,47 @@ SOURCES = {"inp": "vinp_level", "inn": "vinn_level", "follower": "vfollower", "f
 BASE = {"inp": 0.5, "inn": 0.5, "follower": 0, "force": 0, "out": 0, "ibias": 1}
 
 
+# one supply up over 10 us, the other 20 us after it is up, then both down in reverse order; the
+# transients start from the supplies at 0 V, where every node is at 0 V (uic)
+RAMP = {"first": ((0, 0), (10, 1), (90, 1), (100, 0)), "second": ((0, 0), (30, 0), (40, 1), (60, 1), (70, 0))}
+RAMP_TRAN = "tran 100n 110u uic"
+START_TRAN = "tran 10n 8u"
+SUPPLIES = {"vddh": "$&vdd", "vddl": "$&vddl"}
+
+
+def points(pairs, level="1"):
+    """A pwl list in seconds from (us, level) pairs; a level of 1 becomes `level`."""
+    return " ".join(f"{time * 1e-6:g} {level if value == 1 and level != '1' else value}" for time, value in pairs)
+
+
 def stress_states(ibias_ua):
-    """The level of every source in each state; IBIAS is present (1) or absent (0)."""
-    states = []
-    for name, about, levels in STRESS_STATES:
-        dc = {SOURCES[key]: value for key, value in (BASE | levels).items()}
+    """The level of every source in each state, IBIAS present (1) or absent (0), and the pwl lists
+    and analysis of the transient states."""
+    def levels(given):
+        dc = {SOURCES[key]: value for key, value in (BASE | given).items()}
         dc["ibias"] = f"{dc['ibias'] * ibias_ua:g}u"
-        states.append({"name": name, "about": about, "dc": dc})
+        return dc
+
+    states = [{"name": name, "about": about, "dc": levels(given), "pwl": {}, "analysis": "op"}
+              for name, about, given in STRESS_STATES]
+    held = {supply: f"0 {level} 1 {level}" for supply, level in SUPPLIES.items()}
+
+    # the follower's output pulled to VDDH through 100 Ohm from 1 us to 3 us, then let go
+    start = BASE | {"follower": 1, "out": 1}
+    pwl = held | {SOURCES[key]: f"0 {value} 1 {value}" for key, value in start.items() if key != "ibias"}
+    pwl["vforce"] = points(((0, 0), (1, 0), (2, 1), (3, 1), (3.01, 0)))
+    states.append({"name": "follower_start", "about": "follower at VDDH/2 whose output starts at VDDH",
+                   "dc": levels(start), "pwl": pwl | {"vfollow": "0 0 1 0"}, "analysis": START_TRAN})
+
+    for first, second in (("vddh", "vddl"), ("vddl", "vddh")):
+        for level, label, words in ((0, "low", "0 V"), (0.5, "half", "VDDH/2"), (1, "high", "VDDH")):
+            given = BASE | {"inp": level, "inn": level}
+            pwl = {SOURCES[key]: f"0 {value} 1 {value}" for key, value in given.items() if key != "ibias"}
+            pwl |= {first: points(RAMP["first"], SUPPLIES[first]), second: points(RAMP["second"], SUPPLIES[second]),
+                    "vfollow": "0 1 1 1"}
+            states.append({"name": f"ramp_{first}_first_{label}",
+                           "about": f"{first.upper()} up first and down last, both inputs at {words}",
+                           "dc": levels(given) | {"ibias": "0"}, "pwl": pwl, "analysis": RAMP_TRAN})
     return states
 
 

@@ -511,8 +511,13 @@ class Report:
         shown = [f"violation {finding}" for finding in self.violations[:LISTED]]
         if len(self.violations) > LISTED:
             shown.append(f"{len(self.violations) - LISTED} more violations are not listed")
+        # breakdown: the gate, drain-source and reverse limits, without the forward ones
+        breakdown = sum("forward" not in finding.pair for finding in self.violations)
+        steady = sum(finding.time is None for finding in self.violations)
         return shown + [f"smallest margin: {self.nearest}",
                         f"violations = {len(self.violations)}",
+                        f"breakdown_violations = {breakdown}",
+                        f"operating_point_violations = {steady}",
                         f"margin_mv = {self.nearest.margin * 1e3:.3f}",
                         f"devices = {self.devices}",
                         f"states = {self.states}",

@@ -5,7 +5,7 @@ import pytest
 
 from kurstack.agreement import compare, loop_check, points
 
-from conftest import check_misses, listed_misses
+from conftest import check_misses
 
 # devices whose Vds - Vdsat the plan holds at 0.1 V or more at every corner and check point
 SHIELDED = {"opamp33": ("M0", "M1", "M2", "M3", "M4", "M5", "M6"), "opamp18": ()}
@@ -20,15 +20,9 @@ def agreement(request, tmp_path_factory):
 
 def test_operating_point_agrees_or_is_listed(agreement):
     topology, _, rows, _ = agreement
-    found = {(point, device, key): (predicted, simulated) for point, device, key, predicted, simulated, _, within
-             in rows if not within}
-    known = listed_misses(topology)
-    for (point, device, key), (predicted, simulated) in sorted(found.items()):
-        print(f"listed miss: {topology} {point} {device} {key}: predicted {predicted:.4g}, ngspice {simulated:.4g}")
-    unlisted = sorted(set(found) - set(known))
-    assert not unlisted, f"misses not in signoff/pending: {unlisted}"
-    stale = sorted(set(known) - set(found))
-    assert not stale, f"rows in signoff/pending that now agree: {stale}"
+    misses = {(point, device, key): f"predicted {predicted:.4g}, ngspice {simulated:.4g}"
+              for point, device, key, predicted, simulated, _, within in rows if not within}
+    check_misses(topology, misses, None)
 
 
 def test_every_device_at_every_point_was_compared(agreement):

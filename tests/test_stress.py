@@ -148,6 +148,24 @@ def test_margin_leaves_out_pairs_on_one_net_and_forward_bias(limits):
         stress.assess([mos("xm", NFET, g="d", s="d", b="d")], limits, {"normal": {"xm.d": 1.0}})
 
 
+def test_breakdown_leaves_out_forward_bias(limits):
+    volts = {**nodes("xforward", d=1.0, g=1.0, s=0.5, b=0.9), **nodes("xgate", d=1.0, g=1.96, s=0.0, b=0.0)}
+    figures = ngspice.printed("\n".join(stress.assess([mos("xforward", NFET)], limits, {"s": volts}).lines()))
+    assert (figures["violations"], figures["breakdown_violations"]) == (1, 0)
+    both = stress.assess([mos("xforward", NFET), mos("xgate", NFET)], limits, {"s": volts}).lines()
+    figures = ngspice.printed("\n".join(both))
+    assert (figures["violations"], figures["breakdown_violations"]) == (2, 1)
+
+
+def test_operating_points_leave_out_transients(limits):
+    steady = nodes("xm", d=1.0, g=1.96, s=0.0, b=0.0)
+    moving = {"time": [0.0, 1e-6], **{name: [0.0, value] for name, value in steady.items()}}
+    for states, expected in (({"op": steady, "ramp": moving}, (2, 1)), ({"ramp": moving, "op": steady}, (2, 1)),
+                             ({"ramp": moving}, (1, 0))):
+        figures = ngspice.printed("\n".join(stress.assess([mos("xm", NFET)], limits, states).lines()))
+        assert (figures["violations"], figures["operating_point_violations"]) == expected
+
+
 def test_long_lists_are_cut(limits):
     devices = [mos(f"xm{index}", NFET) for index in range(60)]
     volts = {}

@@ -35,4 +35,7 @@
 X{{ label }}_{{ index }}0 {{ node if loop.last else label ~ "_" ~ index }} VSS {{ "VDDH" if loop.first else label ~ "_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
 {%- endfor %}
 {%- endfor %}
+* diode-connected thick pmos from VDDH to Z, off in normal use; it holds MR5's drain within a
+* thick threshold of VDDH while the bias starts on a supply ramp
+{{- repeat("MCZ", "Z Z VDDH VDDH", b.ramp_clamp) }}
 .ends opamp33_bias

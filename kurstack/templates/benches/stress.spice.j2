@@ -1,22 +1,28 @@
-* {{ cell }} stress: operating points of the normal and overload states, each written for kurstack stress
+* {{ cell }} stress: normal and overload operating points, a follower let go from VDDH and both supply-ramp orders, each written for kurstack stress
 .param vdd={{ vdd }} vddl={{ vddl }}
+.csparam vdd={vdd} vddl={vddl}
 
-vddh VDDH 0 {vdd}
+* every source that a transient moves carries a pwl, which the control section sets
+vddh VDDH 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 * VDDL feeds the trim DAC only
-vddl VDDL 0 {vddl}
+vddl VDDL 0 dc {vddl} pwl(0 {vddl} 1 {vddl})
 vss VSS 0 0
 ibias VDDH IBIAS dc {{ ibias_ua }}u
 
+* on the ramps IBIAS follows VDDH, with 0.2 V of compliance below it
+vfollow FOLLOW 0 dc 0 pwl(0 0 1 0)
+bibias VDDH IBIAS i = {{ ibias_ua }}u * v(follow) * min(max(v(vddh) / {vdd}, 0), 1) * min(max((v(vddh) - v(ibias)) / 0.2, 0), 1)
+
 * inputs as fractions of VDDH; INN follows OUT while the follower level is 1
-vinp_level INP_LEVEL 0 dc 0.5
-vinn_level INN_LEVEL 0 dc 0.5
-vfollower FOLLOWER 0 dc 1
+vinp_level INP_LEVEL 0 dc 0.5 pwl(0 0.5 1 0.5)
+vinn_level INN_LEVEL 0 dc 0.5 pwl(0 0.5 1 0.5)
+vfollower FOLLOWER 0 dc 1 pwl(0 1 1 1)
 binp INP 0 v = v(inp_level) * v(vddh)
 binn INN 0 v = v(follower) * v(out) + (1 - v(follower)) * v(inn_level) * v(vddh)
 
 * output held at a fraction of VDDH through 100 Ohm while the force level is 1
-vforce FORCE 0 dc 0
-vout_level OUT_LEVEL 0 dc 1
+vforce FORCE 0 dc 0 pwl(0 0 1 0)
+vout_level OUT_LEVEL 0 dc 1 pwl(0 1 1 1)
 bforce OUT 0 i = v(force) * (v(out) - v(out_level) * v(vddh)) / 100
 
 xdut INP INN OUT IBIAS VDDH VSS {{ cell }}
@@ -30,7 +36,10 @@ set filetype=ascii
 {%- for source, value in state.dc.items() %}
 alter {{ source }} dc = {{ value }}
 {%- endfor %}
-op
+{%- for source, points in state.pwl.items() %}
+alter @{{ source }}[pwl] = [ {{ points }} ]
+{%- endfor %}
+{{ state.analysis }}
 write state_{{ state.name }}.raw
 {%- endfor %}
 .endc
