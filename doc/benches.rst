@@ -63,10 +63,12 @@ stress bench sets its own input levels for each state.
        lower of the rising and falling rates.
      - slew_vus, and rise_vus and fall_vus
    * - stress
-     - Operating points of the normal and overload states (doc/stress.rst), each written as an
-       ASCII raw file. signoff runs ``python3 -m kurstack stress`` on the netlist that it
-       simulates, with this deck and the corner's header, so it is a ``command`` bench.
-     - violations, margin_mv, and devices, states, passed_over_r and passed_over_c
+     - Operating points of the normal and overload states, a follower let go from VDDH and both
+       supply-ramp orders (doc/stress.rst), each written as an ASCII raw file. signoff runs
+       ``python3 -m kurstack stress`` on the netlist that it simulates, with this deck and the
+       corner's header, so it is a ``command`` bench.
+     - violations, margin_mv, operating_point_violations, and breakdown_violations, devices,
+       states, passed_over_r and passed_over_c
 
 The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
 ``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.
@@ -121,7 +123,8 @@ Results on the schematic
 
 From ``signoff run signoff/opamp33.toml`` at commit 9962753 on the chip machine, on the schematic
 (the top cell is not laid out yet), with the input resistors, gate clamps, bleeds and bias stacks
-of doc/stress.rst in the block.
+of doc/stress.rst in the block. The stress bench then held the operating points only; its rows
+with the transients, from commit a796fbf, are in doc/stress.rst.
 
 .. csv-table::
    :header: "row", "limit", "unit", "tt", "ss_hot", "ff_cold"
@@ -142,13 +145,15 @@ of doc/stress.rst in the block.
    "ugf_cm_range", "≥ 10", "MHz", "18.51 to 18.59", "13.52 to 13.56", "24.28 to 24.39"
    "phase_margin_cm_range", "≥ 55", "deg", "70.07 to 70.25", "74.13 to 74.27", "65.91 to 66.19"
 
-Every binding row that has a bench is met on the schematic at every corner and, for the
-common-mode rows, at both ends of the range. The overstress row holds the operating points only;
-the supply ramps and the other transient states are not in the bench yet (doc/stress.rst). The
-trimmed-offset rows wait for the trim DAC. Stretch rows that miss: CMRR at ss_hot (85.4 dB against
+Every binding row that has a bench was met on the schematic at every corner and, for the
+common-mode rows, at both ends of the range. Since the ramps and the follower let go from VDDH
+went into the stress bench (commit a796fbf), the overstress row is missed on the schematic at
+every corner, with 1017 to 1157 violations (doc/stress.rst), and the project's row
+overstress_operating_points holds the operating points at 0. The trimmed-offset rows wait for the
+trim DAC. Stretch rows that miss: CMRR at ss_hot (85.4 dB against
 90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot (27.7 nV/rtHz at
 ss_hot against 20), which the input resistors raised from 25.6 (design review A4). The noise rows
 were given up in the sizing (design review R9). The planted faults are caught in the same run:
 ``comp_cap_quarter`` (CC cut to a quarter, RZ kept) on phase_margin, ``cascode_gate_to_rail`` on
-overstress, ``limit_classes_swapped`` by the checker's tests and ``guard_ring_gap`` by the
+overstress (on overstress_operating_points since commit a796fbf), ``limit_classes_swapped`` by the checker's tests and ``guard_ring_gap`` by the
 guard-ring check.

@@ -140,7 +140,8 @@ The first starts the VBC1 loop, which has a zero-current state (design review S7
 keeps a small reference current while IBIAS is absent, so every cascode gate and the tail stay
 biased (second review, case 3). Together they put the bias currents up to 9 % above the sizing's.
 A stack that holds the cascode gates while VDDL is absent comes with the trim DAC, the only part
-on VDDL.
+on VDDL. MCZ, a diode-connected thick pmos from VDDH to Z, is off in normal use and holds MR5's
+drain within a thick threshold of VDDH while the bias starts on a supply ramp.
 
 opamp33_protect
 ---------------

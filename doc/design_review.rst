@@ -34,7 +34,9 @@ First review
      - high
      - The fault is placed on M7's gate. M7 turns off and M5/M6 see a Vgs of about −2.2 V (tt)
        to −2.4 V (ff_cold).
-     - The fault cascode_gate_to_rail fails spec:overstress in ``signoff run``. The M3 variant,
+     - The fault cascode_gate_to_rail fails the project's row overstress_operating_points in
+       ``signoff run`` (the overstress row fails without the fault, see doc/stress.rst). The M3
+       variant,
        run once by ``make -C studies/stress`` at commit 9962753, is caught as well in this design:
        40, 32 and 48 violations at tt, ss_hot and ff_cold, all in the state with IBIAS absent
        and both inputs at 0 V, where nothing holds N1 below M3's gate (doc/stress.rst).
@@ -61,7 +63,9 @@ First review
        at VDDH, the output at each rail, a follower that starts at OUT = VDDH, and IBIAS absent.
      - The stress bench at ff_cold, signoff run at commit 9962753: no violation in the overload
        states, smallest margin 210 mV (a gate clamp's reverse Vbs, inputs at opposite rails).
-       The follower that starts at VDDH is not in the bench yet (``brief:stress-follower-start``).
+       The follower let go from VDDH (in the bench since commit a796fbf) raises M8's drain 0.09 V
+       above VDDH, a forward junction that keeps the overstress row open with the ramps
+       (doc/stress.rst).
    * - R5
      - A code search repeated at every corner hides the drift of Iunit/gm1. A part trimmed once
        at 27 C with an offset of 2.5 mV shows −0.58 mV at 125 C, while the per-corner search
@@ -196,8 +200,9 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        1.8 V still left Vgd at −2.28 V with the inputs at 0 V and −40 C. In the design, signoff
        run at commit 9962753: no violation with IBIAS absent and both inputs at 0 V or at VDDH
        at the three corners; with the inputs at VDDH the tail and the pair's drains sit 0.59 V
-       (ss_hot) to 1.22 V (ff_cold) below the gates. The ramps are not in the bench yet
-       (``brief:stress-ramps``).
+       (ss_hot) to 1.22 V (ff_cold) below the gates. On the ramps (in the bench since commit
+       a796fbf) the open row is forward junctions at power-down and M5/M6 at the end of a ramp up
+       (doc/stress.rst).
    * - 4
      - At VDDH = 3.0 V and an input common mode of 1.9 V, the cascodes' body effect
        asks for a VBC2 at or above VDDH, so the pair and the cascodes leave saturation. Every bench
@@ -401,4 +406,6 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        VSS) feeds VBC1. It and the keep-alive stack put the bias currents up to 9 % above the
        sizing's at ss_hot, ss_cold and ff_cold, which the sizing does not model; those devices
        are listed as ``brief:agreement-opamp33-...`` rows.
-     - The stress and loop benches; the ramps wait (``brief:stress-ramps``).
+     - The stress bench's ramps at commit a796fbf: the bias starts within each ramp up. A ramp
+       clamp on Z (MCZ) keeps MR5 inside its class while it starts, and M5/M6 still see up to
+       2.32 V for a moment (doc/stress.rst).

@@ -181,7 +181,7 @@ supply at 0 V and stops transients within picoseconds, so the wells are not in t
 Results
 -------
 
-From ``signoff run signoff/opamp33.toml`` on the schematic at commit 46f3c5e (the top cell is not
+From ``signoff run signoff/opamp33.toml`` on the schematic at commit a796fbf (the top cell is not
 laid out). The operating points meet the row, and the transients do not.
 
 .. list-table::

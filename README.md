@@ -8,9 +8,11 @@ first stage is drawn as two cells, the stacked input pair `opamp33_input` and th
 `opamp33_load` (doc/cells.rst). Input resistors and gate clamps, bleeds on the pair's drains and
 always-on start-up and keep-alive stacks in the bias protect the thin devices in overload
 (doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
-overstress run in `signoff` at every corner (doc/benches.rst), and every binding row that they
-measure is met on the schematic. The layouts of the protection, bias, second stage, compensation
-and top cell, the trim DAC, and the supply-ramp states of the stress bench follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
+overstress run in `signoff` at every corner (doc/benches.rst). Every binding row that they
+measure is met on the schematic but overstress: the operating points hold the limit table, and
+the supply ramps do not (forward junctions at power-down, and the mirror's gates for a moment as
+the bias starts). The layouts of the protection, bias, second stage, compensation and top cell,
+and the trim DAC follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
 tables for comparison.
 
 ## Commands
@@ -86,6 +88,7 @@ one run to the next.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `bash .ci/run` (sweeps, sizing, 160 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches with the stress bench's operating points at three corners, and four faults) | 2 | 9962753, 2026-12-23 | 9 min 27 s |
 | `bash .ci/run` (sweeps, sizing, 113 tests, layout of both cells, `signoff run` with drc, lvs, pex, seven benches at three corners and the common-mode points, and two faults) | 2 | e9c9aab, 2026-12-23 | 7 min 47 s |
 | `bash .ci/run` (84 tests, no benches) | 8 | d3fcd8a, 2026-12-22 | 2 min 42 s |
 | `make devices` (112 ngspice sweeps) | 2 | d3fcd8a, 2026-12-22 | 2 min 44 s |
@@ -94,3 +97,4 @@ one run to the next.
 | `make layout guardring signoff` (the swing bench, about 55 s a corner, is the longest run) | 2 | e9c9aab, 2026-12-23 | 1 min 48 s |
 | `make -C studies/cm_sweep JOBS=2` (15 loop-bench runs and 15 operating points) | 2 | e9c9aab, 2026-12-23 | 36 s |
 | `make -j2 -C studies/second_review` (five ngspice decks) | 2 | e9e337c, 2026-12-22 | 22 s |
+| `make -C studies/stress JOBS=3` (extraction of two cells and eight runs of the stress bench's operating points) | 3 | 9962753, 2026-12-23 | 14 s |
