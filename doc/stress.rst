@@ -218,7 +218,7 @@ and keep-alive stacks) forward-bias by up to 0.56 V. On the ramps up a gate clam
 to 0.59 V below the tail for a moment, and in follower_start M8's drain rises 0.09 V above VDDH
 when OUT is pulled up.
 
-Three designs were run through the transients, each at the three corners with ``kurstack stress``
+Four designs were run through the transients, each at the three corners with ``kurstack stress``
 on the rendered cells (attempts 1 and 2 with a deck of the transients alone, whose operating
 points add nothing):
 
@@ -244,6 +244,12 @@ points add nothing):
      - 1043, 1157, 1017 with devices of 2 um by 1 um; 1009, 1157, 1015 with two fingers of 5 um
        by 0.5 um each
      - the stack leaks under 1 nA, but holds MIR only to 2.3 V below VDDH
+   * - 4
+     - MCZ, and the start-up stack as twelve thick nmos (gates on VDDH) sinking from VBPM, so that
+       the pmos mirror and VBP start before the tail
+     - 1197, 1295, 1201
+     - worse: the stack's inner nodes run away on the ramps (reverse Vbs of 9.9 V, which the
+       kit's models do not bound), and 16 violations appear in the operating points
 
 The design keeps MCZ alone. By analysis, a node with no path to VSS keeps its charge when the supply
 collapses, so no bias or clamp of this design can hold the thick class's 0 V forward limit on the
