@@ -25,7 +25,6 @@ SOURCES = {"inp": "vinp_level", "inn": "vinn_level", "follower": "vfollower", "f
            "out": "vout_level", "ibias": "ibias"}
 BASE = {"inp": 0.5, "inn": 0.5, "follower": 0, "force": 0, "out": 0, "ibias": 1}
 
-
 # one supply up over 10 us, the other 20 us after it is up, then both down in reverse order; the
 # transients start from the supplies at 0 V, where every node is at 0 V (uic)
 RAMP = {"first": ((0, 0), (10, 1), (90, 1), (100, 0)), "second": ((0, 0), (30, 0), (40, 1), (60, 1), (70, 0))}
@@ -34,9 +33,9 @@ START_TRAN = "tran 10n 8u"
 SUPPLIES = {"vddh": "$&vdd", "vddl": "$&vddl"}
 
 
-def points(pairs, level="1"):
-    """A pwl list in seconds from (us, level) pairs; a level of 1 becomes `level`."""
-    return " ".join(f"{time * 1e-6:g} {level if value == 1 and level != '1' else value}" for time, value in pairs)
+def points(pairs, full=None):
+    """A pwl list in seconds from (us, level) pairs; a level of 1 is written as `full` if given."""
+    return " ".join(f"{time * 1e-6:g} {full if full and value == 1 else value}" for time, value in pairs)
 
 
 def stress_states(ibias_ua):

@@ -252,3 +252,20 @@ def test_plots_need_their_columns(tmp_path):
         plots.draw("loop", data, tmp_path / "loop.png", "loop")
     with pytest.raises(DesignError, match="not found"):
         plots.draw("slew", tmp_path / "absent.data", tmp_path / "slew.png", "slew")
+
+
+def test_stress_bench_states(rendered):
+    text = rendered["stress"].read_text()
+    states = re.findall(r"^write state_(\w+)\.raw$", text, re.M)
+    assert len(states) == len(set(states)) == 18
+    for name in ("inp_high_inn_low", "inp_low_inn_high", "out_low", "out_high", "ibias_absent_low",
+                 "ibias_absent_high", "follower_start"):
+        assert name in states
+    ramps = [name for name in states if name.startswith("ramp_")]
+    assert sorted(ramps) == sorted(f"ramp_{first}_first_{level}" for first in ("vddh", "vddl")
+                                   for level in ("low", "half", "high"))
+    # VDDH comes up first in its own order and goes down last
+    block = text[text.index("* VDDH up first"):]
+    block = block[:block.index("write state_")]
+    assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vdd 9e-05 $&vdd 0.0001 0 ]" in block
+    assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl 6e-05 $&vddl 7e-05 0 ]" in block
