@@ -111,17 +111,19 @@ The rule is on the pair, not on the gate difference: M2 sees the difference plus
 the mirror gives M2 only what M1 draws (A1). The plan asked for p+ in n-well junction clamps. The
 kit's pd2nw model does not solve in ngspice 45 (design review S6), so the clamps are thin nmos
 diodes in the pair's p-well. Their junctions sit on TAIL, one Vgs of the conducting pair device
-below both gates, so no clamp junction forward-biases, and their gate oxide sees only the clamped
-difference. The smallest margin of the design is a clamp's reverse Vbs (1.74 V at ff_cold).
+below both gates, so no clamp junction forward-biases in the operating points (on a ramp up one
+does for a moment, see below), and their gate oxide sees only the clamped difference. The smallest
+margin of the operating points is a clamp's reverse Vbs (1.74 V at ff_cold).
 
 The input resistors add 4kTR of each to the 1 MHz noise, which was already above its stretch row
-(25.6 nV/rtHz at ss_hot without them, 27.7 nV/rtHz with them), and at 2 kOhm their pole costs
-about 6 degrees of phase margin (A4). A smaller resistor raises the clamp current, which the
+(25.6 nV/rtHz at ss_hot without them, 27.7 nV/rtHz with them), and the loop bench at tt lost
+6.2 degrees of phase margin when the protection came in (A4). A smaller resistor raises the clamp current, which the
 resistors' preferred density of 100 uA/um of width already puts near 0.6 mA for 5.73 um.
 
 With IBIAS absent the keep-alive stack keeps every bias stack conducting at about 1 % of its
-current (the block then draws 1.1 uA to 2.2 uA from VDDH), so the tail and the pair's drains follow the inputs with a real current: with both inputs
-at VDDH they sit 0.59 V to 1.22 V below the gates (second review, case 3). The start-up stack was
+current (the block then draws 1.1 uA to 4.0 uA from VDDH), so the tail and the pair's drains
+follow the inputs with a real current: with both inputs at VDDH they sit 0.59 V to 1.22 V below
+the gates (second review, case 3). The start-up stack was
 added after a supply ramp of the first design stayed in the bias's zero-current state until VDDH
 reached 2.4 V (S7).
 
