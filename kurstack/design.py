@@ -51,7 +51,7 @@ def load_design(path):
 PASSIVE_KEYS = {("comp", "capacitor"): ("model", "w", "l"), ("comp", "resistor"): ("model", "w", "l"),
                 ("protect", "resistor"): ("model", "w", "l"),
                 ("input", "bleed"): ("model", "w", "l"), ("bias", "startup"): ("model", "w", "l", "stack"),
-                ("bias", "keepalive"): ("model", "w", "l", "stack")}
+                ("bias", "keepalive"): ("model", "w", "l", "stack"), ("bias", "pulldown"): ("model", "w", "l", "stack")}
 
 
 def load_sizes(path):

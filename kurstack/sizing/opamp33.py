@@ -69,7 +69,7 @@ def cells(groups, design):
                                                         for key in ("model", "w", "l", "fingers")}}
     found["input"]["bleed"] = {"label": "RB1/RB2"} | {key: design["bleed"][key] for key in ("model", "w", "l")}
     found["bias"]["ramp_clamp"] = dict(found["load"]["clamp"], label="MCZ")
-    for name, label in (("startup", "MS1"), ("keepalive", "MS2")):
+    for name, label in (("startup", "MS1"), ("keepalive", "MS2"), ("pulldown", "MS3")):
         found["bias"][name] = {"label": label} | {key: design[name][key] for key in ("model", "w", "l", "stack")}
     return found
 

@@ -35,6 +35,11 @@
 X{{ label }}_{{ index }}0 {{ node if loop.last else label ~ "_" ~ index }} VSS {{ "VDDH" if loop.first else label ~ "_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
 {%- endfor %}
 {%- endfor %}
+* a weak pull-down of VBP in the same form, so that M7 and M8 conduct while the bias starts
+{%- set s = b.pulldown %}
+{%- for index in range(s.stack) %}
+XMS3_{{ index }}0 {{ "VSS" if loop.last else "MS3_" ~ index }} VSS {{ "VBP" if loop.first else "MS3_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
+{%- endfor %}
 * diode-connected thick pmos from VDDH to Z, off in normal use; it holds MR5's drain within a
 * thick threshold of VDDH while the bias starts on a supply ramp
 {{- repeat("MCZ", "Z Z VDDH VDDH", b.ramp_clamp) }}
