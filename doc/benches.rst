@@ -148,8 +148,9 @@ with the transients, from commit a796fbf, are in doc/stress.rst.
 Every binding row that has a bench was met on the schematic at every corner and, for the
 common-mode rows, at both ends of the range. Since the ramps and the follower let go from VDDH
 went into the stress bench (commit a796fbf), the overstress row is missed on the schematic at
-every corner, with 1017 to 1157 violations (doc/stress.rst), and the project's row
-overstress_operating_points holds the operating points at 0. The trimmed-offset rows wait for the
+every corner, with 1087 to 1235 violations at commit 898f168, every one a forward-biased junction
+(doc/stress.rst), and the project's row overstress_operating_points holds the operating points
+at 0. The trimmed-offset rows wait for the
 trim DAC. Stretch rows that miss: CMRR at ss_hot (85.4 dB against
 90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot (27.7 nV/rtHz at
 ss_hot against 20), which the input resistors raised from 25.6 (design review A4). The noise rows

@@ -201,8 +201,7 @@ them, and the trim units as ideal sinks of 50 nA. The figures below are from tha
        run at commit 9962753: no violation with IBIAS absent and both inputs at 0 V or at VDDH
        at the three corners; with the inputs at VDDH the tail and the pair's drains sit 0.59 V
        (ss_hot) to 1.22 V (ff_cold) below the gates. On the ramps (in the bench since commit
-       a796fbf) the open row is forward junctions at power-down and M5/M6 at the end of a ramp up
-       (doc/stress.rst).
+       a796fbf) the open row is forward junctions, most of them at power-down (doc/stress.rst).
    * - 4
      - At VDDH = 3.0 V and an input common mode of 1.9 V, the cascodes' body effect
        asks for a VBC2 at or above VDDH, so the pair and the cascodes leave saturation. Every bench
@@ -406,6 +405,6 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        VSS) feeds VBC1. It and the keep-alive stack put the bias currents up to 9 % above the
        sizing's at ss_hot, ss_cold and ff_cold, which the sizing does not model; those devices
        are listed as ``brief:agreement-opamp33-...`` rows.
-     - The stress bench's ramps at commit a796fbf: the bias starts within each ramp up. A ramp
-       clamp on Z (MCZ) keeps MR5 inside its class while it starts, and M5/M6 still see up to
-       2.32 V for a moment (doc/stress.rst).
+     - The stress bench's ramps: the bias starts within each ramp up. A ramp clamp on Z (MCZ,
+       commit a796fbf) keeps MR5 inside its class while it starts, and a weak pull-down of VBP
+       (MS3, commit 898f168) keeps M7 on, so M5/M6 see at most 1.91 V (doc/stress.rst).

@@ -102,6 +102,11 @@ Three additions keep the thin devices inside their class in the overload states.
      - opamp33_bias
      - diode-connected pfet_g5v0d10v5, 2 um by 1 um, from VDDH to Z
      - holds MR5's drain within a thick threshold of VDDH while the bias starts
+   * - pull-down MS3
+     - opamp33_bias
+     - twelve pfet_g5v0d10v5 of 0.42 um by 20 um in series, gates on VSS, from VBP to VSS
+     - keeps M7 and M8 conducting while the bias starts, so the pair cannot pull MIR far below
+       VDDH
    * - start-up MS1, keep-alive MS2
      - opamp33_bias
      - twelve pfet_g5v0d10v5 of 0.42 um by 20 um in series each, gates on VSS
@@ -183,8 +188,8 @@ supply at 0 V and stops transients within picoseconds, so the wells are not in t
 Results
 -------
 
-From ``signoff run signoff/opamp33.toml`` on the schematic at commit a796fbf (the top cell is not
-laid out). The operating points meet the row, and the transients do not.
+From ``signoff run signoff/opamp33.toml`` on the schematic at commit 898f168 (the top cell is
+not laid out). The operating points meet the row, and the transients do not.
 
 .. list-table::
    :header-rows: 1
@@ -195,32 +200,30 @@ laid out). The operating points meet the row, and the transients do not.
      - gate, drain-source or reverse
      - margin (mV)
    * - tt
-     - 1043
+     - 1115
      - 0
-     - 64
-     - −359
+     - 0
+     - 38.7
    * - ss_hot
-     - 1157
+     - 1235
      - 0
-     - 64
-     - −97
+     - 0
+     - 240.2
    * - ff_cold
-     - 1017
+     - 1087
      - 0
-     - 64
-     - −369
+     - 0
+     - 60.7
 
-The 64 gate violations at each corner are M5 and M6 at the end of a ramp up with the inputs at
-VDDH/2: the pair's tail current comes with IBIAS while VBP waits for the bias loop, so M7 stays off
-and the pair pulls MIR, the mirror's gate, to 2.05 V (ss_hot) to 2.32 V (ff_cold) below VDDH for a
-few hundred nanoseconds. Every other violation is a forward-biased junction. 92 % to 96 % of
-those lie on the ramps down. There the bias stops below about 1 V of VDDH, its nodes keep their
+Every violation is a forward-biased junction, and the smallest margin is M5's Vgs at the end of a
+ramp up (1.91 V at tt, 1.89 V at ff_cold), which leaves the stress_margin stretch row unmet at tt
+and ff_cold. 93 % to 96 % of the violations lie on the ramps down. There the bias stops below about 1 V of VDDH, its nodes keep their
 charge, and as VDDH falls to 0 V the p+ drains of the thick pmos on them (MP1, MP3, the start-up
 and keep-alive stacks) forward-bias by up to 0.56 V. On the ramps up a gate clamp's source sits up
-to 0.59 V below the tail for a moment, and in follower_start M8's drain rises 0.09 V above VDDH
-when OUT is pulled up.
+to 0.60 V below the tail and M4's drain 0.32 V below its body for a moment, and in follower_start
+M8's drain rises 0.09 V above VDDH when OUT is pulled up.
 
-Four designs were run through the transients, each at the three corners with ``kurstack stress``
+Five designs were run through the transients, each at the three corners with ``kurstack stress``
 on the rendered cells (attempts 1 and 2 with a deck of the transients alone, whose operating
 points add nothing):
 
@@ -252,12 +255,19 @@ points add nothing):
      - 1197, 1295, 1201
      - worse: the stack's inner nodes run away on the ramps (reverse Vbs of 9.9 V, which the
        kit's models do not bound), and 16 violations appear in the operating points
+   * - 5
+     - MCZ, and a weak pull-down of VBP (twelve thick pmos of 0.42 um by 20 um in series, gates
+       on VSS), so that M7 conducts before the bias loop is up
+     - 1115, 1235, 1087
+     - no gate, drain-source or reverse violation; the stack's own nodes add forward junctions at
+       power-down; taken into the design
 
-The design keeps MCZ alone. By analysis, a node with no path to VSS keeps its charge when the supply
-collapses, so no bias or clamp of this design can hold the thick class's 0 V forward limit on the
-ramps down; that needs the n-wells of those pmos switched to the highest of VDDH and their own
-drains. The M5/M6 case needs a clamp on MIR that conducts only when MIR is more than about 1.5 V
-below VDDH. Neither is designed, and the overstress row stays open with these figures.
+The design keeps MCZ and the pull-down of attempt 5, which also take the operating points' figures
+below unchanged. The attempts left before it are in the table for the record. By analysis, a node
+with no path to VSS keeps its charge when the supply collapses, so no bias or clamp of this design
+can hold the thick class's 0 V forward limit on the ramps down; that needs the n-wells of those
+pmos switched to the highest of VDDH and their own drains, which is not designed. The overstress
+row stays open with these figures.
 
 The operating points, held alone, give:
 

@@ -10,8 +10,7 @@ always-on start-up and keep-alive stacks in the bias protect the thin devices in
 (doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
 overstress run in `signoff` at every corner (doc/benches.rst). Every binding row that they
 measure is met on the schematic but overstress: the operating points hold the limit table, and
-the supply ramps do not (forward junctions at power-down, and the mirror's gates for a moment as
-the bias starts). The layouts of the protection, bias, second stage, compensation and top cell,
+the supply ramps do not (forward-biased junctions, most of them at power-down). The layouts of the protection, bias, second stage, compensation and top cell,
 and the trim DAC follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
 tables for comparison.
 
