@@ -141,10 +141,10 @@ keeps a small reference current while IBIAS is absent, so every cascode gate and
 biased (second review, case 3). Together they put the bias currents up to 9 % above the sizing's.
 A stack that holds the cascode gates while VDDL is absent comes with the trim DAC, the only part
 on VDDL. MCZ, a diode-connected thick pmos from VDDH to Z, is off in normal use and holds MR5's
-drain within a thick threshold of VDDH while the bias starts on a supply ramp. A third stack of twelve thick pmos,
-MS3, pulls VBP weakly towards VSS, so M7 and M8 conduct before the bias loop is up and the pair
-can't pull MIR far below VDDH; in normal use it draws 4 nA to 22 nA, under 0.5 % of the VBP
-stack's current.
+drain within a thick threshold of VDDH while the bias starts on a supply ramp. A third stack of
+twelve thick pmos, MS3, pulls VBP weakly towards VSS, so M7 and M8 conduct before the bias loop
+is up and the pair can't pull MIR far below VDDH. In normal use it draws 4 nA to 22 nA, under
+0.5 % of the VBP stack's current.
 
 opamp33_protect
 ---------------
