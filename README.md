@@ -87,6 +87,7 @@ one run to the next.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `bash .ci/run` (sweeps, sizing, 164 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's operating points and transients, and four faults) | 2 | 645bfb7, 2026-12-23 | 12 min 31 s |
 | `bash .ci/run` (sweeps, sizing, 160 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches with the stress bench's operating points at three corners, and four faults) | 2 | 9962753, 2026-12-23 | 9 min 27 s |
 | `bash .ci/run` (sweeps, sizing, 113 tests, layout of both cells, `signoff run` with drc, lvs, pex, seven benches at three corners and the common-mode points, and two faults) | 2 | e9c9aab, 2026-12-23 | 7 min 47 s |
 | `bash .ci/run` (84 tests, no benches) | 8 | d3fcd8a, 2026-12-22 | 2 min 42 s |
