@@ -50,6 +50,13 @@ class Model:
     name: str
     kind: str
     rules: tuple
+    family: str
+    polarity: str | None = None
+
+    @property
+    def group(self):
+        """The class, and for a MOS also the polarity, under which its forward bias is reported."""
+        return f"{self.family} {self.polarity}" if self.polarity else self.family
 
 
 def mos_rules(entry, polarity):
@@ -104,6 +111,7 @@ def load_limits(path=LIMITS):
             name = listed.lower()
             if name in models:
                 raise DesignError(f"{path}: {name} is in two classes")
+            polarity = None
             if kind == "mos":
                 polarity = entry["polarity"][listed]
                 if polarity not in ("n", "p"):
@@ -118,8 +126,17 @@ def load_limits(path=LIMITS):
                 label = "vr" if kind == "resistor" else "vc"
                 first, second = TERMINALS[kind][:2]
                 rules = (Rule(label, first, second, values["abs_v"], absolute=True),)
-            models[name] = Model(name, kind, rules)
+            models[name] = Model(name, kind, rules, family, polarity)
     return models
+
+
+def forward_groups(limits):
+    """The groups of models with a forward limit, in the order of the limit table."""
+    groups = []
+    for model in limits.values():
+        if any(rule.forward for rule in model.rules) and model.group not in groups:
+            groups.append(model.group)
+    return groups
 
 
 # netlists and deck
@@ -473,14 +490,11 @@ def pair_values(device, limits, table, state="op"):
     return found
 
 
-def judge(devices, limits, vectors, state="op"):
-    """The violations of one state, each pair at its worst point, and the pair nearest its limit
-    among those whose terminals sit on two different nets (None if there is none). Forward limits
-    are pass or fail and stay out of the margin, because a body tied to its source sits exactly on
-    the thick class's forward limit of 0 V."""
+def worst_points(devices, limits, vectors, state="op"):
+    """(device, rule, finding) of each rule of each device, at the rule's worst point of one state."""
     table, length = node_table(vectors, state)
     times = table.get("time")
-    violations, nearest = [], None
+    found = []
     for device in devices:
         for rule, values in pair_values(device, limits, table, state):
             values = np.broadcast_to(values, (length,))
@@ -490,13 +504,39 @@ def judge(devices, limits, vectors, state="op"):
             else:
                 at, time = "op" if length == 1 else f"point {point}", None
             finding = Finding(state, device.name, rule.pair, float(values[point]), rule.limit, at, time)
-            if finding.value > rule.limit + VNTOL:
-                violations.append(finding)
-            if rule.forward or device.nets[rule.high] == device.nets[rule.low]:
-                continue
-            if nearest is None or finding.margin < nearest.margin:
-                nearest = finding
+            found.append((device, rule, finding))
+    return found
+
+
+def screen(points):
+    """The violations among the worst points, and the pair nearest its limit among those whose
+    terminals sit on two different nets (None if there is none). Forward limits are pass or fail
+    and stay out of the margin, because a body tied to its source sits exactly on the thick
+    class's forward limit of 0 V."""
+    violations, nearest = [], None
+    for device, rule, finding in points:
+        if finding.value > rule.limit + VNTOL:
+            violations.append(finding)
+        if rule.forward or device.nets[rule.high] == device.nets[rule.low]:
+            continue
+        if nearest is None or finding.margin < nearest.margin:
+            nearest = finding
     return violations, nearest
+
+
+def judge(devices, limits, vectors, state="op"):
+    """The violations of one state, each pair at its worst point, and the nearest pair."""
+    return screen(worst_points(devices, limits, vectors, state))
+
+
+def largest_forward(points, limits, largest):
+    """Raise each group's entry in largest to the highest forward value among the points."""
+    for device, rule, finding in points:
+        if not rule.forward:
+            continue
+        group = limits[device.model].group
+        if largest.get(group) is None or finding.value > largest[group].value:
+            largest[group] = finding
 
 
 @dataclass
@@ -506,6 +546,19 @@ class Report:
     devices: int
     states: int
     passed_over: Counter
+    forward: dict = field(default_factory=dict)
+
+    def forward_lines(self):
+        """A line and a figure for each group's largest forward bias, or a line for an empty group."""
+        shown, figures = [], []
+        for group, finding in self.forward.items():
+            if finding is None:
+                shown.append(f"largest forward bias, {group}: no device in the netlist")
+                continue
+            shown.append(f"largest forward bias, {group}: {finding.value:.4f} V at {finding.state} "
+                         f"{finding.device} {finding.pair} {finding.at}, limit {finding.limit:g} V")
+            figures.append(f"forward_{group.replace(' ', '_')}_mv = {finding.value * 1e3:.3f}")
+        return shown + figures
 
     def lines(self):
         shown = [f"violation {finding}" for finding in self.violations[:LISTED]]
@@ -519,6 +572,7 @@ class Report:
                         f"breakdown_violations = {breakdown}",
                         f"operating_point_violations = {steady}",
                         f"margin_mv = {self.nearest.margin * 1e3:.3f}",
+                        *self.forward_lines(),
                         f"devices = {self.devices}",
                         f"states = {self.states}",
                         f"passed_over_r = {self.passed_over['r']}",
@@ -528,15 +582,18 @@ class Report:
 def assess(devices, limits, states, passed=None):
     """A report over several states, given as {state: vectors}, worst violation first."""
     violations, nearest = [], None
+    largest = dict.fromkeys(forward_groups(limits))
     for state, vectors in states.items():
-        found, candidate = judge(devices, limits, vectors, state)
+        points = worst_points(devices, limits, vectors, state)
+        found, candidate = screen(points)
+        largest_forward(points, limits, largest)
         violations += found
         if candidate is not None and (nearest is None or candidate.margin < nearest.margin):
             nearest = candidate
     if nearest is None:
         raise DesignError("no terminal pair of any device sits on two different nets, so there is no margin")
     violations.sort(key=lambda finding: finding.margin)
-    return Report(violations, nearest, len(devices), len(states), passed or Counter())
+    return Report(violations, nearest, len(devices), len(states), passed or Counter(), largest)
 
 
 # run

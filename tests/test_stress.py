@@ -11,7 +11,7 @@ from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "stress"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-THICK = "sky130_fd_pr__nfet_g5v0d10v5"
+THICK, THICK_P = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 PW2DN, PD2NW = "sky130_fd_pr__model__parasitic__diode_pw2dn", "sky130_fd_pr__diode_pd2nw_05v5"
 
 
@@ -166,6 +166,68 @@ def test_operating_points_leave_out_transients(limits):
         assert (figures["violations"], figures["operating_point_violations"]) == expected
 
 
+# largest forward bias of each group
+
+def forward_biased(model, value):
+    sign = -1 if model in (PFET, THICK_P) else 1
+    return {terminal: sign * level for terminal, level in STRESSED["vbs_forward"](value).items()}
+
+
+@pytest.mark.parametrize("model, group, limit", [(NFET, "thin n", 0.3), (THICK_P, "thick p", 0.0)],
+                         ids=["thin_n", "thick_p"])
+def test_largest_forward_bias_at_its_limit(limits, model, group, limit):
+    for value, expected in ((limit + 0.01, [("xm", "vbs_forward")]), (limit - 0.01, [])):
+        report = stress.assess([mos("xm", model)], limits, {"normal": nodes("xm", **forward_biased(model, value))})
+        assert pairs(report.violations) == expected
+        assert report.forward[group].value == pytest.approx(value)
+        line = f"largest forward bias, {group}: {value:.4f} V at normal xm vbs_forward op, limit {limit:g} V"
+        assert line in report.lines()
+
+
+def test_largest_forward_bias_names_its_device(limits):
+    for first, second in ((0.1, 0.2), (0.2, 0.1)):
+        volts = {**nodes("xa", **forward_biased(NFET, first)), **nodes("xb", **forward_biased(NFET, second))}
+        for devices in ([mos("xa", NFET), mos("xb", NFET)], [mos("xb", NFET), mos("xa", NFET)]):
+            largest = stress.assess(devices, limits, {"normal": volts}).forward["thin n"]
+            assert largest.device == ("xb" if second > first else "xa")
+            assert largest.value == pytest.approx(0.2)
+
+
+def test_largest_forward_bias_names_its_state_and_time(limits):
+    device = [mos("xm", PFET)]
+    low, high = nodes("xm", **forward_biased(PFET, 0.05)), nodes("xm", **forward_biased(PFET, 0.08))
+    for states in ({"one": low, "two": high}, {"two": high, "one": low}):
+        largest = stress.assess(device, limits, states).forward["thin p"]
+        assert (largest.state, largest.value) == ("two", pytest.approx(0.08))
+    for body in ([-0.05, -0.08], [-0.08, -0.05]):
+        time = [1e-6, 2e-6]
+        volts = {"time": time, **nodes("xm", d=-1.0, g=-0.5, s=0.0, b=body)}
+        largest = stress.assess(device, limits, {"ramp": volts}).forward["thin p"]
+        assert largest.time == time[body.index(-0.08)]
+        assert largest.value == pytest.approx(0.08)
+
+
+def test_largest_forward_bias_keeps_to_its_group(limits):
+    devices = [mos("xn", NFET), mos("xp", PFET), mos("xt", THICK),
+               stress.Device("xd", PW2DN, {"a": "a", "c": "c"}, "case")]
+    volts = {**nodes("xn", **forward_biased(NFET, -0.2)), **nodes("xp", **forward_biased(PFET, 0.25)),
+             **nodes("xt", **forward_biased(THICK, 0.5)), "a": 0.6, "c": 0.0}
+    report = stress.assess(devices, limits, {"normal": volts})
+    found = {group: (finding.device, round(finding.value, 6)) for group, finding in report.forward.items()
+             if finding is not None}
+    assert found == {"thin n": ("xn", -0.2), "thin p": ("xp", 0.25), "thick n": ("xt", 0.5), "diode": ("xd", 0.6)}
+    assert "largest forward bias, thick p: no device in the netlist" in report.lines()
+    assert "forward_thick_p_mv" not in ngspice.printed("\n".join(report.lines()))
+
+
+def test_forward_figure_is_the_value_in_millivolts(limits):
+    for value in (0.1234, -0.2):
+        report = stress.assess([mos("xm", NFET)], limits, {"normal": nodes("xm", **forward_biased(NFET, value))})
+        figures = ngspice.printed("\n".join(report.lines()))
+        assert figures["forward_thin_n_mv"] == pytest.approx(value * 1e3, abs=1e-3)
+        assert list(figures)[3:6] == ["margin_mv", "forward_thin_n_mv", "devices"]
+
+
 def test_long_lists_are_cut(limits):
     devices = [mos(f"xm{index}", NFET) for index in range(60)]
     volts = {}
@@ -241,6 +303,13 @@ def test_missing_node_or_state_fails(limits, tmp_path):
     assert "no voltage of node xfollow.src" in result.stderr
 
 
+def test_missing_body_voltage_fails(limits):
+    devices = [mos("xa", THICK), mos("xm", NFET)]
+    volts = {**nodes("xa", d=1.0, g=1.0, s=0.0, b=0.0), **nodes("xm", d=1.0, g=1.0, s=0.0)}
+    with pytest.raises(DesignError, match="no voltage of node xm.b"):
+        stress.assess(devices, limits, {"normal": volts})
+
+
 def test_garbled_raw_fails(tmp_path):
     good = ["Title: case", "Plotname: Operating Point", "Flags: real", "No. Variables: 2", "No. Points: 1",
             "Variables:", "\t0\tv(a)\tvoltage", "\t1\tv(b)\tvoltage", "Values:", " 0\t1.0", "\t2.0"]
@@ -285,6 +354,14 @@ def test_tied_body_keeps_the_margin(tied):
     counts = [figures[name] for name in ("devices", "states", "passed_over_r", "passed_over_c")]
     assert counts == [3, 2, 2, 0]
     assert "smallest margin: normal xpair.xthin vgs 1.8000 V at op, limit 1.95 V" in output.splitlines()
+
+
+def test_tied_body_sits_on_the_thick_forward_limit(tied):
+    output, _ = tied
+    assert ngspice.printed(output)["forward_thick_n_mv"] == 0
+    line = "largest forward bias, thick n: 0.0000 V at normal xpair.xthick vbs_forward op, limit 0 V"
+    assert line in output.splitlines()
+    assert "largest forward bias, thin p: no device in the netlist" in output.splitlines()
 
 
 def test_vgs_agrees_with_ngspice(tied, limits):
