@@ -19,6 +19,19 @@ STRESS_STATES = [
     ("out_high", "follower at VDDH/2 with OUT driven to VDDH", {"follower": 1, "force": 1, "out": 1}),
     ("ibias_absent_low", "IBIAS absent, both inputs at 0 V", {"inp": 0, "inn": 0, "ibias": 0}),
     ("ibias_absent_high", "IBIAS absent, both inputs at VDDH", {"inp": 1, "inn": 1, "ibias": 0}),
+    ("ibias_absent_inp_high_inn_low", "IBIAS absent, inputs at opposite rails, INP at VDDH",
+     {"inp": 1, "inn": 0, "ibias": 0}),
+    ("ibias_absent_inp_low_inn_high", "IBIAS absent, inputs at opposite rails, INN at VDDH",
+     {"inp": 0, "inn": 1, "ibias": 0}),
+]
+
+# input levels of the ramps: both inputs alike, or at opposite rails both ways
+RAMP_INPUTS = [
+    ("low", "both inputs at 0 V", {"inp": 0, "inn": 0}),
+    ("half", "both inputs at VDDH/2", {"inp": 0.5, "inn": 0.5}),
+    ("high", "both inputs at VDDH", {"inp": 1, "inn": 1}),
+    ("inp_high_inn_low", "inputs at opposite rails, INP at VDDH", {"inp": 1, "inn": 0}),
+    ("inp_low_inn_high", "inputs at opposite rails, INN at VDDH", {"inp": 0, "inn": 1}),
 ]
 
 SOURCES = {"inp": "vinp_level", "inn": "vinn_level", "follower": "vfollower", "force": "vforce",
@@ -30,7 +43,7 @@ BASE = {"inp": 0.5, "inn": 0.5, "follower": 0, "force": 0, "out": 0, "ibias": 1}
 RAMP = {"first": ((0, 0), (10, 1), (90, 1), (100, 0)), "second": ((0, 0), (30, 0), (40, 1), (60, 1), (70, 0))}
 RAMP_TRAN = "tran 100n 110u uic"
 START_TRAN = "tran 10n 8u"
-SUPPLIES = {"vddh": "$&vdd", "vddl": "$&vddl"}
+SUPPLIES = {"vddh": "$&vddh_level", "vddl": "$&vddl_level"}
 
 
 def points(pairs, full=None):
@@ -58,13 +71,13 @@ def stress_states(ibias_ua):
                    "dc": levels(start), "pwl": pwl | {"vfollow": "0 0 1 0"}, "analysis": START_TRAN})
 
     for first, second in (("vddh", "vddl"), ("vddl", "vddh")):
-        for level, label, words in ((0, "low", "0 V"), (0.5, "half", "VDDH/2"), (1, "high", "VDDH")):
-            given = BASE | {"inp": level, "inn": level}
+        for label, words, inputs in RAMP_INPUTS:
+            given = BASE | inputs
             pwl = {SOURCES[key]: f"0 {value} 1 {value}" for key, value in given.items() if key != "ibias"}
             pwl |= {first: points(RAMP["first"], SUPPLIES[first]), second: points(RAMP["second"], SUPPLIES[second]),
                     "vfollow": "0 1 1 1"}
             states.append({"name": f"ramp_{first}_first_{label}",
-                           "about": f"{first.upper()} up first and down last, both inputs at {words}",
+                           "about": f"{first.upper()} up first and down last, {words}",
                            "dc": levels(given) | {"ibias": "0"}, "pwl": pwl, "analysis": RAMP_TRAN})
     return states
 

@@ -257,15 +257,36 @@ def test_plots_need_their_columns(tmp_path):
 def test_stress_bench_states(rendered):
     text = rendered["stress"].read_text()
     states = re.findall(r"^write state_(\w+)\.raw$", text, re.M)
-    assert len(states) == len(set(states)) == 18
+    assert len(states) == len(set(states)) == 24
     for name in ("inp_high_inn_low", "inp_low_inn_high", "out_low", "out_high", "ibias_absent_low",
-                 "ibias_absent_high", "follower_start"):
+                 "ibias_absent_high", "ibias_absent_inp_high_inn_low", "ibias_absent_inp_low_inn_high",
+                 "follower_start"):
         assert name in states
     ramps = [name for name in states if name.startswith("ramp_")]
     assert sorted(ramps) == sorted(f"ramp_{first}_first_{level}" for first in ("vddh", "vddl")
-                                   for level in ("low", "half", "high"))
+                                   for level in ("low", "half", "high", "inp_high_inn_low", "inp_low_inn_high"))
+    # design review B2 and B3: the opposite rails on the ramps and with IBIAS absent
+    block = text[text.index("* VDDH up first and down last, inputs at opposite rails, INP at VDDH"):]
+    block = block[:block.index("write state_")]
+    assert "alter vinp_level dc = 1" in block and "alter vinn_level dc = 0" in block
+    assert "alter @vinp_level[pwl] = [ 0 1 1 1 ]" in block and "alter @vinn_level[pwl] = [ 0 0 1 0 ]" in block
+    block = text[text.index("* IBIAS absent, inputs at opposite rails, INN at VDDH"):]
+    block = block[:block.index("write state_")]
+    assert "alter ibias dc = 0u" in block and "alter vinp_level dc = 0" in block and "alter vinn_level dc = 1" in block
     # VDDH comes up first in its own order and goes down last
     block = text[text.index("* VDDH up first"):]
     block = block[:block.index("write state_")]
-    assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vdd 9e-05 $&vdd 0.0001 0 ]" in block
-    assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl 6e-05 $&vddl 7e-05 0 ]" in block
+    assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vddh_level 9e-05 $&vddh_level 0.0001 0 ]" in block
+    assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl_level 6e-05 $&vddl_level 7e-05 0 ]" in block
+
+
+def test_stress_bench_reads_no_node_as_a_level(rendered):
+    # after a transient, $&vddl would be the node VDDL's whole vector, which garbles a pwl list
+    text = rendered["stress"].read_text()
+    nodes = {word.lower() for line in text.splitlines() if line[:1].isalpha()
+             for word in line.split()[1:3]}
+    levels = {name for line in text.splitlines() if not line.startswith("*")
+              for name in re.findall(r"\$&(\w+)", line)}
+    assert levels == {"vddh_level", "vddl_level"}
+    assert not levels & nodes
+    assert re.search(r"^\.csparam vddh_level=\{vdd\} vddl_level=\{vddl\}$", text, re.M)

@@ -1,6 +1,8 @@
 * {{ cell }} stress: normal and overload operating points, a follower let go from VDDH and both supply-ramp orders, each written for kurstack stress
 .param vdd={{ vdd }} vddl={{ vddl }}
-.csparam vdd={vdd} vddl={vddl}
+* the control section reads the supply levels under names that no node of the deck has,
+* because $&name would take a node's vector from the last plot instead
+.csparam vddh_level={vdd} vddl_level={vddl}
 
 * every source that a transient moves carries a pwl, which the control section sets
 vddh VDDH 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
