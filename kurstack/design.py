@@ -47,11 +47,11 @@ def load_design(path):
     return design
 
 
-# passives and stacks, which the templates draw from these keys alone
+# passives and resistor chains, which the templates draw from these keys alone
 PASSIVE_KEYS = {("comp", "capacitor"): ("model", "w", "l"), ("comp", "resistor"): ("model", "w", "l"),
                 ("protect", "resistor"): ("model", "w", "l"),
-                ("input", "bleed"): ("model", "w", "l"), ("bias", "startup"): ("model", "w", "l", "stack"),
-                ("bias", "keepalive"): ("model", "w", "l", "stack"), ("bias", "pulldown"): ("model", "w", "l", "stack")}
+                ("input", "bleed"): ("model", "w", "l"), ("bias", "keep_resistor"): ("model", "w", "l", "count"),
+                ("power", "hold_capacitor"): ("model", "w", "l")}
 
 
 def load_sizes(path):

@@ -7,7 +7,7 @@ from .design import DesignError, load_sizes
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = {
     "opamp33": ("opamp33_protect", "opamp33_input", "opamp33_load", "opamp33_bias", "opamp33_out", "opamp33_comp",
-                "opamp33"),
+                "opamp33_power", "opamp33"),
     "opamp18": ("opamp18",),
 }
 

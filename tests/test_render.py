@@ -94,3 +94,37 @@ def test_command_line_reports_missing_sizes(tmp_path, capsys):
 
     assert main(["render", str(tmp_path / "nothing.json"), "--out", str(tmp_path)]) == 2
     assert "not found" in capsys.readouterr().err
+
+
+def test_clamps_sit_in_a_well_on_the_lower_gate(sizes33, tmp_path):
+    render_cells(sizes33, tmp_path)
+    protect = netlist_devices((tmp_path / "opamp33_protect.spice").read_text())
+    assert protect["MCP"]["nets"] == {"GP GP GN CW"}
+    assert protect["MCN"]["nets"] == {"GN GN GP CW"}
+    # each selector conducts when the other gate is the higher, so CW follows the lower gate
+    assert protect["MWP"]["nets"] == {"CW GN GP CW"}
+    assert protect["MWN"]["nets"] == {"CW GP GN CW"}
+
+
+def test_every_p_plus_node_has_a_power_down_switch(sizes33, tmp_path):
+    from kurstack import stress
+
+    netlists = render_cells(sizes33, tmp_path)
+    deck = tmp_path / "top.spice"
+    deck.write_text("* top\nxdut INP INN OUT IBIAS VDDH VSS opamp33\n.control\nop\nwrite state_op.raw\n.endc\n.end\n")
+    _, design = stress.read(netlists, deck)
+    devices, _ = stress.flatten(design, stress.load_limits())
+    pfets = [device for device in devices if "pfet" in device.model]
+    switches = [device for device in devices if device.name.split(".")[-1].startswith("xmq")]
+    bridge = [device for device in switches if device.name.endswith(".xmqb_00")]
+    assert [(device.nets["d"], device.nets["g"], device.nets["s"]) for device in bridge] == [("xdut.out1", "xdut.pd", "out")]
+    grounded = [device for device in switches if device not in bridge]
+    assert grounded and all(device.nets["g"] == "xdut.pd" and device.nets["s"] == "vss" for device in grounded)
+    switched = {device.nets["d"] for device in grounded}
+
+    # the detector's own drain is PD, which its well on HOLD keeps below HOLD
+    held = {device.nets["b"] for device in pfets if device.nets["b"] != "vddh"}
+    assert held == {"xdut.xpower.hold"}
+    p_plus = {device.nets[terminal] for device in pfets if device.nets["b"] == "vddh" for terminal in "ds"}
+    assert p_plus - {"vddh"} <= switched
+    assert {"xdut.xbias.vbc1", "xdut.vbnh", "xdut.out1", "out"} <= switched

@@ -19,6 +19,7 @@ LAYOUT = {
     "pmos_diode": ("bias", "pmos_diode", "MPD"), "vbc1_source": ("bias", "vbc1_source", "MP1"),
     "vbc2_source": ("bias", "vbc2_source", "MP2"), "vbnh_source": ("bias", "vbnh_source", "MP3"),
     "vbnh_diode": ("bias", "vbnh_diode", "MBH"), "vbp_sink": ("bias", "vbp_sink", "MN4"),
+    "vbpn_source": ("bias", "vbpn_source", "MP4"), "vbpn_diode": ("bias", "vbpn_diode", "MBP"),
     "vbp_cascode": ("bias", "vbp_cascode", "MR7"), "vbp_triode": ("bias", "vbp_triode", "MR5"),
     "driver": ("out", "driver", "M9"), "sink_out": ("out", "sink", "M10"),
 }
@@ -68,9 +69,25 @@ def cells(groups, design):
         "clamp": {"label": "MCP/MCN", "units": 1} | {key: design["device"]["gate_clamp"][key]
                                                         for key in ("model", "w", "l", "fingers")}}
     found["input"]["bleed"] = {"label": "RB1/RB2"} | {key: design["bleed"][key] for key in ("model", "w", "l")}
+    found["protect"]["well_select"] = {"label": "MWP/MWN", "units": 1} | {
+        key: design["device"]["well_select"][key] for key in ("model", "w", "l", "fingers")}
     found["bias"]["ramp_clamp"] = dict(found["load"]["clamp"], label="MCZ")
-    for name, label in (("startup", "MS1"), ("keepalive", "MS2"), ("pulldown", "MS3")):
-        found["bias"][name] = {"label": label} | {key: design[name][key] for key in ("model", "w", "l", "stack")}
+
+    keep = design["keepalive"]
+    unit = {"model": keep["model"], "w": keep["w"], "l": keep["l"], "units": 1}
+    found["bias"]["keep_diode"] = unit | {"label": "MKD", "fingers": keep["fingers"]}
+    found["bias"]["startup"] = unit | {"label": "MS1", "fingers": keep["startup_fingers"]}
+    found["bias"]["keepalive"] = unit | {"label": "MS2", "fingers": keep["keepalive_fingers"]}
+    found["bias"]["keep_resistor"] = {"label": "RK", "model": keep["resistor"], "w": keep["resistor_w"],
+                                      "l": keep["resistor_l"], "count": keep["resistor_count"]}
+
+    # power-down: the bias cell's switches are sized as the signal path's
+    power = design["power"]
+    labels = {"hold_diode": "MH", "detector": "MDP", "release": "MDN", "discharge": "MQ", "output_discharge": "MQOUT",
+              "bridge": "MQB"}
+    found["power"] = {name: {"label": label, "fingers": 1, "units": 1} | power[name] for name, label in labels.items()}
+    found["power"]["hold_capacitor"] = {"label": "CH"} | power["hold_capacitor"]
+    found["bias"]["discharge"] = found["power"]["discharge"]
     return found
 
 
@@ -87,7 +104,7 @@ class Circuit(core.Circuit):
     def bias(self, vdd):
         """IBIAS mirror, the pmos mirror gate and the cascode gates that do not follow the tail."""
         self.vbn = self.reference.diode(self.budget.ref)
-        sink, vbc1, vbnh, vbp = self.budget.stack, 1.2, 1.0, vdd - 1.5
+        sink, vbc1, vbnh, vbpn, vbp = self.budget.stack, 1.2, 1.0, 1.0, vdd - 1.5
         for _ in range(40):
             vsg = self.pmos_diode.diode(sink)
             vbpm = vdd - vsg
@@ -105,8 +122,10 @@ class Circuit(core.Circuit):
 
             i3 = self.vbnh_source.current(vsg, vdd - vbnh)
             vbnh_new = self.vbnh_diode.diode(i3)
+            i5 = self.vbpn_source.current(vsg, vdd - vbpn)
+            vbpn_new = self.vbpn_diode.diode(i5)
 
-            i4 = self.vbp_sink.current(vbnh_new, vbp)
+            i4 = self.vbp_sink.current(vbpn_new, vbp)
 
             def load_stack(z):
                 top = z - self.vbp_cascode.diode(i4, vdd - z)
@@ -114,15 +133,16 @@ class Circuit(core.Circuit):
             z = root(load_stack, vdd - 1.0, vdd - 1e-3, "the VBP stack")
             vbp_new = z - self.vbp_cascode.diode(i4, vdd - z)
 
-            change = max(abs(vbc1_new - vbc1), abs(vbnh_new - vbnh), abs(vbp_new - vbp), abs(sink_new - sink) / sink)
-            sink, vbc1, vbnh, vbp = sink_new, vbc1_new, vbnh_new, vbp_new
+            change = max(abs(vbc1_new - vbc1), abs(vbnh_new - vbnh), abs(vbpn_new - vbpn), abs(vbp_new - vbp),
+                         abs(sink_new - sink) / sink)
+            sink, vbc1, vbnh, vbpn, vbp = sink_new, vbc1_new, vbnh_new, vbpn_new, vbp_new
             if change < 1e-7:
                 break
         else:
             raise DesignError(f"the bias loop did not settle at {self.corner.name}")
         self.nodes = {"VBN": self.vbn, "VBPM": vbpm, "VBC1": vbc1, "X1": x1, "N0": n0, "VBNH": vbnh,
-                      "VBP": vbp, "Z": z}
-        self.currents = {"sink": sink, "vbc1": i1, "vbnh": i3, "vbp": i4}
+                      "VBPN": vbpn, "VBP": vbp, "Z": z}
+        self.currents = {"sink": sink, "vbc1": i1, "vbnh": i3, "vbpn": i5, "vbp": i4}
         self.vsg_unit = vsg
 
     def solve(self, vdd, vcm):
@@ -194,7 +214,9 @@ class Circuit(core.Circuit):
             "vbc2_source": (vdd - n["VBPM"], vdd - n["VBC2"], 0.0),
             "vbnh_source": (vdd - n["VBPM"], vdd - n["VBNH"], 0.0),
             "vbnh_diode": (n["VBNH"], n["VBNH"], 0.0),
-            "vbp_sink": (n["VBNH"], n["VBP"], 0.0),
+            "vbp_sink": (n["VBPN"], n["VBP"], 0.0),
+            "vbpn_source": (vdd - n["VBPM"], vdd - n["VBPN"], 0.0),
+            "vbpn_diode": (n["VBPN"], n["VBPN"], 0.0),
             "vbp_cascode": (n["Z"] - n["VBP"], n["Z"] - n["VBP"], vdd - n["Z"]),
             "vbp_triode": (vdd - n["VBP"], vdd - n["Z"], 0.0),
             "driver": (vdd - n["OUT1"], vdd - vcm, 0.0),
@@ -266,7 +288,8 @@ class Circuit(core.Circuit):
 
     def supply(self):
         c = self.currents
-        return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbp"] + c["pair"] + c["second"]) * 1e6
+        return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbpn"] + c["vbp"] + c["pair"]
+                + c["second"]) * 1e6
 
     def noise(self, frequency):
         amplifier = input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
@@ -356,7 +379,7 @@ def size(design, tables, corners):
     groups["tail_cascode"] = copy("tail_cascode", cascode, units=tail_units)
     groups["sink_cascode"] = copy("sink_cascode", cascode)
     pmos = unit("pmos_unit", "pmos_diode", 1.0, 0.0)
-    for name in ("vbc1_source", "vbc2_source", "vbnh_source"):
+    for name in ("vbc1_source", "vbc2_source", "vbnh_source", "vbpn_source"):
         groups[name] = copy(name, pmos)
     clamp = choice(design, "clamp")
     groups["clamp"] = group("clamp", clamp, clamp["w"], clamp["l"], clamp["fingers"])
@@ -431,6 +454,7 @@ def size_second(design, tables, corners, budget, groups, pick):
     unit = group("vbnh_diode", entry, w, pick["nmos_unit"], fingers)
     groups["vbnh_diode"] = unit
     groups["vbp_sink"] = copy("vbp_sink", unit)
+    groups["vbpn_diode"] = copy("vbpn_diode", unit)
     groups["sink_out"] = copy("sink_out", unit, units=round(budget.second / budget.ref))
 
     # the second pole must sit this far above the unity-gain frequency, with RZ only undoing the

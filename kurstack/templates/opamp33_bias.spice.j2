@@ -2,7 +2,7 @@
 {%- from "devices.j2" import repeat %}
 {%- set b = bias %}
 
-.subckt opamp33_bias IBIAS TAIL VBC2 VBP VBNH VDDH VSS
+.subckt opamp33_bias IBIAS TAIL VBC2 VBP VBNH PD VDDH VSS
 * reference and thin sinks, gates on IBIAS
 {{- repeat("MB0", "IBIAS IBIAS VSS VSS", b.reference) }}
 {{- repeat("M0", "T0 IBIAS VSS VSS", b.tail) }}
@@ -15,6 +15,7 @@
 {{- repeat("MP1", "VBC1 VBPM VDDH VDDH", b.vbc1_source) }}
 {{- repeat("MP2", "VBC2 VBPM VDDH VDDH", b.vbc2_source) }}
 {{- repeat("MP3", "VBNH VBPM VDDH VDDH", b.vbnh_source) }}
+{{- repeat("MP4", "VBPN VBPM VDDH VDDH", b.vbpn_source) }}
 * VBC1: replica of M0C over a thin device that sets the tail's Vds
 {{- repeat("MR0C", "VBC1 VBC1 X1 VSS", b.vbc1_cascode) }}
 {{- repeat("MR0", "X1 VBC1 VSS VSS", b.vbc1_triode) }}
@@ -23,24 +24,27 @@
 {{- repeat("MR1", "Y2 VBC2 TAIL TAIL", b.vbc2_triode) }}
 * VBNH: thick diode of the second-stage sink
 {{- repeat("MBH", "VBNH VBNH VSS VSS", b.vbnh_diode) }}
-* VBP: replica of M7 under a thin device that sets the mirror's Vsd
-{{- repeat("MN4", "VBP VBNH VSS VSS", b.vbp_sink) }}
+* VBP: replica of M7 under a thin device that sets the mirror's Vsd, its sink on a diode of its own
+* so that VBP settles ahead of the tail on a ramp, not behind the gates of M10 on VBNH
+{{- repeat("MBP", "VBPN VBPN VSS VSS", b.vbpn_diode) }}
+{{- repeat("MN4", "VBP VBPN VSS VSS", b.vbp_sink) }}
 {{- repeat("MR7", "VBP VBP Z VDDH", b.vbp_cascode) }}
 {{- repeat("MR5", "Z VBP VDDH VDDH", b.vbp_triode) }}
-* always-on thick pmos stacks, gates on VSS: start-up of the VBC1 loop, and a keep-alive
-* reference current while IBIAS is absent
-{%- for name, label, node in (("startup", "MS1", "VBC1"), ("keepalive", "MS2", "IBIAS")) %}
-{%- set s = b[name] %}
-{%- for index in range(s.stack) %}
-X{{ label }}_{{ index }}0 {{ node if loop.last else label ~ "_" ~ index }} VSS {{ "VDDH" if loop.first else label ~ "_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
+* always-on reference KG: a long thick pmos diode on a poly resistor, with no IBIAS needed;
+* single long thick pmos on KG start the VBC1 loop and hold a small reference current while
+* IBIAS is absent
+{{- repeat("MKD", "KG KG VDDH VDDH", b.keep_diode) }}
+{%- for index in range(b.keep_resistor.count) %}
+XRK_{{ index }} {{ "KG" if loop.first else "RK_" ~ index }} {{ "VSS" if loop.last else "RK_" ~ (index + 1) }} VSS {{ b.keep_resistor.model }} W={{ b.keep_resistor.w }} L={{ b.keep_resistor.l }}
 {%- endfor %}
-{%- endfor %}
-* a weak pull-down of VBP in the same form, so that M7 and M8 conduct while the bias starts
-{%- set s = b.pulldown %}
-{%- for index in range(s.stack) %}
-XMS3_{{ index }}0 {{ "VSS" if loop.last else "MS3_" ~ index }} VSS {{ "VBP" if loop.first else "MS3_" ~ (index - 1) }} VDDH {{ s.model }} W={{ s.w }} L={{ s.l }} nf=1
-{%- endfor %}
+{{- repeat("MS1", "VBC1 KG VDDH VDDH", b.startup) }}
+{{- repeat("MS2", "IBIAS KG VDDH VDDH", b.keepalive) }}
 * diode-connected thick pmos from VDDH to Z, off in normal use; it holds MR5's drain within a
 * thick threshold of VDDH while the bias starts on a supply ramp
 {{- repeat("MCZ", "Z Z VDDH VDDH", b.ramp_clamp) }}
+* power-down switches, off in normal use: once PD rises as VDDH falls, every node that holds
+* charge on a p+ drain goes to VSS, and with it the n+ nodes that would float under the cascodes
+{%- for node in ("VBPM", "VBC1", "VBC2", "VBNH", "VBPN", "VBP", "Z", "IBIAS", "KG", "TAIL", "T0", "N0", "X1", "Y2") %}
+{{- repeat("MQ" ~ node, node ~ " PD VSS VSS", b.discharge) }}
+{%- endfor %}
 .ends opamp33_bias
