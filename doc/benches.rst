@@ -67,8 +67,9 @@ stress bench sets its own input levels for each state.
        supply-ramp orders (doc/stress.rst), each written as an ASCII raw file. signoff runs
        ``python3 -m kurstack stress`` on the netlist that it simulates, with this deck and the
        corner's header, so it is a ``command`` bench.
-     - violations, margin_mv, operating_point_violations, and breakdown_violations, devices,
-       states, passed_over_r and passed_over_c
+     - violations, margin_mv, operating_point_violations, breakdown_violations, the largest
+       forward bias of each group (forward_thin_n_mv and the like), devices, states,
+       passed_over_r and passed_over_c
 
 The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
 ``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.

@@ -4,9 +4,10 @@ Cells
 opamp33 is built from cells that are placed in the top cell. Each cell's schematic is rendered
 from a Jinja2 template in ``kurstack/templates`` with the sizes that ``kurstack size`` writes to
 ``build/opamp33/sizing.json`` (doc/sizing.rst), and the layouts of opamp33_input and opamp33_load
-are written as Magic Tcl by ``kurstack/layout`` from the same file. opamp33_bias, opamp33_out,
-opamp33_comp and the top cell are schematics only so far. Every finger is an nf = 1 instance of
-the kit's device, repeated for the fingers and units, and no instance carries a multiplier.
+are written as Magic Tcl by ``kurstack/layout`` from the same file. opamp33_protect,
+opamp33_bias, opamp33_out, opamp33_comp, opamp33_power and the top cell are schematics only so
+far. Every finger is an nf = 1 instance of the kit's device, repeated for the fingers and units,
+and no instance carries a multiplier.
 
 opamp33_input
 -------------
@@ -104,8 +105,8 @@ opamp33_bias
 
 The bias block sinks IBIAS into the thin diode MB0 (gate and drain on IBIAS, the net VBN). The
 tail M0 is seven units of MB0, under the thick cascode M0C. MN0, one unit under MN0C, draws the
-current of the thick pmos diode MPD, whose gate VBPM feeds the thick pmos sources MP1, MP2 and MP3
-of the replica stacks. Every current is a ratio of IBIAS.
+current of the thick pmos diode MPD, whose gate VBPM feeds the thick pmos sources MP1 to MP4 of
+the stacks. Every current is a ratio of IBIAS.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +124,10 @@ of the replica stacks. Every current is a ratio of IBIAS.
      - the pair's Vds above the tail, 0.30 V at tt, so VBC2 follows the common mode
    * - VBNH
      - MP3 into the thick diode MBH
-     - the gate of M10 (thirty units of MBH) and of MN4
+     - the gate of M10 (thirty units of MBH)
+   * - VBPN
+     - MP4 into the thick diode MBP (a copy of MBH)
+     - the gate of MN4
    * - VBP
      - MN4 sinking from the thick diode MR7 (one finger of M7, body on VDDH) under the thin MR5 in
        triode, whose gate is VBP
@@ -135,25 +139,27 @@ cascode, so it runs at two thirds of M7's current density and M5/M6 sit about 20
 their Vdsat than MR5. The sizing solves the stack with the drawn sizes, so its figures include
 this.
 
-Two always-on stacks of twelve thick pmos (0.42 um by 20 um, gates on VSS) feed VBC1 and IBIAS.
-The first starts the VBC1 loop, which has a zero-current state (design review S7). The second
-keeps a small reference current while IBIAS is absent, so every cascode gate and the tail stay
-biased (second review, case 3). Together they put the bias currents up to 9 % above the sizing's.
-A stack that holds the cascode gates while VDDL is absent comes with the trim DAC, the only part
-on VDDL. MCZ, a diode-connected thick pmos from VDDH to Z, is off in normal use and holds MR5's
-drain within a thick threshold of VDDH while the bias starts on a supply ramp. A third stack of
-twelve thick pmos, MS3, pulls VBP weakly towards VSS, so M7 and M8 conduct before the bias loop
-is up and the pair can't pull MIR far below VDDH. In normal use it draws 4 nA to 22 nA, under
-0.5 % of the VBP stack's current.
+MN4 takes its gate from the diode MBP on VBPN rather than from VBNH. VBNH carries the gates of the
+thirty units of M10, and with MN4 on it VBP settled on a ramp up only after the tail conducted.
+The pair then pulled MIR down and put 2.44 V across the gates of M5/M6 (design review B2). On MBP,
+VBP settles first. The branch costs one more stack current (5 uA).
 
-opamp33_protect
----------------
+An always-on reference on the node KG needs no IBIAS. It is the long thick pmos diode MKD (ten
+fingers of 0.42 um by 20 um) on a chain of four res_xhigh_po to VSS (RK_0 to RK_3, 0.35 um by
+135 um, about 1 MOhm each). MS1, one finger of the same device with its gate on KG, feeds VBC1 and
+starts the VBC1 loop, which has a zero-current state (design review S7). MS2, two such fingers,
+feeds IBIAS and keeps a small reference current while IBIAS is absent, so every cascode gate and
+the tail stay biased (second review, case 3). Single devices on KG are used instead of series
+stacks, because the inner p+ nodes of a stack can't be reached by a power-down switch. A stack
+that holds the cascode gates while VDDL is absent comes with the trim DAC, the only part on VDDL.
+MCZ, a diode-connected thick pmos from VDDH to Z, is off in normal use and holds MR5's drain
+within a thick threshold of VDDH while the bias starts on a supply ramp.
 
-The series resistors RP and RN (res_high_po, 5.73 um by 34 um, 2 kOhm, body on VSS) run from INP
-and INN to the pair's gates GP and GN. Between the gates sit the clamps MCP and MCN, each four
-fingers of nfet_01v8 (5 um by 0.5 um), diode-connected one each way, with the body on TAIL. They
-must be drawn in an isolated p-well on TAIL, like the pair's. Ports: INP, INN, GP, GN, TAIL, VSS.
-The layout is not drawn yet.
+Fourteen power-down switches (nfet_g5v0d10v5, 0.42 um by 4 um, gate on PD, source and body on
+VSS) are placed on VBPM, VBC1, VBC2, VBNH, VBPN, VBP, Z, IBIAS, KG, TAIL, T0, N0, X1 and Y2, each
+named MQ and its node (MQVBPM, for example). PD is at VSS in normal use, and the switches carry no
+current. When opamp33_power raises PD as VDDH falls, they take to VSS every node that holds
+charge on a p+ drain, and with them the n+ nodes that would float under the cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -176,12 +182,50 @@ The layout is not drawn yet.
    * - VBNH
      - VDDH
      - gate of M10
+   * - PD
+     - VDDH
+     - power-down from opamp33_power, gate of the MQ switches
    * - VDDH
      - 3.3 V
      - sources of the thick pmos devices and MR5
    * - VSS
      - 0 V
-     - sources of the sinks
+     - sources of the sinks and the switches
+
+opamp33_protect
+---------------
+
+The series resistors RP and RN (res_high_po, 5.73 um by 34 um, 2 kOhm, body on VSS) run from INP
+and INN to the pair's gates GP and GN. Between the gates sit the clamps MCP and MCN, each four
+fingers of nfet_01v8 (5 um by 0.5 um), diode-connected one each way. Their body is CW, a separate
+isolated p-well. Two cross-coupled nfet_01v8 of 1 um by 0.5 um, MWP and MWN, hold CW at the lower
+of the two gates, and no clamp junction then forward-biases inside the deep n-well. MWP has its
+gate on GN and its source on GP, MWN the reverse, and both have their drain and body on CW. In the
+stress bench the clamps stay within the thin class's forward limit in the operating points and in
+the follower_start transient (doc/stress.rst). MCP, MCN, MWP and MWN must be drawn in one isolated
+p-well on CW, apart from the pair's. The layout is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - domain
+     - use
+   * - INP
+     - VDDH
+     - input, through RP to GP
+   * - INN
+     - VDDH
+     - input, through RN to GN
+   * - GP
+     - VDDH
+     - gate of M2 in opamp33_input
+   * - GN
+     - VDDH
+     - gate of M1 in opamp33_input
+   * - VSS
+     - 0 V
+     - body of RP and RN
 
 opamp33_out
 -----------
@@ -195,12 +239,94 @@ opamp33_comp
 CC (cap_mim_m3_1) runs from OUT to the node NC, and RZ (res_high_po, W = 1.41 um, body on VSS)
 from NC to OUT1. Ports: OUT1, OUT, VSS.
 
+opamp33_power
+-------------
+
+opamp33_power raises PD when VDDH falls and empties the nodes of the signal path that hold charge
+on a p+ drain. The thick nmos diode MH charges HOLD from VDDH to about a threshold below VDDH, and
+CH keeps that charge when VDDH falls. MDP and MDN, both with their gates on VDDH, share the drain
+PD. While VDDH is up, MDN holds PD at VSS and MDP is off. Once VDDH falls a thick threshold below
+HOLD, MDP conducts and PD rises to HOLD (in the stress bench while VDDH passes about 0.9 V to
+0.75 V, doc/stress.rst).
+
+PD drives the fourteen switches of opamp33_bias and the five of this cell, which take MIR, LA, LB,
+OUT1 and OUT to VSS. MQOUT is wider because OUT carries the load. The bridge MQB joins OUT1 and
+OUT while PD is high, so that both fall together and CC drags neither below VSS. The layout is not
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - W by L
+     - connection
+   * - MH
+     - nfet_g5v0d10v5
+     - 1 um by 1 um
+     - diode from VDDH to HOLD, body on VSS
+   * - CH
+     - cap_mim_m3_1
+     - 20 um by 20 um
+     - HOLD to VSS
+   * - MDP
+     - pfet_g5v0d10v5
+     - 2 um by 0.5 um
+     - source and n-well on HOLD, gate on VDDH, drain on PD
+   * - MDN
+     - nfet_g5v0d10v5
+     - 0.42 um by 4 um
+     - gate on VDDH, drain on PD, source on VSS
+   * - MQMIR, MQLA, MQLB, MQOUT1
+     - nfet_g5v0d10v5
+     - 0.42 um by 4 um
+     - from MIR, LA, LB and OUT1 to VSS, gate on PD
+   * - MQOUT
+     - nfet_g5v0d10v5
+     - 1 um by 1 um
+     - from OUT to VSS, gate on PD
+   * - MQB
+     - nfet_g5v0d10v5
+     - 2 um by 0.5 um
+     - from OUT1 to OUT, gate on PD, body on VSS
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - domain
+     - use
+   * - MIR
+     - VDDH
+     - drain of MQMIR
+   * - LA
+     - VDDH
+     - drain of MQLA
+   * - LB
+     - VDDH
+     - drain of MQLB
+   * - OUT1
+     - VDDH
+     - drain of MQOUT1 and MQB
+   * - OUT
+     - VDDH
+     - drain of MQOUT and source of MQB
+   * - PD
+     - VDDH
+     - power-down out, to opamp33_bias
+   * - VDDH
+     - 3.3 V
+     - drain and gate of MH, gates of MDP and MDN
+   * - VSS
+     - 0 V
+     - sources of MDN and the switches, plate of CH
+
 opamp33
 -------
 
-The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, opamp33_out and
-opamp33_comp. Its
-ports are INP, INN, OUT, IBIAS, VDDH and VSS. VDDL and TRIM[4:0] come with the trim DAC.
+The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, opamp33_out,
+opamp33_comp and opamp33_power, and PD runs from opamp33_power to opamp33_bias. Its ports are INP,
+INN, OUT, IBIAS, VDDH and VSS. VDDL and TRIM[4:0] come with the trim DAC.
 
 Guard rings
 -----------

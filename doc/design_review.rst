@@ -391,8 +391,9 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        transient (the slew bench among them) stopped. diode_pw2dn on the isolated wells settles
        the tail at −0.47 V with every supply at 0 V and stops transients within picoseconds.
      - high
-     - The gate clamps are thin nmos diodes in the pair's p-well, and the wells' junctions are
-       left out of the decks (``brief:input-protection-junction``, ``brief:stress-wells``).
+     - The gate clamps are thin nmos diodes in an isolated p-well of their own (B3), and the wells'
+       junctions are left out of the decks (``brief:input-protection-junction``,
+       ``brief:stress-wells``).
      - ``tests/test_stress.py::test_kit_diode_does_not_solve``, on
        ``tests/cases/stress/diode_trap.spice``, holds the failure as it stands, so it fails
        once a model release mends it.
@@ -401,10 +402,78 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        state. A supply ramp of 10 us on the first design left the bias off until VDDH reached
        2.4 V, and the operating point found the running state only by the solver's path.
      - medium
-     - An always-on start-up stack (twelve thick pmos of 0.42 um by 20 um in series, gates on
-       VSS) feeds VBC1. It and the keep-alive stack put the bias currents up to 9 % above the
-       sizing's at ss_hot, ss_cold and ff_cold, which the sizing does not model; those devices
-       are listed as ``brief:agreement-opamp33-...`` rows.
+     - An always-on start-up current feeds VBC1, first from a stack of twelve thick pmos of
+       0.42 um by 20 um in series, and since B4 from a single long thick pmos mirrored from the
+       reference KG. It and the keep-alive current put the bias currents up to 6 % above the
+       sizing's at ss_hot (up to 9 % at ss_hot, ss_cold and ff_cold with the stacks), which the
+       sizing does not model; those devices are listed as ``brief:agreement-opamp33-...`` rows.
      - The stress bench's ramps: the bias starts within each ramp up. A ramp clamp on Z (MCZ,
-       commit a796fbf) keeps MR5 inside its class while it starts, and a weak pull-down of VBP
-       (MS3, commit 898f168) keeps M7 on, so M5/M6 see at most 1.91 V (doc/stress.rst).
+       commit a796fbf) keeps MR5 inside its class while it starts, and since B2 the VBP branch
+       keeps M7 on, so M5/M6 see at most 1.59 V (doc/stress.rst).
+
+Review of the third amendment
+-----------------------------
+
+A review of the plan after the overstress checker and the stress bench were built. Its cases are
+listed with the fix taken in the design and the test or run that covers each. The figures are from
+``kurstack stress`` on the schematic at the three corners, which ``signoff run`` repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - With the measured spread and an 8 % tracking error of the unit-current replica the worst
+       of 30 trimmed samples is 0.56 mV at the extreme corners, because the untrimmed offset
+       itself drifts with temperature and supply.
+     - high
+     - The trim budget includes the untrimmed drift, the spread comes down and the replica follows
+       the drift.
+     - Not run yet: the trim design and its bench wait for the trim DAC (``brief:review-b1``).
+   * - B2
+     - A ramp up with INP at 0 V and INN at VDDH puts 2.45 V across the gates of M5 and M6 at tt
+       (2.26 V at ss_hot, 2.46 V at ff_cold) for about 40 ns, because VBP comes down after the
+       tail conducts and M1 pulls MIR down. The bench ramped with equal inputs only.
+     - high
+     - Ramps at opposite rails both ways in the stress bench. VBP's sink MN4 takes its gate from a
+       diode of its own (MP4 into MBP) instead of VBNH, which carries the gates of M10, so VBP
+       settles first.
+     - The stress bench's states ``ramp_*_inp_high_inn_low`` and ``ramp_*_inp_low_inn_high``,
+       held by the row overstress_breakdown (0 at every corner), and
+       ``tests/test_benches.py::test_stress_bench_states``. M5's largest Vgs on a ramp is now
+       1.46 V (tt), 1.59 V (ss_hot) and 1.44 V (ff_cold) (doc/stress.rst).
+   * - B3
+     - With INP at 0 V and INN at VDDH the low gate's clamp has its source below its body on TAIL
+       by 0.23 V to 0.28 V, and by 0.32 V to 0.54 V with IBIAS absent, inside deep n-well.
+     - high
+     - The clamps sit in a p-well of their own, CW, which two cross-coupled thin nmos hold at the
+       lower gate. The bench holds IBIAS absent at opposite rails both ways.
+     - The states ``ibias_absent_inp_high_inn_low`` and ``ibias_absent_inp_low_inn_high``, held
+       by overstress_operating_points (0 at every corner), and
+       ``tests/test_render.py::test_clamps_sit_in_a_well_on_the_lower_gate``. The clamps'
+       largest forward bias is under 6 mV in every operating point and 0.18 V to 0.22 V for
+       about 50 ns in follower_start.
+   * - B4
+     - The plan called the overstress row out of reach after pricing resistive bleeds alone, with
+       no attempt at the power-down, and the ramps up have cases of their own.
+     - high
+     - An active power-down: a detector on a held node HOLD (opamp33_power) turns on thick nmos
+       switches from every node with a p+ drain, and from the n+ nodes under the cascodes, to
+       VSS as VDDH falls, and a bridge across CC. The series stacks of the bias gave way to single
+       long devices mirrored from KG.
+     - The stress bench's ramps at every corner, with five attempts recorded in doc/stress.rst,
+       and ``tests/test_render.py::test_every_p_plus_node_has_a_power_down_switch``. The largest
+       forward bias on the ramps down fell from 0.56 V to 85 mV. The overstress row stays open
+       (2004, 1661 and 2018 violations), and doc/stress.rst gives the analysis.
+   * - B5
+     - The floorplan ran the met4 supply straps over every cell, but the MIM capacitor's top plate
+       is contacted on met4.
+     - medium
+     - No strap over opamp33_comp, no signal on met2 or below under CC, the bottom plate on OUT.
+     - Not run yet: drc and lvs of opamp33_comp and the top cell wait for their layouts
+       (``brief:review-b5``).

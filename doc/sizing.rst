@@ -90,8 +90,10 @@ The sizing solves opamp33 in this order:
 7. RZ is set so that the zero sits on the second pole at the design corner.
 
 The protection parts are set in the design file, not solved: the input resistors (2 kOhm), the
-thin nmos gate clamps, the bleeds of about 1 MOhm and the start-up and keep-alive stacks. Their
-reasons and their figures in the stress bench are in doc/stress.rst.
+thin nmos gate clamps and their well selectors, the bleeds of about 1 MOhm, the reference KG with
+its start-up and keep-alive devices, and the power-down detector and switches. Their reasons and
+their figures in the stress bench are in doc/stress.rst. The sizing solves the VBP branch (MP4
+into MBP, the gate of MN4) as a copy of the VBNH branch and counts its current in the supply.
 
 The bleeds carry about 0.24 uA each at tt, from a pair drain about 0.24 V above the tail. Their
 mismatch enters the offset: the kit gives res_xhigh_po a body mismatch of 4.64 % over the square
@@ -223,12 +225,12 @@ error. Adding the tables' missing overlap capacitances and INN's load on OUT too
 prediction at tt from 80.5 to 79.0 degrees.
 
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-23, for opamp33 at commit 9962753 and for opamp18 at commit f01fe89. Each cell
-gives the predicted and the ngspice figure. For opamp33 the drain currents of sixteen bias and
-second-stage devices at ss_hot, ss_cold and ff_cold lie 5 % to 9 % above the sizing, because the
-start-up and keep-alive stacks add current that the sizing leaves out (design review S7); each is
-a ``brief:agreement-opamp33-...`` row of signoff/pending. No other figure is outside its
-tolerance.
+machine on 2026-12-23, for opamp33 at the commit that added the power-down and for opamp18 at
+commit f01fe89. Each cell gives the predicted and the ngspice figure. For opamp33 the drain
+currents of seven devices at ss_hot (MBH, MBP, MN4, MR5, MR7, M9 and M10) lie 5.8 % to 5.9 % above
+the sizing, because the start-up and keep-alive currents from KG add current that the sizing
+leaves out (design review S7); each is a ``brief:agreement-opamp33-...`` row of signoff/pending.
+No other figure is outside its tolerance.
 
 opamp33
 ~~~~~~~

@@ -5,14 +5,18 @@ devices stay inside the 1.8 V oxide class: thin input and mirror devices sit und
 (g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp. Its whole schematic
 but the trim DAC is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
 first stage is drawn as two cells, the stacked input pair `opamp33_input` and the cascoded load
-`opamp33_load` (doc/cells.rst). Input resistors and gate clamps, bleeds on the pair's drains and
-always-on start-up and keep-alive stacks in the bias protect the thin devices in overload
-(doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
+`opamp33_load` (doc/cells.rst). Input resistors and gate clamps in a well on the lower gate,
+bleeds on the pair's drains, an always-on reference for the start-up and keep-alive currents, and
+an active power-down (a detector on a held node and thick switches that empty every node with a p+
+drain as VDDH falls, in `opamp33_power`) protect the thin devices in overload and on the supply
+ramps (doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
 overstress run in `signoff` at every corner (doc/benches.rst). Every binding row that they
-measure is met on the schematic but overstress: the operating points hold the limit table, and
-the supply ramps do not (forward-biased junctions, most of them at power-down). The layouts of the protection, bias, second stage, compensation and top cell,
-and the trim DAC follow. opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same
-tables for comparison.
+measure is met on the schematic but overstress. No gate, drain-source or reverse pair passes its
+limit in any state (the project's row overstress_breakdown), and the operating points hold the
+whole table, but on the supply ramps junctions are forward by up to 0.36 V on the way up and by a
+few millivolts to 85 mV on the way down, against the thick class's 0 V. The layouts of the
+protection, bias, power-down, second stage, compensation and top cell, and the trim DAC follow.
+opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same tables for comparison.
 
 ## Commands
 
