@@ -122,40 +122,40 @@ corners.
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/opamp33.toml`` at commit 9962753 on the chip machine, on the schematic
-(the top cell is not laid out yet), with the input resistors, gate clamps, bleeds and bias stacks
-of doc/stress.rst in the block. The stress bench then held the operating points only; its rows
-with the transients, from commit a796fbf, are in doc/stress.rst.
+From ``signoff run signoff/opamp33.toml`` at commit d39304a on the chip machine, on the schematic
+(the top cell is not laid out yet), with the protection and the power-down of doc/stress.rst in
+the block.
 
 .. csv-table::
    :header: "row", "limit", "unit", "tt", "ss_hot", "ff_cold"
 
    "dc_gain", "≥ 70", "dB", "105.5", "102.1", "107.2"
-   "ugf", "≥ 10", "MHz", "18.56", "13.54", "24.37"
-   "phase_margin", "≥ 55", "deg", "70.17", "74.22", "65.98"
-   "swing", "≥ 2.0", "Vpp", "3.068", "2.694", "3.408"
-   "supply_current", "≤ 300", "uA", "221.3", "227.6", "225.5"
-   "overstress", "≤ 0", "count", "0", "0", "0"
-   "stress_margin", "≥ 100 (stretch)", "mV", "265.4", "349.3", "210.1"
-   "cmrr", "≥ 90 (stretch)", "dB", "90.66", "85.38", "94.3"
-   "psrr", "≥ 80 (stretch)", "dB", "89.87", "84.79", "93.71"
+   "ugf", "≥ 10", "MHz", "18.48", "13.55", "24.01"
+   "phase_margin", "≥ 55", "deg", "69.85", "73.94", "65.64"
+   "swing", "≥ 2.0", "Vpp", "3.068", "2.693", "3.409"
+   "supply_current", "≤ 300", "uA", "225.8", "233.8", "227.4"
+   "overstress", "≤ 0", "count", "2004", "1661", "2018"
+   "overstress_operating_points", "≤ 0", "count", "0", "0", "0"
+   "overstress_breakdown", "≤ 0", "count", "0", "0", "0"
+   "stress_margin", "≥ 100 (stretch)", "mV", "357.6", "364.4", "301.4"
+   "cmrr", "≥ 90 (stretch)", "dB", "90.64", "85.38", "94.2"
+   "psrr", "≥ 80 (stretch)", "dB", "89.87", "84.79", "93.61"
    "noise_1khz", "≤ 150 (stretch)", "nV/rtHz", "163.7", "185", "151.5"
-   "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "21.46", "27.74", "17.44"
-   "slew", "≥ 10 (stretch)", "V/us", "11.47", "10.29", "12.84"
-   "dc_gain_cm_range", "≥ 70", "dB", "103.8 to 106.9", "97.63 to 103.2", "106.7 to 109.1"
-   "ugf_cm_range", "≥ 10", "MHz", "18.51 to 18.59", "13.52 to 13.56", "24.28 to 24.39"
-   "phase_margin_cm_range", "≥ 55", "deg", "70.07 to 70.25", "74.13 to 74.27", "65.91 to 66.19"
+   "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "21.49", "27.72", "17.5"
+   "slew", "≥ 10 (stretch)", "V/us", "11.49", "10.38", "12.71"
+   "dc_gain_cm_range", "≥ 70", "dB", "103.8 to 106.9", "97.62 to 103.1", "106.7 to 109.1"
+   "ugf_cm_range", "≥ 10", "MHz", "18.43 to 18.5", "13.53 to 13.58", "23.92 to 24.02"
+   "phase_margin_cm_range", "≥ 55", "deg", "69.75 to 69.93", "73.83 to 73.99", "65.57 to 65.84"
 
-Every binding row that has a bench was met on the schematic at every corner and, for the
-common-mode rows, at both ends of the range. Since the ramps and the follower let go from VDDH
-went into the stress bench (commit a796fbf), the overstress row is missed on the schematic at
-every corner, with 1087 to 1235 violations at commit 898f168, every one a forward-biased junction
-(doc/stress.rst), and the project's row overstress_operating_points holds the operating points
-at 0. The trimmed-offset rows wait for the
-trim DAC. Stretch rows that miss: CMRR at ss_hot (85.4 dB against
-90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot (27.7 nV/rtHz at
-ss_hot against 20), which the input resistors raised from 25.6 (design review A4). The noise rows
-were given up in the sizing (design review R9). The planted faults are caught in the same run:
-``comp_cap_quarter`` (CC cut to a quarter, RZ kept) on phase_margin, ``cascode_gate_to_rail`` on
-overstress (on overstress_operating_points since commit a796fbf), ``limit_classes_swapped`` by the checker's tests and ``guard_ring_gap`` by the
-guard-ring check.
+Every binding row that has a bench is met on the schematic at every corner and, for the
+common-mode rows, at both ends of the range, but overstress. The overstress row is missed at
+every corner, every violation a forward-biased junction on a supply ramp or in follower_start,
+while the project's rows overstress_operating_points and overstress_breakdown are met
+(doc/stress.rst). The trimmed-offset rows wait for the trim DAC. Stretch rows that miss: CMRR at
+ss_hot (85.4 dB against 90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot
+(27.7 nV/rtHz at ss_hot against 20), which the input resistors raised from 25.6 (design review
+A4). The noise rows were given up in the sizing (design review R9). The planted faults are caught
+in the same run: ``comp_cap_quarter`` (CC cut to a quarter, RZ kept) on phase_margin,
+``cascode_gate_to_rail`` on overstress_operating_points, ``limit_classes_swapped`` by the
+checker's tests and ``guard_ring_gap`` by the guard-ring check. ``bleeds_removed`` is not caught
+(doc/stress.rst, Planted faults).

@@ -159,21 +159,21 @@ the load cell draws at most two fingers a cascode.
 Predicted figures
 -----------------
 
-From ``make size`` on the chip machine on 2026-12-23 at commit 9962753
+From ``make size`` on the chip machine on 2026-12-23 at commit d39304a
 (``build/opamp33/sizing.json``), at VDDH/2:
 
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)", "swing (Vpp)", "supply (uA)", "noise 1 kHz (nV/rtHz)", "noise 1 MHz (nV/rtHz)"
 
-   "tt", "105.4", "20.5", "75.4", "3.05", "215.5", "169", "21.4"
-   "ss_hot", "101.5", "14.7", "78.4", "2.67", "217.1", "200", "25.3"
-   "ff_cold", "107.3", "27.1", "70.6", "3.39", "215.1", "155", "17.8"
+   "tt", "105.4", "20.5", "75.4", "3.05", "220.6", "169", "21.4"
+   "ss_hot", "101.5", "14.7", "78.4", "2.67", "222.2", "200", "25.3"
+   "ff_cold", "107.3", "27.1", "70.6", "3.39", "220.2", "155", "17.8"
 
 The benches measure the same figures on the schematic (doc/benches.rst). In ``signoff run`` at
 the same commit the noise bench gives 185 nV/rtHz at 1 kHz and 27.7 nV/rtHz at 1 MHz at ss_hot,
 8 % under and 10 % over the sizing. The swing bench gives 2.69 Vpp at ss_hot and 3.41 Vpp at
-ff_cold. The supply current is 221 uA to 228 uA, up to 5 % over the sizing, because the
-always-on start-up and keep-alive stacks of the bias are not in the sizing's model.
+ff_cold. The supply current is 225.8 uA to 233.8 uA, 2.4 % to 5.2 % over the sizing,
+because the always-on start-up and keep-alive currents from KG are not in the sizing's model.
 
 Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
 on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and
@@ -225,7 +225,7 @@ error. Adding the tables' missing overlap capacitances and INN's load on OUT too
 prediction at tt from 80.5 to 79.0 degrees.
 
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-23, for opamp33 at the commit that added the power-down and for opamp18 at
+machine on 2026-12-23, for opamp33 at commit d39304a and for opamp18 at
 commit f01fe89. Each cell gives the predicted and the ngspice figure. For opamp33 the drain
 currents of seven devices at ss_hot (MBH, MBP, MN4, MR5, MR7, M9 and M10) lie 5.8 % to 5.9 % above
 the sizing, because the start-up and keep-alive currents from KG add current that the sizing

@@ -281,7 +281,9 @@ them below VSS, and MQB shorts OUT1 to OUT so that neither is dragged below VSS 
 other is emptied.
 
 Each attempt was run through the whole stress bench at the three corners with ``kurstack stress``
-on the rendered cells, every one with the well selector and the VBP branch above. The largest
+on its rendered cells, every one with the well selector and the VBP branch above. Attempt 5 is the
+design of commit d39304a and ran with that commit's bench. Attempts 1 to 4 ran with the bench
+before its VDDL ramp was mended, which no figure here depends on, because nothing draws from VDDL. The largest
 forward bias is given for the ramps down alone (from 60 us in ``ramp_vddl_first_*`` and from 90 us
 in ``ramp_vddh_first_*``), as thick n and thick p at tt, ss_hot and ff_cold. Supply current and
 loop figures are from the supply and loop benches on the same cells, and the offset is the
@@ -368,7 +370,8 @@ follower_start:
 Results
 -------
 
-From ``kurstack stress`` on the schematic of attempt 5, which ``signoff run`` repeats. The rows
+From ``kurstack stress`` on the schematic of attempt 5, which ``signoff run`` at commit d39304a
+repeats. The rows
 overstress_operating_points and overstress_breakdown are met at every corner, and the overstress
 row is not.
 
@@ -444,7 +447,7 @@ deck of the transients alone, whose operating points add nothing):
      - no gate, drain-source or reverse violation; the stack's own nodes add forward junctions at
        power-down; replaced since by the VBP branch
 
-``make -C studies/stress JOBS=3`` runs the whole bench of attempt 5 outside CI at two more points
+``make -C studies/stress JOBS=3`` at commit d39304a runs the whole bench of attempt 5 outside CI at two more points
 and on the extracted opamp33_input and opamp33_load (with the other cells as schematics), and the
 M3 variant of the cascode-gate fault at the three corners:
 

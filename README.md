@@ -91,6 +91,7 @@ one run to the next.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `bash .ci/run` (sweeps, sizing, 175 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 1c42b3d, 2026-12-23 | 14 min 59 s |
 | `bash .ci/run` (sweeps, sizing, 164 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's operating points and transients, and four faults) | 2 | 645bfb7, 2026-12-23 | 12 min 31 s |
 | `bash .ci/run` (sweeps, sizing, 160 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches with the stress bench's operating points at three corners, and four faults) | 2 | 9962753, 2026-12-23 | 9 min 27 s |
 | `bash .ci/run` (sweeps, sizing, 113 tests, layout of both cells, `signoff run` with drc, lvs, pex, seven benches at three corners and the common-mode points, and two faults) | 2 | e9c9aab, 2026-12-23 | 7 min 47 s |
@@ -101,4 +102,5 @@ one run to the next.
 | `make layout guardring signoff` (the swing bench, about 55 s a corner, is the longest run) | 2 | e9c9aab, 2026-12-23 | 1 min 48 s |
 | `make -C studies/cm_sweep JOBS=2` (15 loop-bench runs and 15 operating points) | 2 | e9c9aab, 2026-12-23 | 36 s |
 | `make -j2 -C studies/second_review` (five ngspice decks) | 2 | e9e337c, 2026-12-22 | 22 s |
+| `make -C studies/stress JOBS=3` (extraction of two cells and eight runs of the whole stress bench) | 8 | d39304a, 2026-12-23 | 1 min 58 s |
 | `make -C studies/stress JOBS=3` (extraction of two cells and eight runs of the stress bench's operating points) | 3 | 9962753, 2026-12-23 | 14 s |
