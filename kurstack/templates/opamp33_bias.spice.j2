@@ -30,9 +30,8 @@
 {{- repeat("MN4", "VBP VBPN VSS VSS", b.vbp_sink) }}
 {{- repeat("MR7", "VBP VBP Z VDDH", b.vbp_cascode) }}
 {{- repeat("MR5", "Z VBP VDDH VDDH", b.vbp_triode) }}
-* always-on reference KG: a long thick pmos diode on a poly resistor, with no IBIAS needed;
-* single long thick pmos on KG start the VBC1 loop and hold a small reference current while
-* IBIAS is absent
+* always-on reference KG, a long thick pmos diode on a chain of poly resistors, which needs no IBIAS
+* start-up into VBC1 and keep-alive into IBIAS, each a single long thick pmos on KG
 {{- repeat("MKD", "KG KG VDDH VDDH", b.keep_diode) }}
 {%- for index in range(b.keep_resistor.count) %}
 XRK_{{ index }} {{ "KG" if loop.first else "RK_" ~ index }} {{ "VSS" if loop.last else "RK_" ~ (index + 1) }} VSS {{ b.keep_resistor.model }} W={{ b.keep_resistor.w }} L={{ b.keep_resistor.l }}
