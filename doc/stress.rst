@@ -344,10 +344,10 @@ more than 85 mV at any corner, where the design without a power-down had 0.56 V.
 The count does not fall, because every node held at VSS is still pulled a few millivolts below it
 while VDDH falls. As the n-wells fall at 0.33 V/us they draw C·dV/dt through the junction and
 gate capacitance of every node below them, and a switch of resistance R holds such a node at
-−C·dV/dt·R. OUT's node is the clearest case: M9's drain junction of a few hundred femtofarads
-draws some 50 nA to 100 nA, which M10 and MQOUT hold at about −1 mV before the switches turn on
-and 7 mV to 27 mV after, and each of the 86 terminal pairs on OUT then counts once in each ramp.
-To hold a node within the checker's 1 uV of VSS the switch would need under a few ohms on OUT and
+−C·dV/dt·R. OUT's node is the clearest case. M9's drain junction, a few hundred femtofarads by
+estimate, draws some 50 nA to 100 nA, which M10 and MQOUT hold at about −1 mV before the switches
+turn on and 2.2 mV (ss_hot) to 7.2 mV (ff_cold) below VSS after, and each of the 86 or so terminal
+pairs on OUT then counts once in each ramp. To hold a node within the checker's 1 uV of VSS the switch would need under a few ohms on OUT and
 under a few hundred ohms on the smallest bias node, and a stronger switch only moves the charge
 faster into its neighbours (attempt 4). A node that has a p+ drain in the VDDH well and an n+ drain
 in the substrate must end each ramp down at exactly 0 V from above, with nothing to source current
