@@ -311,7 +311,7 @@ follower's in the normal state at tt.
    * - 2
      - VBC2 without a switch, the switches 0.42 um by 1 um, MDN 0.42 um by 4 um
      - 1887, 1900, 1855
-     - 0.38 / 0.41, 0.25 / 0.34, 0.33 / 0.38
+     - 0.38 / 0.41, 0.22 / 0.34, 0.33 / 0.38
      - 223.5, 231.9, 224.2; 13.46; 65.6
    * - 3
      - switches 0.42 um by 4 um, OUT's 1 um by 1 um, also on VBC2 and on the n+ nodes TAIL, T0, N0,
