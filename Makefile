@@ -25,7 +25,7 @@ build/setup.stamp: requirements.txt
 devices: setup
 	$(MAKE) -j$(JOBS) build/gm_id/tables.stamp
 
-build/gm_id/parts/%.npz: kurstack/devices.py kurstack/ngspice.py
+build/gm_id/parts/%.npz: kurstack/design.py kurstack/devices.py kurstack/ngspice.py
 	$(KURSTACK) devices run $* $(SWEEP_DESIGNS) --out build/gm_id
 
 build/gm_id/tables.stamp: $(DEVICE_RUNS:%=build/gm_id/parts/%.npz)

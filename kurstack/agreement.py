@@ -2,8 +2,8 @@ import importlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice, operating
-from .design import DesignError, load_sizes, read_toml
+from . import operating
+from .design import DesignError, checks, load_corners, load_sizes, read_toml
 from .render import CELLS
 from .sizing import TOPOLOGIES
 
@@ -32,8 +32,8 @@ def points(sizes_path):
     check points at their own."""
     sizes = load_sizes(sizes_path)
     design = read_toml(sizes["design"], "design file")
-    found = [(corner, corner.vdd / 2) for corner in ngspice.load_corners(design["corners"])]
-    found += [(corner, entry["vcm"]) for corner, entry in zip(ngspice.checks(design), design.get("check", []))]
+    found = [(corner, corner.vdd / 2) for corner in load_corners(design["corners"])]
+    found += [(corner, entry["vcm"]) for corner, entry in zip(checks(design), design.get("check", []))]
     return sizes, found
 
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import ngspice
-from .design import DesignError, load_sizes, read_toml
+from .design import DesignError, header, load_corners, load_sizes, read_toml
 from .render import CELLS, write_template
 
 BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew", "stress")
@@ -85,7 +85,7 @@ def stress_states(ibias_ua):
 def context(sizes_path):
     sizes = load_sizes(sizes_path)
     design = read_toml(sizes["design"], "design file")
-    corners = {corner.name: corner for corner in ngspice.load_corners(design["corners"])}
+    corners = {corner.name: corner for corner in load_corners(design["corners"])}
     if design.get("design_corner") not in corners:
         raise DesignError(f"{sizes['design']}: the design corner is not a corner of {design['corners']}")
     typical = corners[design["design_corner"]]
@@ -118,7 +118,7 @@ def deck(bench_path, corner, cells_dir, topology, params=()):
         if not path.is_file():
             raise DesignError(f"cell netlist not found: {path}")
     settings = [("vdd", corner.vdd), *corner.params, *params]
-    return "\n".join([lines[0], ngspice.header(corner).rstrip(), *(f".include {path.resolve()}" for path in cells),
+    return "\n".join([lines[0], header(corner).rstrip(), *(f".include {path.resolve()}" for path in cells),
                       *body, *(f".param {name}={value}" for name, value in settings), ".end", ""])
 
 

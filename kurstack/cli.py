@@ -46,9 +46,10 @@ def command_guardring(args):
 
 
 def command_devices(args):
-    from . import devices, ngspice
+    from . import devices
+    from .design import sweep_corners
 
-    corners = ngspice.sweep_corners(args.design)
+    corners = sweep_corners(args.design)
     if args.action == "list":
         print(" ".join(devices.run_names(corners)))
     elif args.action == "run":

@@ -1,67 +1,15 @@
 import pickle
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import ngspice
-from .design import DesignError
+from .design import DEVICES, DesignError, device, header
 
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    polarity: str
-    vgs_max: float
-    vgs_step: float
-    vds_step: float
-    vsb_max: float
-    vsb_step: float
-    lengths: tuple
-    width: float = 5.0
-    noise_vgs: tuple = ()
-    noise_vds: float = 0.5
-
-    @property
-    def instance(self):
-        return f"@m.xm.m{self.model}"
-
-
-DEVICES = {
-    device.name: device for device in (
-        Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", 1.8, 0.025, 0.05, 1.0, 0.2,
-               (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0), noise_vgs=(0.5, 0.65, 0.8)),
-        Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", 1.8, 0.025, 0.05, 1.0, 0.2,
-               (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0), noise_vgs=(0.8, 0.95, 1.1)),
-        Device("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", "n", 3.6, 0.025, 0.1, 1.5, 0.25,
-               (0.5, 1.0, 2.0, 4.0, 8.0), noise_vgs=(0.8, 0.95, 1.1), noise_vds=1.0),
-        Device("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "p", 3.6, 0.025, 0.1, 1.5, 0.25,
-               (0.5, 1.0, 2.0, 4.0, 8.0), noise_vgs=(0.9, 1.05, 1.2), noise_vds=1.0),
-        # narrow fingers of long thin devices, whose current per um is 10 to 15 % below the wide table's
-        Device("nfet_01v8_narrow", "sky130_fd_pr__nfet_01v8", "n", 1.8, 0.025, 0.05, 1.0, 0.2,
-               (4.0, 8.0), width=1.0, noise_vgs=(0.5, 0.65, 0.8)),
-        Device("pfet_01v8_narrow", "sky130_fd_pr__pfet_01v8", "p", 1.8, 0.025, 0.05, 1.0, 0.2,
-               (4.0, 8.0), width=1.0, noise_vgs=(0.8, 0.95, 1.1)),
-    )
-}
-
-BY_MODEL = {device.model: device for device in DEVICES.values() if not device.name.endswith("_narrow")}
 
 # operating-point parameters of the kit's BSIM4 cards, as pygmid names them
 QUANTITIES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmbs", "VT": "vth", "VDSAT": "vdsat",
               "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd", "CGSO": "cgso", "CGDO": "cgdo"}
-
-
-def device(name, narrow=False):
-    if narrow:
-        wide = device(name)
-        return DEVICES.get(f"{wide.name}_narrow", wide)
-    if name in DEVICES:
-        return DEVICES[name]
-    if name in BY_MODEL:
-        return BY_MODEL[name]
-    raise DesignError(f"unknown device model: {name}")
 
 
 def grid(stop, step):
@@ -92,7 +40,7 @@ def deck(dev, corner, length):
              f"vd 0 {sign * dev.vgs_max:g} {sign * dev.vds_step:g}")
     lines = [
         f"* {dev.name} at L = {length:g} um, corner {corner.name}",
-        ngspice.header(corner).rstrip(),
+        header(corner).rstrip(),
         "vd d 0 0",
         "vg g 0 0 ac 1",
         "vb b 0 0",

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .design import DesignError
-from .devices import device, read_wrdata
+from .design import KIT, Corner, DesignError, device, header
+from .devices import read_wrdata
 
 PROCESSES = ("tt", "ff", "ss", "fs", "sf")
 TEMPERATURE = 27.0
@@ -31,7 +31,7 @@ def deck(dev, sizes, corner, kit):
     sign = -1 if dev.polarity == "p" else 1
     lines = [
         f"* e-test figures of {dev.name}, process {corner.process}",
-        ngspice.header(corner, kit).rstrip(),
+        header(corner, kit).rstrip(),
         f"vd d 0 {sign * LINEAR_VDS:g}",
         "vg g 0 0",
         "vb b 0 0",
@@ -56,7 +56,7 @@ def deck(dev, sizes, corner, kit):
     return "\n".join(lines)
 
 
-def extract(model, rows, process, out_dir, kit=ngspice.KIT):
+def extract(model, rows, process, out_dir, kit=KIT):
     """Model figures of e-test rows {parameter: (W, L) in um}: VT* rows give the signed threshold
     in V, IDS* rows the saturation current magnitude in A."""
     dev = device(model)
@@ -68,7 +68,7 @@ def extract(model, rows, process, out_dir, kit=ngspice.KIT):
     if dev.name not in SUPPLY:
         raise DesignError(f"no nominal supply for {dev.name}")
     supply = SUPPLY[dev.name]
-    corner = ngspice.Corner(process, process, supply, TEMPERATURE)
+    corner = Corner(process, process, supply, TEMPERATURE)
     run_dir = Path(out_dir) / f"{dev.name}-{process}"
     sweep_path = run_dir / "linear.txt"
     sweep_path.unlink(missing_ok=True)

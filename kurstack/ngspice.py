@@ -1,17 +1,14 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
-from .design import DesignError, read_toml
+from .design import DesignError
 
 
 class SimulationError(DesignError):
     pass
 
-
-KIT = "sky130A"
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -26,100 +23,6 @@ ERRORS = re.compile(
     r"^Undefined parameter|singular matrix|[Nn]o convergence|unknown subckt",
     re.M,
 )
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    params: tuple = ()
-    res: str = "typ"
-    cap: str = "typ"
-
-    @property
-    def kelvin(self):
-        return self.temp + 273.15
-
-
-def kit_root(kit=KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise SimulationError(f"no process kit {kit} under {root}")
-    return path
-
-
-def model_library(kit=KIT):
-    path = kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"no model library at {path}")
-    return path
-
-
-def load_corners(path):
-    table = read_toml(path, "corner file")
-    corners = []
-    for entry in table.get("corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise DesignError(f"{path}: a corner lacks {', '.join(missing)}")
-        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                              tuple(entry.get("params", {}).items()), entry.get("res", "typ"), entry.get("cap", "typ")))
-    if not corners:
-        raise DesignError(f"{path}: no [[corner]] entry")
-    return corners
-
-
-def sweep_corners(design_paths):
-    """The specification's corners of each design and its check points, each name once."""
-    if not design_paths:
-        raise DesignError("no design file names the corners to sweep")
-    found = {}
-    for path in design_paths:
-        design = read_toml(path, "design file")
-        if "corners" not in design:
-            raise DesignError(f"{path}: no corners file")
-        for corner in load_corners(design["corners"]) + checks(design):
-            # a sweep depends on the process and temperature only
-            known = found.get(corner.name)
-            if known and (known.process, known.temp) != (corner.process, corner.temp):
-                raise DesignError(f"{path}: corner {corner.name} differs from another design's")
-            found.setdefault(corner.name, corner)
-    return list(found.values())
-
-
-def checks(design):
-    points = []
-    for entry in design.get("check", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise DesignError(f"a check point lacks {', '.join(missing)}")
-        points.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    return points
-
-
-def header(corner, kit=KIT):
-    """Model and temperature cards of a corner. The kit's process sections carry typical passives,
-    so a corner's own resistor and capacitor corner is written into a copy of the section's cards."""
-    library = model_library(kit)
-    if corner.res == "typ" and corner.cap == "typ":
-        return f".lib {library} {corner.process}\n.temp {corner.temp:g}\n"
-    found = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if not found:
-        raise SimulationError(f"no section {corner.process} in {library}")
-    lines = []
-    for line in found.group(1).splitlines():
-        line = line.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
-        line = line.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
-        if line.startswith(".include "):
-            line = f".include {library.parent / line.split()[1]}"
-        if line.startswith("."):
-            lines.append(line)
-    return "\n".join(lines) + f"\n.temp {corner.temp:g}\n"
 
 
 def run(deck, run_dir, timeout=600):

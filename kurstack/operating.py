@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 from . import ngspice
-from .design import DesignError
+from .design import DesignError, header
 
 INSTANCE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s", re.I)
 SUBCIRCUIT = re.compile(r"^\s*x(\S+)\s+(.*)$", re.I)
@@ -39,7 +39,7 @@ def transistors(netlists, top):
 
 
 def bench(corner, netlists, top, ports, sources):
-    lines = [f"* operating point of {top}, corner {corner.name}", ngspice.header(corner).rstrip()]
+    lines = [f"* operating point of {top}, corner {corner.name}", header(corner).rstrip()]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     lines += sources
     lines += [f"xdut {ports} {top}", ".control", "op"]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .design import DesignError, read_toml
+from .design import DesignError, header, load_corners, read_toml
 from .rawfile import read_raw
 
 PACKAGE = Path(__file__).resolve().parent
@@ -605,7 +605,7 @@ def run_deck(deck, header, netlists):
 
 def corner_header(corner):
     settings = [("vdd", corner.vdd), *corner.params]
-    return ngspice.header(corner) + "".join(f".param {name}={value}\n" for name, value in settings)
+    return header(corner) + "".join(f".param {name}={value}\n" for name, value in settings)
 
 
 def read_states(run_dir, states):
@@ -632,7 +632,7 @@ def main(args):
     tag = args.corner or Path(args.header).stem
     run_dir = Path(args.dir) if args.dir else Path("build/runs/stress") / f"{Path(args.deck).stem}-{tag}"
     if args.corner:
-        corners = {corner.name: corner for corner in ngspice.load_corners(CORNERS)}
+        corners = {corner.name: corner for corner in load_corners(CORNERS)}
         if args.corner not in corners:
             raise DesignError(f"no corner {args.corner} in {CORNERS}")
         run_dir.mkdir(parents=True, exist_ok=True)

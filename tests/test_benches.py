@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kurstack import benches, ngspice, noise, plots, render
-from kurstack.design import DesignError, read_toml
+from kurstack.design import DesignError, header, load_corners, read_toml
 from kurstack.sizing import Tables, core
 
 from conftest import ROOT, check_misses
@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def corner(name, design="designs/opamp33.toml"):
-    corners = ngspice.load_corners(read_toml(ROOT / design, "design file")["corners"])
+    corners = load_corners(read_toml(ROOT / design, "design file")["corners"])
     return next(entry for entry in corners if entry.name == name)
 
 
@@ -171,7 +171,7 @@ def test_pair_noise_by_hand(noise_ss_hot, sizes33):
 
 def test_fully_on_thick_switch_is_cut(tmp_path):
     deck = (CASES / "noise_trap.spice").read_text().replace(".end\n", "")
-    ngspice.run(deck.replace("* models\n", ngspice.header(corner("tt"))) + ".end\n", tmp_path)
+    ngspice.run(deck.replace("* models\n", header(corner("tt"))) + ".end\n", tmp_path)
     _, cut = noise.audit(tmp_path / "trap.raw")
     assert "onoise.m.xswitch.msky130_fd_pr__nfet_g5v0d10v5" in cut
     assert not [name for name in cut if name.startswith("onoise_r")]

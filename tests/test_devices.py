@@ -2,17 +2,17 @@ import numpy as np
 import pytest
 
 from kurstack import devices, ngspice
-from kurstack.design import DesignError
+from kurstack.design import DEVICES, DesignError, header, load_corners
 from kurstack.sizing.tables import Table
 
 from conftest import ROOT
 
-CORNERS = ngspice.load_corners(ROOT / "signoff" / "opamp33.limits.toml")
+CORNERS = load_corners(ROOT / "signoff" / "opamp33.limits.toml")
 
 
 def test_run_names_cover_every_device_length_and_corner():
     names = devices.run_names(CORNERS)
-    assert len(names) == len(CORNERS) * sum(len(device.lengths) for device in devices.DEVICES.values())
+    assert len(names) == len(CORNERS) * sum(len(device.lengths) for device in DEVICES.values())
     assert "nfet_01v8-tt-0.15" in names and "pfet_g5v0d10v5-ff_cold-8" in names
     device, corner, length = devices.parse_run_name("pfet_01v8_narrow-ss_hot-4")
     assert (device.width, corner, length) == (1.0, "ss_hot", 4.0)
@@ -68,13 +68,13 @@ def test_table_lookup_against_a_second_simulation(tmp_path):
     corner = CORNERS[0]
     bias = {"nfet_01v8": (0.61, 0.33, 0.1), "pfet_01v8": (0.93, 0.27, 0.0),
             "nfet_g5v0d10v5": (0.87, 1.23, 0.3), "pfet_g5v0d10v5": (1.02, 0.73, 0.2)}
-    lines = ["* table check", ngspice.header(corner).rstrip()]
+    lines = ["* table check", header(corner).rstrip()]
     for index, (name, (vgs, vds, vsb)) in enumerate(bias.items()):
-        sign = -1 if devices.DEVICES[name].polarity == "p" else 1
+        sign = -1 if DEVICES[name].polarity == "p" else 1
         lines += [f"vd{index} d{index} 0 {sign * vds}", f"vg{index} g{index} 0 {sign * vgs}",
                   f"vb{index} b{index} 0 {-sign * vsb}",
-                  f"xm{index} d{index} g{index} 0 b{index} {devices.DEVICES[name].model} w=5 l=1 nf=1"]
-    lines += [".control", "op"] + [f"echo current{index} = $&@m.xm{index}.m{devices.DEVICES[name].model}[id]"
+                  f"xm{index} d{index} g{index} 0 b{index} {DEVICES[name].model} w=5 l=1 nf=1"]
+    lines += [".control", "op"] + [f"echo current{index} = $&@m.xm{index}.m{DEVICES[name].model}[id]"
                                    for index, name in enumerate(bias)] + [".endc", ".end", ""]
     values = ngspice.printed(ngspice.run("\n".join(lines), tmp_path / "check"))
     for index, (name, (vgs, vds, vsb)) in enumerate(bias.items()):

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurstack import etest, ngspice
-from kurstack.design import DesignError
-from kurstack.devices import DEVICES
+from kurstack import etest
+from kurstack.design import DEVICES, KIT, DesignError
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = tomllib.loads((ROOT / "tests" / "fixtures" / "etest.toml").read_text())["row"]
@@ -118,9 +117,9 @@ def test_comparison_catches_doctored_figures():
 
 
 @pytest.mark.parametrize("model, process, kit", [
-    ("sky130_fd_pr__nfet_00v0", "tt", ngspice.KIT),
+    ("sky130_fd_pr__nfet_00v0", "tt", KIT),
     (DEVICES["nfet_01v8"].model, "tt", "nokit"),
-    (DEVICES["nfet_01v8"].model, "xx", ngspice.KIT),
+    (DEVICES["nfet_01v8"].model, "xx", KIT),
 ])
 def test_bad_request_fails(tmp_path, model, process, kit):
     with pytest.raises(DesignError):

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from kurstack import ngspice, stress
-from kurstack.design import DesignError
+from kurstack.design import DesignError, header, load_corners
 from kurstack.rawfile import read_raw
 
 from conftest import ROOT
@@ -379,7 +379,7 @@ def test_vgs_agrees_with_ngspice(tied, limits):
 
 
 def test_thin_inverter_and_body_on_source_clamps_fail(tmp_path, limits):
-    corner = next(entry for entry in ngspice.load_corners(stress.CORNERS) if entry.name == "tt")
+    corner = next(entry for entry in load_corners(stress.CORNERS) if entry.name == "tt")
     header = tmp_path / "header.spice"
     header.write_text(stress.corner_header(corner))
     report = stress.check([CASES / "cells.spice"], CASES / "overload.spice", header, tmp_path / "run")
@@ -391,10 +391,10 @@ def test_thin_inverter_and_body_on_source_clamps_fail(tmp_path, limits):
 
 # design review S6: the operating point breaks Kirchhoff's current law at the clamp's anode
 def test_kit_diode_does_not_solve(tmp_path):
-    corner = next(corner for corner in ngspice.load_corners(ROOT / "signoff" / "opamp33.limits.toml")
+    corner = next(corner for corner in load_corners(ROOT / "signoff" / "opamp33.limits.toml")
                   if corner.name == "tt")
     lines = (ROOT / "tests" / "cases" / "stress" / "diode_trap.spice").read_text().splitlines()
-    text = ngspice.run("\n".join([lines[0], ngspice.header(corner), *lines[1:], ".end", ""]), tmp_path)
+    text = ngspice.run("\n".join([lines[0], header(corner), *lines[1:], ".end", ""]), tmp_path)
     figures = ngspice.printed(text)
     assert abs(figures["anode_ua"] - figures["cathode_ua"]) > 1.0
     assert figures["anode_v"] != pytest.approx(1.65, abs=1e-3)

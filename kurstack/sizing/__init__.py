@@ -3,8 +3,7 @@ import json
 import math
 from pathlib import Path
 
-from .. import ngspice
-from ..design import DesignError, load_design
+from ..design import DesignError, checks, load_corners, load_design
 from .tables import Tables
 
 TOPOLOGIES = {"opamp33": "kurstack.sizing.opamp33", "opamp18": "kurstack.sizing.opamp18"}
@@ -29,16 +28,16 @@ def size_design(design_path, out_dir):
     if design["topology"] not in TOPOLOGIES:
         raise DesignError(f"{design_path}: unknown topology {design['topology']}")
     topology = importlib.import_module(TOPOLOGIES[design["topology"]])
-    corners = ngspice.load_corners(design["corners"])
+    corners = load_corners(design["corners"])
     names = [corner.name for corner in corners]
     for key in ("design_corner", "noise_corner"):
         if design.get(key, names[0]) not in names:
             raise DesignError(f"{design_path}: {key} {design[key]} is not a corner of {design['corners']}")
-    checks = [(corner, entry["vcm"]) for corner, entry in zip(ngspice.checks(design), design.get("check", []))]
+    check_points = [(corner, entry["vcm"]) for corner, entry in zip(checks(design), design.get("check", []))]
     tables = Tables(design["tables"])
 
     groups, notes = topology.size(design, tables, corners)
-    predictions = topology.predict(groups, tables, corners, checks, design)
+    predictions = topology.predict(groups, tables, corners, check_points, design)
     result = {
         "name": design["name"],
         "topology": design["topology"],

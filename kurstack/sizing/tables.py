@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 from pygmid import Lookup
 
-from ..design import DesignError
-from ..devices import device
+from ..design import DesignError, device
 
 BOLTZMANN = 1.380649e-23
 

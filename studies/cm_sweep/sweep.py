@@ -4,8 +4,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kurstack import agreement, benches, ngspice, operating
-from kurstack.design import load_sizes, read_toml
+from kurstack import agreement, benches, operating
+from kurstack.design import load_corners, load_sizes, read_toml
 
 POINTS = (("ss_hot", 3.0), ("ff_cold", 3.6), ("tt", 3.6))
 COMMON_MODES = (1.3, 1.45, 1.6, 1.75, 1.9)
@@ -31,7 +31,7 @@ def main():
     args = parser.parse_args()
 
     sizes = load_sizes(args.sizes)
-    corners = {corner.name: corner for corner in ngspice.load_corners(read_toml(sizes["design"], "design file")["corners"])}
+    corners = {corner.name: corner for corner in load_corners(read_toml(sizes["design"], "design file")["corners"])}
     jobs = [(dataclasses.replace(corners[name], vdd=vdd), vcm) for name, vdd in POINTS for vcm in COMMON_MODES]
     out = Path(args.out)
 

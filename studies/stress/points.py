@@ -6,8 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kurstack import ngspice
-from kurstack.design import load_sizes, read_toml
+from kurstack import design
+from kurstack.design import load_corners, load_sizes, read_toml
 
 # corner, VDDH, temperature; the two extra points hold the opposite-rail and one-input-low states
 # at the cold slow and the hot typical end
@@ -19,7 +19,7 @@ FIGURE = re.compile(r"^(violations|margin_mv) = (\S+)$", re.M)
 def check(netlists, deck, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(ngspice.header(corner) + f".param vdd={corner.vdd}\n"
+    header.write_text(design.header(corner) + f".param vdd={corner.vdd}\n"
                       + "".join(f".param {name}={value}\n" for name, value in corner.params))
     result = subprocess.run([sys.executable, "-m", "kurstack", "stress", *map(str, netlists), "--deck", str(deck),
                              "--header", str(header), "--dir", str(folder / "run")],
@@ -40,7 +40,7 @@ def main():
     args = parser.parse_args()
 
     sizes = load_sizes(args.sizes)
-    corners = {corner.name: corner for corner in ngspice.load_corners(read_toml(sizes["design"], "design file")["corners"])}
+    corners = {corner.name: corner for corner in load_corners(read_toml(sizes["design"], "design file")["corners"])}
     cells = sorted(Path(args.sizes).parent.glob("opamp33*.spice"))
     out = Path(args.out)
 
