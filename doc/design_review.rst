@@ -390,13 +390,25 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        drive; with the clamps in the design, two of the stress bench's operating points and every
        transient (the slew bench among them) stopped. diode_pw2dn on the isolated wells settles
        the tail at −0.47 V with every supply at 0 V and stops transients within picoseconds.
+       The cause is the series resistance of the kit's diode cards. The subcircuit
+       sky130_fd_pr__diode_pd2nw_05v5 in the kit's models_diodes.spice sets rs_int to
+       600e-12 Ohm and passes it to its pdiode model as rs, which the area divides, so the
+       diode of 25 um2 has 24 pOhm in series (the card of diode_pw2dn carries 900e-12 Ohm).
+       ngspice 45 breaks Kirchhoff's current law with so small a resistance. A plain level 1
+       diode with the card's is, n, cj and rs, fed through 2 kOhm from 1.65 V and 0 V, takes
+       190.73 uA into its anode where 180.74 uA arrives, and gives out 176.73 uA at its
+       cathode. The anode current is a whole multiple of 2^-17 A (7.6 uA), the rounding step
+       of double precision at the 5e10 A that 1.29 V drives through 24 pOhm. Without rs every
+       current of the circuit is 178.64 uA.
      - high
      - The gate clamps are thin nmos diodes in an isolated p-well of their own (B3), and the wells'
        junctions are left out of the decks (``brief:input-protection-junction``,
        ``brief:stress-wells``).
      - ``tests/test_stress.py::test_kit_diode_does_not_solve``, on
        ``tests/cases/stress/diode_trap.spice``, holds the failure as it stands, so it fails
-       once a model release mends it.
+       once a model release mends it. ``tests/test_diode_rs.py``, on
+       ``tests/cases/diode_rs/with_rs.spice`` and ``without_rs.spice``, shows the cause with
+       the plain diode.
    * - S7
      - The VBC1 loop of the bias (MN0C's gate from a copy of MPD's current) has a zero-current
        state. A supply ramp of 10 us on the first design left the bias off until VDDH reached
