@@ -6,8 +6,13 @@ CELL ?=
 KURSTACK := $(PYTHON) -m kurstack
 JOBS ?= $(shell nproc)
 SWEEP_DESIGNS := $(addprefix --design ,$(DESIGNS))
-DEVICE_RUNS = $(shell $(KURSTACK) devices list $(SWEEP_DESIGNS))
+DEVICE_RUNS := $(shell $(KURSTACK) devices list $(SWEEP_DESIGNS))
 SIZES := $(DESIGNS:designs/%.toml=build/%/sizing.json)
+SCHEMATICS := $(foreach name,$(DESIGNS:designs/%.toml=%),build/$(name)/$(name).spice)
+CELL_TEMPLATES := $(wildcard kurstack/templates/*.spice.j2) kurstack/templates/devices.j2
+BENCH_TEMPLATES := $(wildcard kurstack/templates/benches/*.spice.j2)
+BENCH_DECKS := $(BENCH_TEMPLATES:kurstack/templates/benches/%.j2=build/benches/%)
+LAYOUT_SOURCES := $(wildcard kurstack/layout/*.py)
 
 layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 
@@ -25,8 +30,12 @@ build/setup.stamp: requirements.txt
 devices: setup
 	$(MAKE) -j$(JOBS) build/gm_id/tables.stamp
 
-build/gm_id/parts/%.npz: kurstack/design.py kurstack/devices.py kurstack/ngspice.py
+build/gm_id/parts/%.npz: kurstack/design.py kurstack/devices.py kurstack/ngspice.py | build/setup.stamp
 	$(KURSTACK) devices run $* $(SWEEP_DESIGNS) --out build/gm_id
+
+# signoff's fault copies of a large build leave out every built file over 1 MB, the parts among
+# them, so a missing part is remade only when the tables are older than its sources
+.SECONDARY: $(DEVICE_RUNS:%=build/gm_id/parts/%.npz)
 
 build/gm_id/tables.stamp: $(DEVICE_RUNS:%=build/gm_id/parts/%.npz)
 	$(KURSTACK) devices merge $(SWEEP_DESIGNS) --out build/gm_id
@@ -38,18 +47,27 @@ size: devices
 build/%/sizing.json: designs/%.toml build/gm_id/tables.stamp $(wildcard kurstack/sizing/*.py)
 	$(KURSTACK) size $< --out build/$*
 
-render:
-	@for sizes in $(SIZES); do \
-		$(KURSTACK) render $$sizes --out $$(dirname $$sizes) || exit 1; \
-	done
+# the top cell is written last, so it stands for every cell of its design
+render: $(SCHEMATICS)
 
-benches:
-	$(KURSTACK) benches build/opamp33/sizing.json --out build/benches
+.SECONDEXPANSION:
+$(SCHEMATICS): $$(@D)/sizing.json $(CELL_TEMPLATES) kurstack/render.py
+	$(KURSTACK) render $< --out $(@D)
 
-layout:
-	$(KURSTACK) layout build/opamp33/sizing.json --out build $(addprefix --cell ,$(layout_cells))
+benches: $(BENCH_DECKS)
 
-guardring:
+$(BENCH_DECKS) &: build/opamp33/sizing.json $(BENCH_TEMPLATES) kurstack/benches.py kurstack/render.py \
+		signoff/opamp33.limits.toml
+	$(KURSTACK) benches $< --out build/benches
+
+# the layout reads the sizing alone and is drawn afresh on every call
+layout: build/opamp33/sizing.json
+	$(KURSTACK) layout $< --out build $(addprefix --cell ,$(layout_cells))
+
+build/gds/%.gds build/gds/%.rings.json: build/opamp33/sizing.json $(LAYOUT_SOURCES)
+	$(KURSTACK) layout $< --out build --cell $*
+
+guardring: $(layout_cells:%=build/gds/%.rings.json)
 	@for cell in $(layout_cells); do \
 		$(KURSTACK) guardring build/gds/$$cell.gds build/gds/$$cell.rings.json || exit 1; \
 	done
