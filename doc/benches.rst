@@ -5,11 +5,11 @@ Every figure of the specification is measured by a plain ngspice deck. The decks
 templates in ``kurstack/templates/benches/``, one a bench and named after it, and
 ``make benches`` (``python3 -m kurstack benches build/opamp33/sizing.json``) renders them into
 ``build/benches/`` with the design's load, reference current and gain row. Each deck instantiates
-the top cell ``opamp33`` as ``xdut``, feeds it from ``{vdd}`` and prints its figures as
-"name = number". ``signoff run signoff/opamp33.toml`` supplies the models, the temperature, the
-cells and the corner's parameters (``vdd``, ``vddl``, and ``vcm`` for the common-mode rows), which
-follow the deck's own defaults and so win over them. Until the top cell is laid out, signoff holds
-each row to the schematic.
+the top cell, named after the design (``opamp33``), as ``xdut``, feeds it from ``{vdd}`` and
+prints its figures as "name = number". ``signoff run signoff/opamp33.toml`` supplies the models,
+the temperature, the cells and the corner's parameters (``vdd``, ``vddl``, and ``vcm`` for the
+common-mode rows), which follow the deck's own defaults and so win over them. Until the top cell
+is laid out, signoff holds each row to the schematic.
 
 Each deck sets the input common mode at VDDH/2 (``vcm = {vdd/2}``), sources IBIAS's 5 uA from
 VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the block yet. The

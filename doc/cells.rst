@@ -9,6 +9,12 @@ opamp33_bias, opamp33_out, opamp33_comp, opamp33_power and the top cell are sche
 far. Every finger is an nf = 1 instance of the kit's device, repeated for the fingers and units,
 and no instance carries a multiplier.
 
+The top cell's subcircuit and netlist file take the design's name (``name`` in the design file),
+while the cells below it keep the topology's names, which no design may take. A copy of
+designs/opamp33.toml named opamp33_fast is rendered as opamp33_fast.spice over the same
+opamp33_protect to opamp33_power, and the benches and ``kurstack agree`` instantiate it by that
+name.
+
 opamp33_input
 -------------
 

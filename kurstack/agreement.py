@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import operating
 from .design import DesignError, checks, load_corners, load_sizes, read_toml
-from .render import CELLS
+from .render import cell_names
 from .sizing import TOPOLOGIES
 
 # tolerances of the sizing against ngspice's operating point
@@ -42,14 +42,14 @@ def simulate(sizes_path, corner, vcm, run_dir):
     topology = sizes["topology"]
     ports, supply = FOLLOWER[topology]
     folder = Path(sizes_path).parent
-    netlists = [folder / f"{cell}.spice" for cell in CELLS[topology]]
+    netlists = [folder / f"{cell}.spice" for cell in cell_names(topology, sizes["name"], sizes_path)]
     missing = [str(path) for path in netlists if not path.is_file()]
     if missing:
         raise DesignError(f"rendered netlists missing: {', '.join(missing)} (run `make render`)")
     budget = read_toml(sizes["design"], "design file")["budget"]
     sources = [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {vcm}",
                f"ibias {supply} IBIAS {budget['ibias_ua']}u"]
-    return operating.operating_point(corner, netlists, topology, ports, sources, run_dir,
+    return operating.operating_point(corner, netlists, sizes["name"], ports, sources, run_dir,
                                      {"supply_current": "-i(vsupply)"})
 
 
@@ -59,12 +59,13 @@ def compare(sizes_path, run_root, workers=None):
     within) and the headroom rows (point, label, predicted, simulated)."""
     sizes, runs = points(sizes_path)
     topology = sizes["topology"]
+    cells = cell_names(topology, sizes["name"], sizes_path)
     module = importlib.import_module(TOPOLOGIES[topology])
     off = getattr(module, "OFF", ())
 
     def run(point):
         corner, vcm = point
-        return corner.name, simulate(sizes_path, corner, vcm, Path(run_root) / f"{topology}-{corner.name}")
+        return corner.name, simulate(sizes_path, corner, vcm, Path(run_root) / f"{sizes['name']}-{corner.name}")
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(run, runs))
@@ -81,7 +82,7 @@ def compare(sizes_path, run_root, workers=None):
         for group, (cell, _, label) in module.LAYOUT.items():
             if group in off:
                 continue
-            subckt = f"{topology}_{cell}" if f"{topology}_{cell}" in CELLS[topology] else topology
+            subckt = f"{topology}_{cell}" if f"{topology}_{cell}" in cells else sizes["name"]
             for device in label.split("/"):
                 simulated = operating.group_figures(result, subckt, device)
                 outside = {key for key, *_ in misses(predicted[group], simulated)}
@@ -99,7 +100,8 @@ def loop_check(sizes_path, corner, run_dir):
 
     sizes = load_sizes(sizes_path)
     [bench] = render_benches(sizes_path, run_dir, ["loop"])
-    values = run(bench, corner, Path(sizes_path).parent, sizes["topology"], Path(run_dir) / "run")
+    values = run(bench, corner, Path(sizes_path).parent, sizes["topology"], Path(run_dir) / "run",
+                 top=sizes["name"])
     missing = [key for key in LOOP_FIGURES if key not in values]
     if missing:
         raise DesignError(f"{run_dir}: the loop bench printed no {', '.join(missing)}")

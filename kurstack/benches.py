@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import ngspice
 from .design import DesignError, header, load_corners, load_sizes, read_toml
-from .render import CELLS, write_template
+from .render import cell_names, write_template
 
 BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew", "stress")
 
@@ -103,9 +103,10 @@ def render_benches(sizes_path, out_dir, names=BENCHES):
             for name in names]
 
 
-def deck(bench_path, corner, cells_dir, topology, params=()):
+def deck(bench_path, corner, cells_dir, topology, params=(), top=None):
     """A bench as signoff runs it: the cells and models first, then the deck, then the corner's
-    parameters, which win over the deck's own defaults."""
+    parameters, which win over the deck's own defaults. top is the design's name where it is not
+    the topology's."""
     bench_path = Path(bench_path)
     if not bench_path.is_file():
         raise DesignError(f"bench not found: {bench_path}")
@@ -113,7 +114,7 @@ def deck(bench_path, corner, cells_dir, topology, params=()):
     if not lines or not lines[0].startswith("*"):
         raise DesignError(f"{bench_path}: a deck begins with its title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    cells = [Path(cells_dir) / f"{cell}.spice" for cell in CELLS[topology]]
+    cells = [Path(cells_dir) / f"{cell}.spice" for cell in cell_names(topology, top, bench_path)]
     for path in cells:
         if not path.is_file():
             raise DesignError(f"cell netlist not found: {path}")
@@ -122,7 +123,7 @@ def deck(bench_path, corner, cells_dir, topology, params=()):
                       *body, *(f".param {name}={value}" for name, value in settings), ".end", ""])
 
 
-def run(bench_path, corner, cells_dir, topology, run_dir, params=()):
+def run(bench_path, corner, cells_dir, topology, run_dir, params=(), top=None):
     """Every figure that a bench prints at one corner, from one ngspice run in its own folder."""
-    text = ngspice.run(deck(bench_path, corner, cells_dir, topology, params), run_dir)
+    text = ngspice.run(deck(bench_path, corner, cells_dir, topology, params, top), run_dir)
     return ngspice.printed(text)

@@ -68,17 +68,18 @@ def command_agree(args):
 
     from .agreement import compare, loop_check, points, table
 
-    rows, headroom = compare(args.sizes, Path(args.out) / "runs")
+    out = Path(args.out or Path(args.sizes).parent)
+    rows, headroom = compare(args.sizes, out / "runs")
     sizes, runs = points(args.sizes)
     loop = ["", ".. csv-table::", '   :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)"', ""]
     for corner, _ in runs:
         if "block" not in sizes["corners"][corner.name]:
             continue
         predicted = sizes["corners"][corner.name]["block"]
-        simulated = loop_check(args.sizes, corner, Path(args.out) / "runs" / f"loop-{corner.name}")
+        simulated = loop_check(args.sizes, corner, out / "runs" / f"loop-{corner.name}")
         loop.append(f'   "{corner.name}", ' + ", ".join(
             f'"{predicted[key]:.4g} / {simulated[key]:.4g}"' for key in ("dc_gain_db", "ugf_mhz", "pm_deg")))
-    target = Path(args.out) / "agreement.rst"
+    target = out / "agreement.rst"
     note = (f".. written by `python3 -m kurstack agree {args.sizes}`: predicted / ngspice, "
             f"each device's figures summed over its fingers\n\n")
     target.write_text(note + table(rows, headroom) + "\n".join(loop) + "\n")
@@ -127,12 +128,12 @@ def parser():
 
     agree = commands.add_parser("agree", help="compare a sizing with ngspice's operating point")
     agree.add_argument("sizes")
-    agree.add_argument("--out", default="build/opamp33")
+    agree.add_argument("--out", help="folder of agreement.rst and the runs (default the sizing's)")
     agree.set_defaults(run=command_agree)
 
     render = commands.add_parser("render", help="render the cell schematics from a sizing result")
     render.add_argument("sizes")
-    render.add_argument("--out", default="build/opamp33")
+    render.add_argument("--out", help="folder of the netlists (default the sizing's)")
     render.add_argument("--cell", action="append", help="one cell; repeat for more")
     render.set_defaults(run=command_render)
 

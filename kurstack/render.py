@@ -20,19 +20,32 @@ def environment():
     )
 
 
-def render_cells(sizes_path, out_dir, cells=None):
+def cell_names(topology, name=None, where="sizing"):
+    """Each cell's name against its template. The sub-cells keep the topology's names, and the top
+    cell, the last, takes the design's name (the topology's own if none is given)."""
+    if topology not in CELLS:
+        raise DesignError(f"{where}: unknown topology {topology}")
+    *parts, top = CELLS[topology]
+    name = name or top
+    if name in parts:
+        raise DesignError(f"{where}: the design's name {name} is that of one of its cells")
+    return dict(zip([*parts, name], CELLS[topology]))
+
+
+def render_cells(sizes_path, out_dir=None, cells=None):
     sizes = load_sizes(sizes_path)
-    if sizes.get("topology") not in CELLS:
-        raise DesignError(f"{sizes_path}: unknown topology {sizes.get('topology')}")
-    out_dir = Path(out_dir)
+    if not isinstance(sizes.get("name"), str) or not sizes["name"]:
+        raise DesignError(f"{sizes_path}: no design name")
+    names = cell_names(sizes.get("topology"), sizes["name"], sizes_path)
+    out_dir = Path(out_dir or Path(sizes_path).parent)
     out_dir.mkdir(parents=True, exist_ok=True)
-    unknown = [cell for cell in cells or () if cell not in CELLS[sizes["topology"]]]
+    unknown = [cell for cell in cells or () if cell not in names]
     if unknown:
-        raise DesignError(f"{sizes_path}: {sizes['topology']} has no cell {', '.join(unknown)}")
+        raise DesignError(f"{sizes_path}: {sizes['name']} has no cell {', '.join(unknown)}")
     written = []
-    for cell in cells or CELLS[sizes["topology"]]:
-        written.append(write_template(f"{cell}.spice.j2", sizes["cells"], out_dir / f"{cell}.spice",
-                                      f"{sizes_path}: {cell}"))
+    for cell in cells or names:
+        written.append(write_template(f"{names[cell]}.spice.j2", sizes["cells"] | {"name": sizes["name"]},
+                                      out_dir / f"{cell}.spice", f"{sizes_path}: {cell}"))
     return written
 
 

@@ -1,10 +1,10 @@
-* opamp18: two-stage Miller op-amp of thin devices on the 1.8 V supply
+* {{ name }}: two-stage Miller op-amp of thin devices on the 1.8 V supply
 {%- from "devices.j2" import repeat %}
 {%- set d = opamp18 %}
 {%- set c = comp.capacitor %}
 {%- set r = comp.resistor %}
 
-.subckt opamp18 INP INN OUT IBIAS VDD VSS
+.subckt {{ name }} INP INN OUT IBIAS VDD VSS
 * IBIAS mirror
 {{- repeat("MB0", "IBIAS IBIAS VSS VSS", d.reference) }}
 {{- repeat("M0", "TAIL IBIAS VSS VSS", d.tail) }}
@@ -20,4 +20,4 @@
 * Miller capacitor in series with the nulling resistor
 XCC OUT NZ {{ c.model }} W={{ c.w }} L={{ c.l }}
 XRZ OUT1 NZ VSS {{ r.model }} W={{ r.w }} L={{ r.l }}
-.ends opamp18
+.ends {{ name }}
