@@ -9,7 +9,8 @@ from .design import DEVICES, DesignError, device, header
 
 # operating-point parameters of the kit's BSIM4 cards, as pygmid names them
 QUANTITIES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmbs", "VT": "vth", "VDSAT": "vdsat",
-              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd", "CGSO": "cgso", "CGDO": "cgdo"}
+              "CGG": "cgg", "CGS": "cgs", "CGD": "cgd", "CDG": "cdg", "CDD": "cdd", "CGSO": "cgso", "CGDO": "cgdo",
+              "ISUB": "isub"}
 
 
 def grid(stop, step):
@@ -127,7 +128,7 @@ def sweep(name, out_dir, corners):
 
     # magnitudes for both polarities; capacitances from ngspice are negative off the diagonal, and
     # CDG is the drain's share of the gate charge, which the kit's cards set at 40 % (xpart = 0)
-    for key in ("ID", "GM", "GDS", "GMB", "VT", "VDSAT"):
+    for key in ("ID", "GM", "GDS", "GMB", "VT", "VDSAT", "ISUB"):
         table[key] = np.abs(table[key])
     for key in ("CGS", "CGD", "CDG"):
         table[key] = -table[key]

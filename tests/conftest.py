@@ -28,7 +28,7 @@ def sizes18():
 def listed_misses(topology, kinds=None):
     """Rows brief:agreement-TOPOLOGY-POINT-DEVICE-KEY of signoff/pending, by (point, device, key);
     kinds keeps the devices named in it, and None keeps the rest."""
-    special = ("loop", "hand")
+    special = ("loop", "hand", "grid")
     rows = {}
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         match = re.match(rf"brief:agreement-{topology}-(\S+)-(\S+)-(\S+)\s", line)

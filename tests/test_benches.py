@@ -103,9 +103,13 @@ def test_two_pole_hand_model(name, sizes33, rendered, tmp_path):
                                 "rz_w": comp["resistor"]["w"], "rz_l": comp["resistor"]["l"]}
         cc, rz = core.passives(design, point)
         devices = sizes["corners"][name]["devices"]
-        gate = (devices["pair"]["cgg"] + devices["pair"]["cgd"]) / 2 + 2 * design["protect"]["clamp_ff"] * 1e-15
+        input_pole = 2 * math.pi * sizes["corners"][name]["block"]["input_pole_mhz"] * 1e6
+        # OUT carries CL, INN's gate at half, and M10's Cgd times the gain from VBNH to M10's current
+        sink = devices["sink_out"]
+        load = (design["load"]["cl_pf"] * 1e-12 + (devices["pair"]["cgg"] + devices["pair"]["cgd"]) / 2
+                + sink["cgd"] * (1 + sink["gm"] / devices["vbnh_diode"]["gm"]))
         ugf, pm = core.two_pole(devices["pair"]["gm"], devices["driver"]["gm"], cc * scale, devices["driver"]["cgg"],
-                                design["load"]["cl_pf"] * 1e-12, rz, 1 / (design["protect"]["resistor_ohm"] * gate))
+                                load, rz, input_pole)
         simulated = benches.run(rendered["loop"], point, tmp_path / f"cc{scale:g}", "opamp33", tmp_path / f"run{scale:g}")
         figures[scale] = (ugf / 1e6, pm, simulated["ugf_mhz"], simulated["pm_deg"])
         print(f"{name} CC x {scale:g}: hand {ugf / 1e6:.2f} MHz {pm:.1f} deg, "

@@ -50,10 +50,26 @@ def lengths(entry):
 # high-resistance poly at its resistance corners (ohm/sq), from the kit's res_high and res_low parameters
 SHEET = {"high": 370.0, "low": 277.0}
 
+# poly over field oxide (F/um^2), the kit's cap_p2ps, which its resistor cards put half at each end
+POLY_SUBSTRATE = 1.06e-16
+
 
 def resistance(width, length, sheet, head):
     """res_high_po as the kit's card builds it: one head and the body with its length offset."""
     return head / (width + 0.1558) + sheet * (length + 0.247) / width
+
+
+# res_xhigh_po as the kit's card builds it: sheet (ohm/sq) at each resistance corner, its
+# temperature coefficients about 25 C, and the narrow-width cut
+XHIGH_SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
+
+
+def xhigh_resistance(width, length, corner):
+    sheet = XHIGH_SHEET[corner.res]
+    body = sheet * (length - 0.0592) / (width - 0.056 - 0.0672 * max(0.69 - width, 0.0))
+    delta = corner.temp - 25.0
+    heads = 2 * 188.2 / (width - 0.056 - 0.0672 * max(0.69 - width, 0.0) + 1.41)
+    return body * (1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2) + heads
 
 
 def rz_length(value, width, sheet, head):
@@ -88,6 +104,7 @@ class Circuit:
         self.corner = corner
         self.design = design
         self.budget = self.Budget(design)
+        self.tables = tables
         self.device = {name: Device(g, table_for(tables, g, corner.name)) for name, g in groups.items()}
 
 
@@ -152,6 +169,16 @@ class Device:
     def vgs(self, current, vds, vsb=0.0):
         return self.table.vgs(current, vds, vsb, self.group.l, self.width)
 
+    def isub(self, vgs, vds, vsb=0.0):
+        """Impact-ionization current, which leaves by the drain beside the channel current and
+        grows steeply with Vds (some 5 % of the channel current in a thick device at 125 C)."""
+        column = self.table.column("ISUB", self.group.l, vds, vsb)
+        return float(np.interp(vgs, self.table.vgs_grid, column)) * self.width / self.table.width
+
+    def delivered(self, vgs, vds, vsb=0.0):
+        """Current at the drain terminal: the channel's and the impact-ionization current."""
+        return self.current(vgs, vds, vsb) + self.isub(vgs, vds, vsb)
+
     def diode(self, current, vsb=0.0):
         top = self.table.vgs_grid[-1]
         return root(lambda v: self.current(v, v, vsb) - current, 0.05, min(top, self.table.vds_max),
@@ -164,19 +191,32 @@ class Device:
 
 
 def loop_response(gm1, go1, gm2, go2, c1, cl, cc, rz, mirror_pole, frequencies, feedforward=0.0,
-                  cascode_pole=math.inf, input_pole=math.inf):
+                  cascode_pole=math.inf, input_pole=math.inf, bridge=0.0, load=None, sink=None):
     """Open-loop gain of a two-stage Miller amplifier with a nulling resistor, from the nodal
     equations of the two stage outputs and the node between RZ and CC, times the doublet of the
     mirror. The first stage's current carries the pair's drain-gate transcapacitance (feedforward,
     F), which gives a right-half-plane zero at gm1 / feedforward, and the pole of the node under
-    its cascode and the pole of a series resistor at the input (rad/s)."""
+    its cascode and the pole of a series resistor at the input (rad/s). bridge is a capacitance
+    from the first stage's output to OUT beside CC and RZ (the driver's Cgd), load a series
+    resistor and capacitor from OUT to ground (ohm, F), and sink the output sink's gm and Cgd
+    with the conductance and capacitance of its gate node (S, F, S, F). The sink's gate is a
+    diode node, so its Cgd carries OUT's signal onto the gate and the sink returns it multiplied
+    by its mirror ratio."""
     gains = []
     for frequency in frequencies:
         s = 2j * math.pi * frequency
-        yc = 1 / (rz + 1 / (s * cc))
-        matrix = np.array([[go1 + s * c1 + yc, -yc], [gm2 - yc, go2 + s * cl + yc]])
+        yc = 1 / (rz + 1 / (s * cc)) + s * bridge
+        yl = 1 / (load[0] + 1 / (s * load[1])) if load else 0.0
         drive = (gm1 - s * feedforward) / (1 + s / cascode_pole) / (1 + s / input_pole)
-        first, second = np.linalg.solve(matrix, np.array([drive, 0.0]))
+        if sink:
+            gm, cgd, conductance, capacitance = sink
+            matrix = np.array([[go1 + s * c1 + yc, -yc, 0.0],
+                               [gm2 - yc, go2 + s * cl + yl + yc + s * cgd, gm - s * cgd],
+                               [0.0, -s * cgd, conductance + s * (capacitance + cgd)]])
+            first, second, _ = np.linalg.solve(matrix, np.array([drive, 0.0, 0.0]))
+        else:
+            matrix = np.array([[go1 + s * c1 + yc, -yc], [gm2 - yc, go2 + s * cl + yl + yc]])
+            first, second = np.linalg.solve(matrix, np.array([drive, 0.0]))
         doublet = (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole)
         gains.append(second * doublet)
     return np.array(gains)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -101,14 +102,37 @@ class Circuit(core.Circuit):
             return device[name]
         raise AttributeError(name)
 
+    def keepalive(self, vdd):
+        """The always-on reference KG, a long thick pmos diode on a chain of res_xhigh_po, and a
+        function giving the current of its copies (MS1, MS2) by finger count and Vsd. The tables
+        stop at 8 um, so the 20 um devices are looked up at 8 um with their W/L kept."""
+        keep = self.design["keepalive"]
+        resistance = keep["resistor_count"] * core.xhigh_resistance(keep["resistor_w"], keep["resistor_l"], self.corner)
+        table = self.tables(keep["model"], self.corner.name, narrow=True)
+        length = max(table.lengths)
+        finger = keep["w"] * length / keep["l"]
+
+        def diode(vsg):
+            return table.current(vsg, vsg, 0.0, length, finger * keep["fingers"]) - (vdd - vsg) / resistance
+        vsg = root(diode, 0.2, min(vdd, table.vds_max) - 1e-3, "the keep-alive reference KG")
+        self.currents = {"keep": (vdd - vsg) / resistance}
+        return lambda fingers, vds: table.current(vsg, vds, 0.0, length, finger * fingers)
+
     def bias(self, vdd):
-        """IBIAS mirror, the pmos mirror gate and the cascode gates that do not follow the tail."""
-        self.vbn = self.reference.diode(self.budget.ref)
-        sink, vbc1, vbnh, vbpn, vbp = self.budget.stack, 1.2, 1.0, 1.0, vdd - 1.5
+        """IBIAS mirror with the keep-alive current, the pmos mirror gate and the cascode gates
+        that do not follow the tail. Each mirror copy delivers its channel current and its
+        impact-ionization current into the diode that it feeds."""
+        keep = self.design["keepalive"]
+        copy = self.keepalive(vdd)
+        sink, vbc1, vbnh, vbpn, vbp, vbn = self.budget.stack, 1.2, 1.0, 1.0, vdd - 1.5, 0.7
+        drain = sink
         for _ in range(40):
-            vsg = self.pmos_diode.diode(sink)
+            keepalive = copy(keep["keepalive_fingers"], vdd - vbn)
+            startup = copy(keep["startup_fingers"], vdd - vbc1)
+            vbn_new = self.reference.diode(self.budget.ref + keepalive)
+            vsg = self.pmos_diode.diode(drain)
             vbpm = vdd - vsg
-            i1 = self.vbc1_source.current(vsg, vdd - vbc1)
+            i1 = self.vbc1_source.delivered(vsg, vdd - vbc1) + startup
 
             def stack(x):
                 return self.vbc1_triode.current(x + self.vbc1_cascode.diode(i1, x), x) - i1
@@ -116,16 +140,18 @@ class Circuit(core.Circuit):
             vbc1_new = x1 + self.vbc1_cascode.diode(i1, x1)
 
             def branch(node):
-                return self.sink.current(self.vbn, node) - self.sink_cascode.current(vbc1_new - node, vbpm - node, node)
+                return (self.sink.current(vbn_new, node)
+                        - self.sink_cascode.current(vbc1_new - node, vbpm - node, node))
             n0 = root(branch, 1e-3, vbc1_new - 0.05, "the pmos mirror branch")
-            sink_new = self.sink.current(self.vbn, n0)
+            sink_new = self.sink.current(vbn_new, n0)
+            drain = sink_new + self.sink_cascode.isub(vbc1_new - n0, vbpm - n0, n0)
 
-            i3 = self.vbnh_source.current(vsg, vdd - vbnh)
+            i3 = self.vbnh_source.delivered(vsg, vdd - vbnh)
             vbnh_new = self.vbnh_diode.diode(i3)
-            i5 = self.vbpn_source.current(vsg, vdd - vbpn)
+            i5 = self.vbpn_source.delivered(vsg, vdd - vbpn)
             vbpn_new = self.vbpn_diode.diode(i5)
 
-            i4 = self.vbp_sink.current(vbpn_new, vbp)
+            i4 = self.vbp_sink.delivered(vbpn_new, vbp)
 
             def load_stack(z):
                 top = z - self.vbp_cascode.diode(i4, vdd - z)
@@ -134,15 +160,17 @@ class Circuit(core.Circuit):
             vbp_new = z - self.vbp_cascode.diode(i4, vdd - z)
 
             change = max(abs(vbc1_new - vbc1), abs(vbnh_new - vbnh), abs(vbpn_new - vbpn), abs(vbp_new - vbp),
-                         abs(sink_new - sink) / sink)
-            sink, vbc1, vbnh, vbpn, vbp = sink_new, vbc1_new, vbnh_new, vbpn_new, vbp_new
+                         abs(vbn_new - vbn), abs(sink_new - sink) / sink)
+            sink, vbc1, vbnh, vbpn, vbp, vbn = sink_new, vbc1_new, vbnh_new, vbpn_new, vbp_new, vbn_new
             if change < 1e-7:
                 break
         else:
             raise DesignError(f"the bias loop did not settle at {self.corner.name}")
-        self.nodes = {"VBN": self.vbn, "VBPM": vbpm, "VBC1": vbc1, "X1": x1, "N0": n0, "VBNH": vbnh,
+        self.vbn = vbn
+        self.nodes = {"VBN": vbn, "VBPM": vbpm, "VBC1": vbc1, "X1": x1, "N0": n0, "VBNH": vbnh,
                       "VBPN": vbpn, "VBP": vbp, "Z": z}
-        self.currents = {"sink": sink, "vbc1": i1, "vbnh": i3, "vbpn": i5, "vbp": i4}
+        self.currents.update({"sink": drain, "vbc1": i1, "vbnh": i3, "vbpn": i5, "vbp": i4, "startup": startup,
+                              "keepalive": keepalive})
         self.vsg_unit = vsg
 
     def solve(self, vdd, vcm):
@@ -151,14 +179,16 @@ class Circuit(core.Circuit):
         self.bias(vdd)
         nodes = self.nodes
         vbp, vbnh, vbc1 = nodes["VBP"], nodes["VBNH"], nodes["VBC1"]
-        i10 = self.sink_out.current(vbnh, vcm)
+        # M9 carries M10's drain current less its own impact-ionization current
+        i10 = self.sink_out.delivered(vbnh, vcm)
         vsg9 = self.driver.vgs(i10, vdd - vcm)
+        vsg9 = self.driver.vgs(i10 - self.driver.isub(vsg9, vdd - vcm), vdd - vcm)
         out1 = vdd - vsg9
 
         pair, tail, vbc2, mir, la, lb, n1, n2 = self.budget.pair, vcm - 0.6, vcm + 0.6, vdd - 1.0, vdd - 0.3, vdd - 0.3, vcm, vcm
         for _ in range(80):
             half = pair / 2
-            i2 = self.vbc2_source.current(self.vsg_unit, vdd - vbc2)
+            i2 = self.vbc2_source.delivered(self.vsg_unit, vdd - vbc2)
 
             def stack(y):
                 gate = y + self.vbc2_cascode.diode(i2)
@@ -176,7 +206,7 @@ class Circuit(core.Circuit):
             def sink(node):
                 return self.tail.current(self.vbn, node) - self.tail_cascode.current(vbc1 - node, tail_new - node, node)
             t0 = root(sink, 1e-3, min(vbc1 - 0.05, tail_new - 1e-3), "the tail")
-            pair_new = self.tail.current(self.vbn, t0) - i2
+            pair_new = self.tail.current(self.vbn, t0) + self.tail_cascode.isub(vbc1 - t0, tail_new - t0, t0) - i2
 
             change = max(abs(a - b) for a, b in ((vbc2_new, vbc2), (la_new, la), (mir_new, mir), (lb_new, lb),
                                                  (n1_new, n1), (n2_new, n2), (tail_new, tail)))
@@ -249,19 +279,58 @@ class Circuit(core.Circuit):
                                                                 + p["load_cascode"]["gds"])
         return pair + load
 
-    def loop(self):
+    def clamp_capacitance(self):
+        """Capacitance between the pair's gates through the clamps and well-select devices at zero
+        bias: each device's Cgs and Cgd, one end of which is the other gate, and in series through
+        the floating well CW half of a clamp's gate-body capacitance."""
+        total = 0.0
+        for name in ("gate_clamp", "well_select"):
+            entry = choice(self.design, name)
+            table = self.tables(entry["model"], self.corner.name)
+            figures = table.point(0.0, 0.0, 0.0, entry["l"], entry["w"] * entry["fingers"])
+            total += figures["cgs"] + figures["cgd"]
+            if name == "gate_clamp":
+                total += (figures["cgg"] - figures["cgs"] - figures["cgd"]) / 2
+        return total
+
+    def protection(self):
+        """Each input resistor's value, and the capacitance at its gate end: its own half share of
+        the poly's substrate capacitance, and the gate with the clamps counted as the differential
+        half circuit sees them (the clamps between the gates twice)."""
+        protect, kit = self.design["protect"], self.design["passives"]
+        sheet = core.SHEET.get(self.corner.res, kit["poly_ohm_sq"])
+        resistance = core.resistance(protect["resistor_w"], protect["resistor_l"], sheet, kit["poly_head_ohm_um"])
+        own = core.POLY_SUBSTRATE * protect["resistor_w"] * (protect["resistor_l"] + 2.08) / 2
+        return resistance, own, self.point["pair"]["cgg"] + 2 * self.clamp_capacitance() + own
+
+    def loop_parts(self):
         p = self.point
         cc, rz, c1, cl, cmir = self.capacitances()
         wiring = self.design["load"]["wiring_ff"] * 1e-15
-        under_cascode = p["pair"]["cdd"] + p["cascode"]["cgs"] + wiring
-        # INN's series resistor against the gate it drives and both clamps
-        protect = self.design["protect"]
-        gate = (p["pair"]["cgg"] + p["pair"]["cgd"]) / 2 + 2 * protect["clamp_ff"] * 1e-15
-        return loop_figures(gm1=p["pair"]["gm"], go1=self.output_conductance(), gm2=p["driver"]["gm"],
-                            go2=p["driver"]["gds"] + p["sink_out"]["gds"], c1=c1, cl=cl, cc=cc, rz=rz,
-                            mirror_pole=p["mirror"]["gm"] / cmir, feedforward=p["pair"]["cdg"],
-                            cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode,
-                            input_pole=1 / (protect["resistor_ohm"] * gate))
+        under_cascode = p["pair"]["cdd"] + p["cascode"]["cgg"] - p["cascode"]["cgd"] + wiring
+        resistance, own, gate = self.protection()
+        driver, sink, diode = p["driver"], p["sink_out"], p["vbnh_diode"]
+
+        # INN loads OUT through its resistor. INN's source and body sit on the tail, which follows
+        # half of the signal, so all of the gate but Cgd counts at half, and the other gate holds
+        # the far side of the clamps.
+        follower = (p["pair"]["cgg"] + p["pair"]["cgd"]) / 2
+        load = follower + self.clamp_capacitance() + own
+
+        # M9's Cgd bridges OUT1 and OUT, and M10's Cgd reaches VBNH, which MBH holds
+        return dict(gm1=p["pair"]["gm"], go1=self.output_conductance(), gm2=driver["gm"],
+                    go2=driver["gds"] + sink["gds"], c1=c1 - driver["cgd"],
+                    cl=cl - driver["cgd"] - sink["cgd"] - follower, cc=cc, rz=rz,
+                    mirror_pole=p["mirror"]["gm"] / cmir, feedforward=p["pair"]["cdg"],
+                    cascode_pole=(p["cascode"]["gm"] + p["cascode"]["gds"]) / under_cascode,
+                    input_pole=1 / (resistance * gate), bridge=driver["cgd"], load=(resistance, load),
+                    sink=(sink["gm"], sink["cgd"], diode["gm"] + diode["gds"],
+                          sink["cgg"] - sink["cgd"] + diode["cgg"] + wiring))
+
+    def loop(self):
+        figures = loop_figures(**self.loop_parts())
+        figures["input_pole_mhz"] = self.loop_parts()["input_pole"] / (2 * math.pi * 1e6)
+        return figures
 
     def swing(self, load_kohm):
         """Output span over which the open-loop gain, with the swing bench's feedback resistor as a
@@ -289,13 +358,13 @@ class Circuit(core.Circuit):
     def supply(self):
         c = self.currents
         return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbpn"] + c["vbp"] + c["pair"]
-                + c["second"]) * 1e6
+                + c["second"] + c["keep"] + c["keepalive"]) * 1e6
 
     def noise(self, frequency):
         amplifier = input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
                                 self.point["pair"], self.point["mirror"], frequency)
         # both input resistors are in series with the inputs of a follower
-        resistors = 2 * 4 * core.BOLTZMANN * self.corner.kelvin * self.design["protect"]["resistor_ohm"]
+        resistors = 2 * 4 * core.BOLTZMANN * self.corner.kelvin * self.protection()[0]
         return math.sqrt(amplifier ** 2 + resistors) * 1e9
 
 
@@ -401,14 +470,32 @@ def size(design, tables, corners):
         notes.append(f"gain: the longest lengths give {lowest:.1f} dB at {where}, short of "
                      f"{targets['dc_gain_db'] + targets['gain_margin_db']:g} dB with margin")
 
-    # RZ puts the zero on the second pole at the design corner
-    circuit = Circuit(groups, tables, design_corner, design)
-    circuit.solve(design_corner.vdd, design_corner.vdd / 2)
-    cc, _, c1, cl, _ = circuit.capacitances()
-    gm9 = circuit.point["driver"]["gm"]
-    value = (1 + (cl + c1) / cc) / gm9
-    design["comp_sizes"]["rz_l"] = rz_length(value, design["comp"]["resistor_w"], kit["poly_ohm_sq"],
-                                             kit["poly_head_ohm_um"])
+    place_rz(groups, tables, design_corner, design)
+
+    # where the loop model misses the phase-margin aim at a corner, RZ is lengthened in steps of
+    # a tenth, up to 2.5 times, to bring its zero down, and then M9 widened by quarters, up to
+    # three times; a design that can't reach the aim stops here and writes no sizing
+    aim = targets["phase_margin_deg"]
+    first, placed = groups["driver"].fingers, design["comp_sizes"]["rz_l"]
+    best = None
+    for fingers in sorted({round(first * (1 + step / 4)) for step in range(9)}):
+        groups["driver"] = dataclasses.replace(groups["driver"], fingers=fingers)
+        place_rz(groups, tables, design_corner, design)
+        placed = design["comp_sizes"]["rz_l"]
+        for scale in np.arange(1.0, 2.51, 0.1):
+            design["comp_sizes"]["rz_l"] = round(placed * scale, 2)
+            margins = {corner.name: solved(groups, tables, corner, design, corner.vdd / 2).loop()["pm_deg"]
+                       for corner in corners}
+            where, least = extreme(margins)
+            if best is None or least > best[0]:
+                best = (least, where, fingers, design["comp_sizes"]["rz_l"])
+            if least >= aim:
+                break
+        if least >= aim:
+            break
+    else:
+        raise DesignError(f"the phase margin can't reach its aim of {aim:g} deg: at best {best[0]:.1f} deg at "
+                          f"{best[1]}, with M9 at {best[2]} fingers and RZ {best[3]:g} um long")
 
     # swing and loop, which the steps above do not choose, are checked at every corner
     for corner in corners:
@@ -418,6 +505,17 @@ def size(design, tables, corners):
             if figures[key] < targets[target]:
                 notes.append(f"{key}: {figures[key]:.3g} at {corner.name}, short of {targets[target]:g}")
     return groups, notes
+
+
+def place_rz(groups, tables, corner, design):
+    """RZ puts the zero on the second pole at the design corner."""
+    circuit = Circuit(groups, tables, corner, design)
+    circuit.solve(corner.vdd, corner.vdd / 2)
+    cc, _, c1, cl, _ = circuit.capacitances()
+    value = (1 + (cl + c1) / cc) / circuit.point["driver"]["gm"]
+    kit = design["passives"]
+    design["comp_sizes"]["rz_l"] = rz_length(value, design["comp"]["resistor_w"], kit["poly_ohm_sq"],
+                                             kit["poly_head_ohm_um"])
 
 
 def gain_at(groups, tables, corner, design, vcm):
@@ -473,7 +571,14 @@ def size_second(design, tables, corners, budget, groups, pick):
         gm1 = pair.point(pair.vgs(budget.half, vds), vds)["gm"]
         ugf = gm1 / (2 * math.pi * cc)
         gm9 = ratio * 2 * math.pi * ugf * cl
-        widths[corner.name] = table.width_for(budget.second, gm9 / budget.second, corner.vdd / 2, 0.0, pick["driver"])
+        gm_id = gm9 / budget.second
+        reach = float(np.max(table.column("GM", pick["driver"], corner.vdd / 2, 0.0)
+                             / np.maximum(table.column("ID", pick["driver"], corner.vdd / 2, 0.0), 1e-18)))
+        if gm_id > 0.9 * reach:
+            raise DesignError(f"the phase-margin aim needs M9 at a gm/ID of {gm_id:.1f} at {corner.name}, beyond 90 % "
+                              f"of the {reach:.1f} that it reaches, so the second stage needs more than "
+                              f"{budget.second * 1e6:g} uA")
+        widths[corner.name] = table.width_for(budget.second, gm_id, corner.vdd / 2, 0.0, pick["driver"])
     _, width = extreme(widths, least=False)
     # and wide enough at its gm/ID that OUT1 leaves M4 room at the top of the common-mode range
     table = tables(entry["model"], design["design_corner"])

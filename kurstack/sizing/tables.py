@@ -28,8 +28,12 @@ class Table:
         self.kelvin = float(self.lookup["TEMP"])
         self.lengths = [float(length) for length in self.lookup["L"]]
         self.vgs_grid = self.lookup["VGS"]
-        self.vds_max = float(self.lookup["VDS"][-1])
-        self.vsb_max = float(self.lookup["VSB"][-1])
+        self.vds_grid = np.asarray(self.lookup["VDS"], dtype=float)
+        self.vsb_grid = np.asarray(self.lookup["VSB"], dtype=float)
+        self.vds_max = float(self.vds_grid[-1])
+        self.vsb_max = float(self.vsb_grid[-1])
+        self.data = {}
+        self.cache = {}
 
     def check(self, length, vds, vsb):
         if not any(math.isclose(length, grid) for grid in self.lengths):
@@ -38,6 +42,33 @@ class Table:
             raise DesignError(f"{self.path.name}: Vds = {vds:.3f} V or Vsb = {vsb:.3f} V is off the table")
 
     def column(self, key, length, vds, vsb):
+        """A quantity along the Vgs grid at one swept length, bilinear in Vds and Vsb. This is what
+        Lookup's linear interpolation gives on the Vgs and L grid points, found here directly,
+        because the sizing asks for some 10^5 columns."""
+        self.check(length, vds, vsb)
+        vsb = max(vsb, 0.0)
+        cached = self.cache.get((key, length, vds, vsb))
+        if cached is not None:
+            return cached
+        if key not in self.data:
+            self.data[key] = np.asarray(self.lookup[key], dtype=float)
+        plane = self.data[key][self.lengths.index(next(grid for grid in self.lengths if math.isclose(grid, length)))]
+        (i, a), (j, b) = self.cell(self.vds_grid, vds), self.cell(self.vsb_grid, vsb)
+        values = ((1 - a) * ((1 - b) * plane[:, i, j] + b * plane[:, i, j + 1])
+                  + a * ((1 - b) * plane[:, i + 1, j] + b * plane[:, i + 1, j + 1]))
+        if len(self.cache) > 100000:
+            self.cache.clear()
+        self.cache[(key, length, vds, vsb)] = values
+        return values
+
+    @staticmethod
+    def cell(grid, value):
+        """Lower index and weight of a value between two grid points."""
+        index = min(max(int(np.searchsorted(grid, value, side="right")) - 1, 0), len(grid) - 2)
+        return index, (value - grid[index]) / (grid[index + 1] - grid[index])
+
+    def look_up(self, key, length, vds, vsb):
+        """The same column through pygmid's Lookup, which the tests hold column() to."""
         self.check(length, vds, vsb)
         with contextlib.redirect_stdout(io.StringIO()):
             values = self.lookup.look_up(key, VGS=self.vgs_grid, VDS=vds, VSB=max(vsb, 0.0), L=length)
@@ -75,7 +106,7 @@ class Table:
         """Small-signal figures at a bias."""
         self.check(length, vds, vsb)
         figures = {"id": self.current(vgs, vds, vsb, length, width), "vgs": vgs, "vds": vds, "vsb": vsb}
-        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDG", "CDD", "CGSO", "CGDO"):
+        for key in ("GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDG", "CDD", "CGSO", "CGDO", "ISUB"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb))) * width / self.width
         for key in ("VT", "VDSAT"):
             figures[key.lower()] = float(np.interp(vgs, self.vgs_grid, self.column(key, length, vds, vsb)))
