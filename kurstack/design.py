@@ -81,6 +81,9 @@ DEVICES = {
                (4.0, 8.0), width=1.0, noise_vgs=(0.5, 0.65, 0.8)),
         Device("pfet_01v8_narrow", "sky130_fd_pr__pfet_01v8", "p", 1.8, 0.025, 0.05, 1.0, 0.2,
                (4.0, 8.0), width=1.0, noise_vgs=(0.8, 0.95, 1.1)),
+        # the keep-alive reference's long fingers of the thick pfet's least width
+        Device("pfet_g5v0d10v5_narrow", "sky130_fd_pr__pfet_g5v0d10v5", "p", 3.6, 0.025, 0.1, 1.5, 0.25,
+               (20.0,), width=0.42, noise_vgs=(0.9, 1.05, 1.2), noise_vds=1.0),
     )
 }
 

@@ -59,17 +59,15 @@ def resistance(width, length, sheet, head):
     return head / (width + 0.1558) + sheet * (length + 0.247) / width
 
 
-# res_xhigh_po as the kit's card builds it: sheet (ohm/sq) at each resistance corner, its
-# temperature coefficients about 25 C, and the narrow-width cut
+# res_xhigh_po as the kit's card builds it: sheet (ohm/sq) at each resistance corner and the
+# narrow-width cut. The card's body resistor takes its value from an expression, and ngspice 45
+# applies the model's temperature coefficients to no such resistor, so none is applied here.
 XHIGH_SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
 
 
 def xhigh_resistance(width, length, corner):
-    sheet = XHIGH_SHEET[corner.res]
-    body = sheet * (length - 0.0592) / (width - 0.056 - 0.0672 * max(0.69 - width, 0.0))
-    delta = corner.temp - 25.0
-    heads = 2 * 188.2 / (width - 0.056 - 0.0672 * max(0.69 - width, 0.0) + 1.41)
-    return body * (1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2) + heads
+    effective = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+    return XHIGH_SHEET[corner.res] * (length - 0.0592) / effective + 2 * 188.2 / (effective + 1.41)
 
 
 def rz_length(value, width, sheet, head):

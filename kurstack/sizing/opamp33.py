@@ -104,13 +104,12 @@ class Circuit(core.Circuit):
 
     def keepalive(self, vdd):
         """The always-on reference KG, a long thick pmos diode on a chain of res_xhigh_po, and a
-        function giving the current of its copies (MS1, MS2) by finger count and Vsd. The tables
-        stop at 8 um, so the 20 um devices are looked up at 8 um with their W/L kept."""
+        function giving the current of its copies (MS1, MS2) by finger count and Vsd, from the
+        narrow table of the thick pfet."""
         keep = self.design["keepalive"]
         resistance = keep["resistor_count"] * core.xhigh_resistance(keep["resistor_w"], keep["resistor_l"], self.corner)
         table = self.tables(keep["model"], self.corner.name, narrow=True)
-        length = max(table.lengths)
-        finger = keep["w"] * length / keep["l"]
+        length, finger = keep["l"], keep["w"]
 
         def diode(vsg):
             return table.current(vsg, vsg, 0.0, length, finger * keep["fingers"]) - (vdd - vsg) / resistance
