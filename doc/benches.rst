@@ -107,7 +107,7 @@ signoff re-simulates every figure that a row names. The figures that it does not
 compared with a hand calculation in ``tests/test_benches.py``:
 
 - the two-pole hand model of the loop (``kurstack.sizing.core.two_pole``: gm1/CC rolled off by the
-  second pole, with the RZ zero and the RZ·C1 pole) with CC and with CC/4 against the loop bench at
+  second pole, with the RZ zero, the RZ·C1 pole and the input pole) with CC and with CC/4 against the loop bench at
   tt, ss_hot and ff_cold (design review R8). Each unity-gain frequency must agree within 20 % and
   each phase margin within 10 degrees, the drop in phase margin from CC to CC/4 within 5 degrees,
   and the rise in unity-gain frequency within 15 %;
@@ -122,7 +122,7 @@ corners.
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/opamp33.toml`` at commit d39304a on the chip machine, on the schematic
+From ``signoff run signoff/opamp33.toml`` at commit 8fe1e8c on the chip machine, on the schematic
 (the top cell is not laid out yet), with the protection and the power-down of doc/stress.rst in
 the block.
 
@@ -130,22 +130,22 @@ the block.
    :header: "row", "limit", "unit", "tt", "ss_hot", "ff_cold"
 
    "dc_gain", "≥ 70", "dB", "105.5", "102.1", "107.2"
-   "ugf", "≥ 10", "MHz", "18.48", "13.55", "24.01"
-   "phase_margin", "≥ 55", "deg", "69.85", "73.94", "65.64"
+   "ugf", "≥ 10", "MHz", "18.46", "13.54", "23.99"
+   "phase_margin", "≥ 55", "deg", "69.63", "73.71", "65.43"
    "swing", "≥ 2.0", "Vpp", "3.068", "2.693", "3.409"
    "supply_current", "≤ 300", "uA", "225.8", "233.8", "227.4"
-   "overstress", "≤ 0", "count", "2004", "1661", "2018"
+   "overstress", "≤ 0", "count", "2006", "1664", "2008"
    "overstress_operating_points", "≤ 0", "count", "0", "0", "0"
    "overstress_breakdown", "≤ 0", "count", "0", "0", "0"
-   "stress_margin", "≥ 100 (stretch)", "mV", "357.6", "364.4", "301.4"
+   "stress_margin", "≥ 100 (stretch)", "mV", "357.5", "364.4", "202.5"
    "cmrr", "≥ 90 (stretch)", "dB", "90.64", "85.38", "94.2"
    "psrr", "≥ 80 (stretch)", "dB", "89.87", "84.79", "93.61"
    "noise_1khz", "≤ 150 (stretch)", "nV/rtHz", "163.7", "185", "151.5"
    "noise_1mhz", "≤ 20 (stretch)", "nV/rtHz", "21.49", "27.72", "17.5"
    "slew", "≥ 10 (stretch)", "V/us", "11.49", "10.38", "12.71"
    "dc_gain_cm_range", "≥ 70", "dB", "103.8 to 106.9", "97.62 to 103.1", "106.7 to 109.1"
-   "ugf_cm_range", "≥ 10", "MHz", "18.43 to 18.5", "13.53 to 13.58", "23.92 to 24.02"
-   "phase_margin_cm_range", "≥ 55", "deg", "69.75 to 69.93", "73.83 to 73.99", "65.57 to 65.84"
+   "ugf_cm_range", "≥ 10", "MHz", "18.41 to 18.48", "13.52 to 13.57", "23.9 to 24.0"
+   "phase_margin_cm_range", "≥ 55", "deg", "69.53 to 69.70", "73.60 to 73.76", "65.36 to 65.63"
 
 Every binding row that has a bench is met on the schematic at every corner and, for the
 common-mode rows, at both ends of the range, but overstress. The overstress row is missed at

@@ -303,21 +303,23 @@ headroom at 1.9 V, and the unity-gain frequency and phase margin hardly move.
 Loop bench against the two-pole hand model (R8)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``tests/test_benches.py::test_two_pole_hand_model`` at commit f01fe89, with CC and with CC
+From ``tests/test_benches.py::test_two_pole_hand_model`` at commit 8fe1e8c, with CC and with CC
 cut to a quarter (RZ kept). The hand model is gm1/CC rolled off by the second pole, with the
-RZ zero and the RZ C1 pole (C1 is M9's gate capacitance, CL the 2 pF). Each cell gives hand /
-loop bench.
+RZ zero, the RZ C1 pole and the input resistors' pole that the sizing records (C1 is M9's gate
+capacitance). Its CL is the 2 pF load with INN's gate at half and M10's Cgd, which counts
+1 + gm10/gm(MBH) times over because MBH alone holds M10's gate. Each cell gives hand / loop
+bench.
 
 .. csv-table::
    :header: "corner", "UGF, CC (MHz)", "PM, CC (deg)", "UGF, CC/4 (MHz)", "PM, CC/4 (deg)"
 
-   "tt", "20.3 / 18.7", "84.7 / 76.4", "60.7 / 51.3", "41.1 / 32.7"
-   "ss_hot", "14.6 / 13.8", "85.7 / 79.7", "46.2 / 39.8", "46.4 / 39.2"
-   "ff_cold", "26.7 / 24.1", "82.6 / 72.8", "75.8 / 63.2", "36.0 / 26.9"
+   "tt", "20.0 / 18.5", "70.7 / 69.6", "50.9 / 48.8", "15.1 / 18.1"
+   "ss_hot", "14.5 / 13.5", "74.7 / 73.7", "39.9 / 37.8", "22.7 / 25.3"
+   "ff_cold", "26.1 / 24.0", "66.6 / 65.4", "62.4 / 60.4", "9.1 / 11.9"
 
-The hand model lacks the mirror's doublet and the pole under the cascode, so it puts the phase
-margin 6 to 10 degrees high, but it gives the drop from CC to CC/4 within 1.2 degrees (43.6
-against 43.7 degrees at tt).
+Every figure is inside the test's tolerances. At commit f01fe89, with the load taken as the 2 pF
+alone and the input pole from half the gate, the hand model put the phase margin 6 to
+10 degrees high and the unity-gain frequency with CC/4 up to 20 % high.
 
 Budgets that the first review recomputed and found closed are kept in the plan's budget table and
 are checked again by the benches as they are written.
@@ -416,12 +418,27 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
      - medium
      - An always-on start-up current feeds VBC1, first from a stack of twelve thick pmos of
        0.42 um by 20 um in series, and since B4 from a single long thick pmos mirrored from the
-       reference KG. It and the keep-alive current put the bias currents up to 6 % above the
-       sizing's at ss_hot (up to 9 % at ss_hot, ss_cold and ff_cold with the stacks), which the
-       sizing does not model; those devices are listed as ``brief:agreement-opamp33-...`` rows.
+       reference KG. It and the keep-alive current, with the impact-ionization current of the
+       thick mirror copies at 125 C, put the bias currents up to 6 % above the sizing's at
+       ss_hot. Since commit 010c0f9 the sizing takes all three in, and at commit 8fe1e8c the drain
+       currents of the bias and the second stage agree within 0.9 % and the pair's and load's
+       within 2.6 % (doc/sizing.rst).
      - The stress bench's ramps: the bias starts within each ramp up. A ramp clamp on Z (MCZ,
        commit a796fbf) keeps MR5 inside its class while it starts, and since B2 the VBP branch
        keeps M7 on, so M5/M6 see at most 1.59 V (doc/stress.rst).
+   * - S8
+     - M10's gate VBNH is held only by the diode MBH, one thirtieth of M10. M10's Cgd carries OUT's
+       signal onto VBNH and M10 returns it thirty times over, so below the pole of VBNH (about
+       26 MHz at tt) OUT carries some 1.3 pF beside its 2 pF load. Probed in the loop bench at
+       tt: M10's drain takes 42 uS at 5 MHz in quadrature with OUT, and the second stage's gain
+       is a fifth below the sizing's of that time. With M9's Cgd across OUT1 and OUT, it put the
+       sizing's unity-gain frequency 11 % and its phase margin 5.5 degrees above the bench.
+     - medium
+     - The loop model solves VBNH as a node of its own, with M9's Cgd as a bridge and the input
+       network as the half circuit sees it (doc/sizing.rst). The design keeps the weak gate node,
+       because every corner meets the phase margin row with it.
+     - ``tests/test_agreement.py::test_loop_at_tt`` and ``tests/test_sizing_grid.py``: the sizing
+       within 3.4 % and 0.7 degrees of the bench at every corner and grid point that sizes (commit 8fe1e8c).
 
 Review of the third amendment
 -----------------------------

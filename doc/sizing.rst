@@ -82,18 +82,36 @@ The sizing solves opamp33 in this order:
 5. The cascodes, the second stage and the thick nmos unit take the shortest lengths that give the
    DC gain target plus its margin at every corner and at both ends of the common-mode range.
    M9 is wide enough for its gm/ID and for a second pole that gives the phase margin target
-   without help from RZ, at every corner. The phase margin has no upper bound.
+   without help from RZ, at every corner. Where that second pole needs M9 beyond 90 % of the
+   largest gm/ID of its table, the second stage needs more current than the budget gives, and
+   the sizing stops.
 6. The replica stacks copy the devices that they bias: MR0C is one unit of M0C, MR3 a third of
    M3, and MR7 the nearest whole number of M7's fingers to a third (one of two). Each stack's thin foot device (MR0, MR1, MR5) is sized in triode to
    carry the stack current at the Vds that the design file asks of the tail, the pair and the
    mirror.
 7. RZ is set so that the zero sits on the second pole at the design corner.
+8. The loop model below is solved at every corner. Where its phase margin misses the target at a
+   corner, RZ is lengthened in steps of a tenth, up to 2.5 times, to bring its zero down, and then
+   M9 is widened by quarters, up to three times, with RZ placed again at each width. A design
+   that reaches the target nowhere in that search stops with one line that gives the best phase
+   margin found, where, and with which M9 and RZ, and ``kurstack size`` exits with status 2 and
+   writes no sizing. The phase margin has no upper bound.
 
 The protection parts are set in the design file, not solved: the input resistors (2 kOhm), the
 thin nmos gate clamps and their well selectors, the bleeds of about 1 MOhm, the reference KG with
 its start-up and keep-alive devices, and the power-down detector and switches. Their reasons and
 their figures in the stress bench are in doc/stress.rst. The sizing solves the VBP branch (MP4
 into MBP, the gate of MN4) as a copy of the VBNH branch and counts its current in the supply.
+
+The bias loop takes in two currents that the plain mirror equations leave out. The reference KG
+is solved from its diode MKD (ten fingers of 0.42 um by 20 um, looked up in a narrow table of the
+thick pfet swept at that width and length) on its four res_xhigh_po, whose value the kit's card
+gives without a temperature coefficient in ngspice 45. MS2 adds its copy of KG's current to IBIAS
+(0.10 uA at tt) and MS1 to the VBC1 stack. Each mirror copy also delivers its impact-ionization
+current into the diode that it feeds, because that current leaves by the drain beside the
+channel current: MP3, with 1.94 V across it at ss_hot, delivers 4.4 % more than its channel
+current into MBH, and M10's gate follows. The sweeps record isub for this, and the supply current
+counts KG's branch and the impact-ionization currents.
 
 The bleeds carry about 0.24 uA each at tt, from a pair drain about 0.24 V above the tail. Their
 mismatch enters the offset: the kit gives res_xhigh_po a body mismatch of 4.64 % over the square
@@ -106,16 +124,38 @@ protection in, the loop bench's DC gain at tt fell by 3.7 dB and the CMRR at ss_
 At each corner the operating point of a unity-gain follower is then solved from the tables by
 the topology's own equations: the bias loop (VBN, VBPM, VBC1, VBNH, VBP) first, then the first
 stage with its tracking VBC2, the load and the second stage, by fixed-point iteration. The small
-signal figures of every device follow from its bias. The loop gain comes from the nodal equations
-of the two stage outputs with CC and RZ, times the doublet of the mirror pole. OUT carries the
-2 pF load, the wiring allowance and the input capacitance of INN, whose source and body sit on a
-tail that follows half of the differential signal, so all of its gate capacitance but Cgd counts
-at half. INN's series resistor of the protection cell and the gate that it drives (that
-capacitance and both clamps) add a pole at the input, and the bleed from each pair drain to the
-tail sits across the pair device in the first stage's output conductance. Swing is the output
-span over which the open-loop gain, loaded by the swing bench's 100 kOhm feedback resistor, stays
-at or above the gain row. Noise is the input-referred density of the pair and the mirror with the
-thermal noise of both input resistors added.
+signal figures of every device follow from its bias.
+
+The loop gain comes from the nodal equations of OUT1, OUT and VBNH, with CC and RZ between OUT1
+and OUT, times the doublet of the mirror pole. The model takes in these parts of the schematic:
+
+- M9's Cgd bridges OUT1 and OUT beside CC and RZ. It is 58 fF at tt, 2.7 % of CC.
+- M10's Cgd carries OUT's signal onto VBNH, which only MBH's gm holds, and M10 returns it
+  multiplied by the mirror ratio of thirty. Below the pole of VBNH (about 26 MHz at tt) OUT sees
+  some 1.3 pF more than its load, which lowers the second stage's gain by a fifth at 5 MHz.
+- Each input resistor, with its value from its geometry at the corner's resistance, drives the
+  gate through the capacitance that the differential half circuit gives it: the whole gate, the
+  clamps and well selectors between the two gates counted twice, and the resistor's own half
+  share of its substrate capacitance. At tt that pole lies at 166 MHz.
+- INN loads OUT through its resistor: INN's gate at half (its source and body sit on a tail that
+  follows half of the signal) and the clamps.
+- The pair's drain-gate transcapacitance, the pole under the cascodes and the bleeds across the
+  pair devices, as before.
+
+OUT also carries the 2 pF load and the wiring allowance. Without M10's gate node the model put
+the unity-gain frequency 11 % and the phase margin 5.5 degrees above the loop bench at tt, and
+with the input pole taken at half the gate it read the input resistors' cost as 3.6 degrees
+where the bench lost 6.6. Swing is the output span over which the open-loop gain, loaded by the
+swing bench's 100 kOhm feedback resistor, stays at or above the gain row. Noise is the
+input-referred density of the pair and the mirror with the thermal noise of both input resistors
+added.
+
+The tables are read through pygmid's Lookup, and every column that the sizing asks for (a
+quantity along the Vgs grid at one swept length, Vds and Vsb) is interpolated bilinearly in Vds
+and Vsb on the grid's own arrays. That is what Lookup's linear interpolation gives at the grid's
+Vgs and L points, and ``tests/test_sizing_parts.py`` holds the two equal within 1e-9. Through
+Lookup's scipy interpolation the sizing of opamp33 took 42 s, nearly all of it in some 190,000
+column lookups of the root finders, and now takes about 4 s, with an equal sizing.
 
 Design file
 -----------
@@ -159,21 +199,21 @@ the load cell draws at most two fingers a cascode.
 Predicted figures
 -----------------
 
-From ``make size`` on the chip machine on 2026-12-23 at commit d39304a
+From ``make size`` on the chip machine on 2026-12-23 at commit 8fe1e8c
 (``build/opamp33/sizing.json``), at VDDH/2:
 
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)", "swing (Vpp)", "supply (uA)", "noise 1 kHz (nV/rtHz)", "noise 1 MHz (nV/rtHz)"
 
-   "tt", "105.4", "20.5", "75.4", "3.05", "220.6", "169", "21.4"
-   "ss_hot", "101.5", "14.7", "78.4", "2.67", "222.2", "200", "25.3"
-   "ff_cold", "107.3", "27.1", "70.6", "3.39", "220.2", "155", "17.8"
+   "tt", "105.4", "19.0", "70.1", "3.05", "225.8", "170", "21.3"
+   "ss_hot", "101.5", "13.9", "73.7", "2.66", "234.2", "200", "25.4"
+   "ff_cold", "107.3", "24.8", "66.1", "3.39", "227.1", "155", "17.5"
 
 The benches measure the same figures on the schematic (doc/benches.rst). In ``signoff run`` at
-the same commit the noise bench gives 185 nV/rtHz at 1 kHz and 27.7 nV/rtHz at 1 MHz at ss_hot,
-8 % under and 10 % over the sizing. The swing bench gives 2.69 Vpp at ss_hot and 3.41 Vpp at
-ff_cold. The supply current is 225.8 uA to 233.8 uA, 2.4 % to 5.2 % over the sizing,
-because the always-on start-up and keep-alive currents from KG are not in the sizing's model.
+commit d39304a the noise bench gave 185 nV/rtHz at 1 kHz and 27.7 nV/rtHz at 1 MHz at ss_hot,
+8 % under and 9 % over the sizing, and the swing bench 2.69 Vpp at ss_hot and 3.41 Vpp at
+ff_cold. The operating points put the supply current at 225.8 uA to 233.8 uA, within 0.6 % of the
+sizing.
 
 Both noise rows (stretch rows) are given up at ss_hot. The 1 kHz figure is held up by the bound
 on the pair's area: at L = 4 um the pair met it (138 nV/rtHz) but its zero cost 14 degrees, and
@@ -209,11 +249,8 @@ The clamps MC5/MC6 are off in a follower and carry only leakage, so they are not
 
 The same command runs the loop bench (doc/benches.rst) at the three corners and sets its figures
 beside the sizing's. ``tests/test_agreement.py`` holds them at tt within 3 dB, 15 % and
-5 degrees. At commit 9962753 the sizing predicts the unity-gain frequency 8 % (ss_hot) to 11 %
-(ff_cold) high and the phase margin 4.2 to 5.2 degrees high. At tt the phase margin misses by
-5.2 degrees and is listed. Since the input resistors and clamps came in, the loop bench lost about
-6 degrees against the sizing's 3.6: the model's input pole takes only the pair's gate and the
-clamps' capacitance.
+5 degrees. At commit 8fe1e8c the sizing predicts the unity-gain frequency 2.4 % (ss_hot) to 3.3 %
+(ff_cold) high and the phase margin within 0.7 degrees of the bench at every corner.
 
 Before the loop bench existed, ``kurstack agree`` broke the loop with 1 GH from OUT to INN and
 drove INN through 1 F. That left INN's gate capacitance off OUT, and it took the phase margin
@@ -224,13 +261,36 @@ of the earlier sizing notes that came from it (finding S1 of doc/design_review.r
 error. Adding the tables' missing overlap capacitances and INN's load on OUT took the sizing's own
 prediction at tt from 80.5 to 79.0 degrees.
 
+Away from the design point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_sizing_grid.py`` sizes copies of the design file for loads of 1, 2 and 5 pF and
+design unity-gain frequencies of 15 and 30 MHz, runs the loop bench at tt on each that sizes, and
+holds it within 3 dB, 15 % and 5 degrees. On the chip machine at commit 8fe1e8c:
+
+.. csv-table::
+   :header: "CL (pF)", "ugf_design_mhz", "UGF at tt (MHz), sizing / bench", "PM at tt (deg), sizing / bench", "result"
+
+   "1", "15", "19.06 / 18.48", "70.8 / 70.3", "held"
+   "2", "15", "19.04 / 18.46", "70.1 / 69.6", "held"
+   "5", "15", "19.71 / 19.06", "71.3 / 70.8", "held, RZ lengthened"
+   "1", "30", "", "", "stops: at best 60.8 degrees at ff_cold"
+   "2", "30", "", "", "stops: at best 52.1 degrees at ff_cold"
+   "5", "30", "", "", "stops: M9 would need a gm/ID of 15.3 at ss_hot"
+
+Every design sized for 30 MHz stops, and each is listed as a
+``brief:agreement-opamp33-...-grid-sizing`` row of signoff/pending. Designed for 30 MHz at the
+noise corner, the loop crosses near 50 MHz at ff_cold. By an estimate from the model's own poles
+at that crossing, the input resistors' pole (187 MHz) takes about 15 degrees, the mirror doublet
+about 8 and the pair's right-half-plane zero, which the feedforward ratio holds at six times the
+crossing, about 9.5, which leaves too little for 65 degrees with 150 uA in the second stage.
+
+Tables
+~~~~~~
+
 The tables below were written by ``python3 -m kurstack agree`` from the sizing above, on the chip
-machine on 2026-12-23, for opamp33 at commit d39304a and for opamp18 at
-commit f01fe89. Each cell gives the predicted and the ngspice figure. For opamp33 the drain
-currents of seven devices at ss_hot (MBH, MBP, MN4, MR5, MR7, M9 and M10) lie 5.8 % to 5.9 % above
-the sizing, because the start-up and keep-alive currents from KG add current that the sizing
-leaves out (design review S7); each is a ``brief:agreement-opamp33-...`` row of signoff/pending.
-No other figure is outside its tolerance.
+machine on 2026-12-23, for opamp33 and opamp18 at commit 8fe1e8c. Each cell gives the predicted
+and the ngspice figure. No figure is outside its tolerance.
 
 opamp33
 ~~~~~~~

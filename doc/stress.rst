@@ -404,7 +404,14 @@ row is not.
      - 0.219 / 0.066 / 0.321 / 0.091
 
 The smallest margin is M2's Vgs at the end of a ramp up at tt (1.59 V), M5's at ss_hot (1.59 V)
-and M1's at ff_cold (1.65 V), so the stress_margin stretch row is met. Before the VBP branch it was
+and M1's at ff_cold (1.65 V), so the stress_margin stretch row is met. From commit 010c0f9 the
+sizing counts the impact-ionization current of M10, which shortens RZ from 4.36 um to 4.28 um.
+``signoff run`` at commit 8fe1e8c then gives 2006, 1664 and 2008 violations, the same largest
+forward biases within 2 mV, and a margin of 357.5, 364.4 and 202.5 mV: at ff_cold M2's Vgs
+reaches 1.75 V at the end of the VDDH ramp up with both inputs at VDDH
+(ramp_vddl_first_high). ``kurstack stress`` at ff_cold on the same cells with RZ set back to
+4.36 um gives 2018 violations and M1's 1.65 V again, so the margin at ff_cold moves by 0.1 V with a
+2 % change of RZ, and it stays 0.2 V inside the thin class. Before the VBP branch it was
 M5's Vgs at the end of a ramp up (1.91 V at tt), and 2.45 V once the ramps at opposite rails were in
 the bench.
 

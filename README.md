@@ -30,6 +30,13 @@ On a fresh machine these two commands do all set-up, from the project's root:
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
 Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `make layout` (or
 `make layout CELL=opamp33_input` for one cell), `make guardring`, `make signoff` and `make test`.
+Each target builds the sweeps, sizings and renderings that it needs.
+`python3 -m kurstack size designs/opamp33.toml` takes about 4 s on one core. Nearly all of it goes
+to some 225,000 table columns that the root finders of the bias and the follower ask for, each
+interpolated on the grid's own arrays; through Lookup's scipy interpolation the same sizing took
+42 s. Where the loop model can't reach the phase-margin target at every corner, the command prints
+one line, exits with status 2 and writes no sizing. A design file may carry any name: its top
+cell takes it, and the sub-cells keep the topology's names.
 `make lock` copies the locked specification from the shared lock and is for developers only.
 `python3 -m kurstack agree build/opamp33/sizing.json` compares a sizing with ngspice's operating
 point and loop gain and writes build/opamp33/agreement.rst, from which doc/agreement_opamp33.rst
@@ -97,7 +104,8 @@ one run to the next.
 | `bash .ci/run` (sweeps, sizing, 113 tests, layout of both cells, `signoff run` with drc, lvs, pex, seven benches at three corners and the common-mode points, and two faults) | 2 | e9c9aab, 2026-12-23 | 7 min 47 s |
 | `bash .ci/run` (84 tests, no benches) | 8 | d3fcd8a, 2026-12-22 | 2 min 42 s |
 | `make devices` (112 ngspice sweeps) | 2 | d3fcd8a, 2026-12-22 | 2 min 44 s |
-| `make size` (opamp33 and opamp18 side by side; opamp33 alone takes 42 s) | 2 | d3fcd8a, 2026-12-22 | 44 s |
+| `python3 -m kurstack size` of opamp33 and opamp18 side by side, tables already swept | 2 | 8fe1e8c, 2026-12-23 | 4.3 s |
+| `make size` (opamp33 and opamp18 side by side, through Lookup's interpolation; opamp33 alone took 42 s) | 2 | d3fcd8a, 2026-12-22 | 44 s |
 | pytest within `make test`, after the sweeps and sizing (112 tests, with e-test runs, operating points, loop, noise and two-pole runs in ngspice) | 2 | 72f72c3, 2026-12-23 | 91 s |
 | `make layout guardring signoff` (the swing bench, about 55 s a corner, is the longest run) | 2 | e9c9aab, 2026-12-23 | 1 min 48 s |
 | `make -C studies/cm_sweep JOBS=2` (15 loop-bench runs and 15 operating points) | 2 | e9c9aab, 2026-12-23 | 36 s |
