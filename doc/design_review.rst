@@ -399,9 +399,10 @@ These were found while the sizing was compared with ngspice (``python3 -m kursta
        ngspice 45 breaks Kirchhoff's current law with so small a resistance. A plain level 1
        diode with the card's is, n, cj and rs, fed through 2 kOhm from 1.65 V and 0 V, takes
        190.73 uA into its anode where 180.74 uA arrives, and gives out 176.73 uA at its
-       cathode. The anode current is a whole multiple of 2^-17 A (7.6 uA), the rounding step
-       of double precision at the 5e10 A that 1.29 V drives through 24 pOhm. Without rs every
-       current of the circuit is 178.64 uA.
+       cathode. The anode current is a whole multiple of 2^-17 A (7.6 uA), which is the
+       rounding step of double precision at the 5e10 A that 1.29 V would drive through
+       24 pOhm; this fits a rounding loss in the anode's node equation, which was not traced
+       inside ngspice. Without rs every current of the circuit is 178.64 uA.
      - high
      - The gate clamps are thin nmos diodes in an isolated p-well of their own (B3), and the wells'
        junctions are left out of the decks (``brief:input-protection-junction``,
