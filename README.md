@@ -98,6 +98,7 @@ one run to the next.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `bash .ci/run` (sweeps, sizing, 210 tests with the sizing grid, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 9a61abb, 2026-12-23 | 12 min 29 s |
 | `bash .ci/run` (sweeps, sizing, 175 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 1c42b3d, 2026-12-23 | 14 min 59 s |
 | `bash .ci/run` (sweeps, sizing, 164 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's operating points and transients, and four faults) | 2 | 645bfb7, 2026-12-23 | 12 min 31 s |
 | `bash .ci/run` (sweeps, sizing, 160 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches with the stress bench's operating points at three corners, and four faults) | 2 | 9962753, 2026-12-23 | 9 min 27 s |
