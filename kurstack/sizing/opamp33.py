@@ -327,8 +327,9 @@ class Circuit(core.Circuit):
                           sink["cgg"] - sink["cgd"] + diode["cgg"] + wiring))
 
     def loop(self):
-        figures = loop_figures(**self.loop_parts())
-        figures["input_pole_mhz"] = self.loop_parts()["input_pole"] / (2 * math.pi * 1e6)
+        parts = self.loop_parts()
+        figures = loop_figures(**parts)
+        figures["input_pole_mhz"] = parts["input_pole"] / (2 * math.pi * 1e6)
         return figures
 
     def swing(self, load_kohm):
@@ -469,14 +470,11 @@ def size(design, tables, corners):
         notes.append(f"gain: the longest lengths give {lowest:.1f} dB at {where}, short of "
                      f"{targets['dc_gain_db'] + targets['gain_margin_db']:g} dB with margin")
 
-    place_rz(groups, tables, design_corner, design)
-
     # where the loop model misses the phase-margin aim at a corner, RZ is lengthened in steps of
     # a tenth, up to 2.5 times, to bring its zero down, and then M9 widened by quarters, up to
     # three times; a design that can't reach the aim stops here and writes no sizing
     aim = targets["phase_margin_deg"]
-    first, placed = groups["driver"].fingers, design["comp_sizes"]["rz_l"]
-    best = None
+    first, best = groups["driver"].fingers, None
     for fingers in sorted({round(first * (1 + step / 4)) for step in range(9)}):
         groups["driver"] = dataclasses.replace(groups["driver"], fingers=fingers)
         place_rz(groups, tables, design_corner, design)
