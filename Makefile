@@ -60,6 +60,12 @@ $(BENCH_DECKS) &: build/opamp33/sizing.json $(BENCH_TEMPLATES) kurstack/benches.
 		signoff/opamp33.limits.toml
 	$(KURSTACK) benches $< --out build/benches
 
+.PHONY: trim
+trim: build/opamp33/trim.json
+
+build/opamp33/trim.json: build/opamp33/opamp33.spice kurstack/trim.py kurstack/templates/trim/montecarlo.spice.j2
+	$(KURSTACK) trim build/opamp33/sizing.json --out build/opamp33 --workers $(JOBS)
+
 # the layout reads the sizing alone and is drawn afresh on every call
 layout: build/opamp33/sizing.json
 	$(KURSTACK) layout $< --out build $(addprefix --cell ,$(layout_cells))

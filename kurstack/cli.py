@@ -110,6 +110,12 @@ def command_stress(args):
     return stress_main(args)
 
 
+def command_trim(args):
+    from .trim import main as trim_main
+
+    return trim_main(args)
+
+
 def command_plot(args):
     from .plots import draw
 
@@ -155,6 +161,14 @@ def parser():
     stress.add_argument("--dir", help="run folder (default build/runs/stress/DECK-CORNER)")
     stress.add_argument("--limits", help="limit table (default kurstack/data/limits.toml)")
     stress.set_defaults(run=command_stress)
+
+    trim = commands.add_parser("trim", help="Monte Carlo spread of the untrimmed offset, with the trim range and step")
+    trim.add_argument("sizes")
+    trim.add_argument("--out", help="folder of trim.json and the worker runs (default the sizing's)")
+    trim.add_argument("--samples", type=int, default=200, help="mismatch samples, seeds 1 to N (default 200)")
+    trim.add_argument("--workers", type=int, help="ngspice processes (default JOBS if set, else the core count)")
+    trim.add_argument("--plots", default="build/plots", help="folder of trim-histogram.png")
+    trim.set_defaults(run=command_trim)
 
     plot = commands.add_parser("plot", help="draw a bench's data as PNG")
     plot.add_argument("kind", choices=("loop", "slew", "swing"))
