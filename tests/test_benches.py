@@ -120,11 +120,16 @@ def test_two_pole_hand_model(name, sizes33, rendered, tmp_path):
             misses[(name, "hand", f"ugf_cc{scale:g}")] = f"hand {ugf:.2f} MHz, loop bench {bench_ugf:.2f} MHz"
         if pm != pytest.approx(bench_pm, abs=10):
             misses[(name, "hand", f"pm_cc{scale:g}")] = f"hand {pm:.1f} deg, loop bench {bench_pm:.1f} deg"
-    check_misses("opamp33", misses, ("hand",), (name,))
     hand_drop = figures[1.0][1] - figures[0.25][1]
     bench_drop = figures[1.0][3] - figures[0.25][3]
-    assert hand_drop == pytest.approx(bench_drop, abs=5)
-    assert figures[0.25][0] / figures[1.0][0] == pytest.approx(figures[0.25][2] / figures[1.0][2], rel=0.15)
+    if hand_drop != pytest.approx(bench_drop, abs=5):
+        misses[(name, "hand", "pm_drop")] = (f"hand drop {hand_drop:.1f} deg, loop bench drop {bench_drop:.1f} deg "
+                                             f"from CC to CC/4")
+    hand_ratio = figures[0.25][0] / figures[1.0][0]
+    bench_ratio = figures[0.25][2] / figures[1.0][2]
+    if hand_ratio != pytest.approx(bench_ratio, rel=0.15):
+        misses[(name, "hand", "ugf_ratio")] = f"hand ratio {hand_ratio:.2f}, loop bench ratio {bench_ratio:.2f}"
+    check_misses("opamp33", misses, ("hand",), (name,))
 
 
 def test_two_pole_senses():

@@ -1,0 +1,8 @@
+# The trim DAC's candidate replica, run once outside CI after `make render` in the project's root
+PYTHON ?= python3
+ROOT := $(abspath ../..)
+JOBS ?= $(shell nproc)
+
+.PHONY: all
+all:
+	cd $(ROOT) && PYTHONPATH=$(ROOT) $(PYTHON) studies/trim_replica/replica.py --jobs $(JOBS)
