@@ -18,7 +18,7 @@ layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 
 .PHONY: all setup devices size render benches layout guardring signoff test check lock clean
 
-all: setup devices size render benches layout guardring signoff
+all: setup devices size render benches layout guardring trim signoff
 
 setup: build/setup.stamp
 
@@ -85,7 +85,7 @@ test: setup devices size render benches
 	$(PYTHON) -m pytest -q
 
 check: test
-	$(MAKE) layout guardring signoff
+	$(MAKE) layout guardring trim signoff
 
 # developers only: refresh the locked files from the shared lock
 lock:

@@ -4,14 +4,14 @@
    :header: "point", "device", "id (uA)", "gm (uS)", "gds (uS)", "vgs (V)", "vds - vdsat (V)"
 
    "tt", "supply", "225.8 / 225.8", "", "", "", ""
-   "tt", "M1", "14.82 / 14.51", "281.8 / 274.2", "2.203 / 2.11", "0.6191 / 0.6178", "0.218 / 0.221"
-   "tt", "M2", "14.82 / 14.53", "281.8 / 274.4", "2.203 / 2.138", "0.6191 / 0.6179", "0.218 / 0.216"
-   "tt", "M3", "14.82 / 14.82", "256.3 / 252.1", "8.939 / 8.826", "0.7832 / 0.7832", "0.907 / 0.904"
-   "tt", "M4", "14.82 / 14.83", "256.3 / 253.6", "8.939 / 9.486", "0.7832 / 0.7879", "0.907 / 0.774"
-   "tt", "M5", "14.82 / 14.82", "233.7 / 233.2", "3.514 / 3.48", "1.001 / 1.001", "0.158 / 0.157"
-   "tt", "M6", "14.82 / 14.83", "233.7 / 233.4", "3.514 / 3.433", "1.001 / 1.001", "0.158 / 0.160"
-   "tt", "M7", "14.82 / 14.82", "153.2 / 153.1", "5.586 / 5.551", "1.147 / 1.146", "0.594 / 0.594"
-   "tt", "M8", "14.82 / 14.83", "153.2 / 154.7", "5.586 / 5.185", "1.147 / 1.142", "0.594 / 0.726"
+   "tt", "M1", "14.82 / 14.52", "281.8 / 274.3", "2.208 / 2.116", "0.6191 / 0.6178", "0.217 / 0.220"
+   "tt", "M2", "14.82 / 14.53", "281.8 / 274.4", "2.208 / 2.138", "0.6191 / 0.6178", "0.217 / 0.216"
+   "tt", "M3", "14.82 / 14.82", "256.9 / 252.5", "9.094 / 8.974", "0.7843 / 0.7843", "0.876 / 0.873"
+   "tt", "M4", "14.82 / 14.83", "256.9 / 253.5", "9.094 / 9.484", "0.7843 / 0.7878", "0.876 / 0.774"
+   "tt", "M5", "14.82 / 14.82", "236.8 / 234.2", "1.963 / 1.896", "1.033 / 1.033", "0.160 / 0.159"
+   "tt", "M6", "14.82 / 14.83", "236.8 / 234.3", "1.963 / 1.859", "1.033 / 1.033", "0.160 / 0.162"
+   "tt", "M7", "14.82 / 14.82", "153.7 / 153.5", "5.481 / 5.452", "1.146 / 1.145", "0.626 / 0.626"
+   "tt", "M8", "14.82 / 14.83", "153.7 / 154.7", "5.481 / 5.184", "1.146 / 1.142", "0.626 / 0.726"
    "tt", "MB0", "5.104 / 5.104", "73.58 / 73.47", "0.3972 / 0.3956", "0.6778 / 0.6776", "0.553 / 0.553"
    "tt", "M0", "34.59 / 34.6", "501.4 / 500.8", "4.458 / 4.353", "0.6778 / 0.6776", "0.204 / 0.204"
    "tt", "MN0", "4.943 / 4.943", "71.65 / 71.56", "0.6327 / 0.6184", "0.6778 / 0.6776", "0.205 / 0.205"
@@ -34,14 +34,14 @@
    "tt", "M9", "159.7 / 159.7", "1877 / 1873", "10.38 / 10.29", "1.135 / 1.134", "1.499 / 1.499"
    "tt", "M10", "159.7 / 159.7", "1979 / 1973", "3.256 / 3.23", "0.9142 / 0.9138", "1.531 / 1.531"
    "ss_hot", "supply", "234.2 / 233.8", "", "", "", ""
-   "ss_hot", "M1", "15.07 / 14.69", "225.7 / 220.8", "1.556 / 1.501", "0.5756 / 0.5738", "0.313 / 0.321"
-   "ss_hot", "M2", "15.07 / 14.71", "225.7 / 221.1", "1.556 / 1.522", "0.5756 / 0.574", "0.313 / 0.312"
-   "ss_hot", "M3", "15.07 / 15.06", "199 / 197.6", "8.021 / 8.005", "0.7195 / 0.7197", "0.731 / 0.724"
-   "ss_hot", "M4", "15.07 / 15.08", "199 / 199.4", "8.021 / 9.095", "0.7195 / 0.7278", "0.731 / 0.535"
-   "ss_hot", "M5", "15.07 / 15.06", "195.1 / 193.6", "3.515 / 3.444", "0.8403 / 0.8401", "0.148 / 0.148"
-   "ss_hot", "M6", "15.07 / 15.08", "195.1 / 193.8", "3.515 / 3.355", "0.8403 / 0.8401", "0.148 / 0.153"
-   "ss_hot", "M7", "15.07 / 15.06", "129 / 128.8", "5.533 / 5.484", "1.068 / 1.067", "0.377 / 0.378"
-   "ss_hot", "M8", "15.07 / 15.08", "129 / 131.3", "5.533 / 4.743", "1.068 / 1.061", "0.377 / 0.570"
+   "ss_hot", "M1", "15.07 / 14.69", "225.7 / 220.9", "1.56 / 1.506", "0.5756 / 0.5738", "0.312 / 0.319"
+   "ss_hot", "M2", "15.07 / 14.71", "225.7 / 221.1", "1.56 / 1.521", "0.5756 / 0.5739", "0.312 / 0.312"
+   "ss_hot", "M3", "15.07 / 15.07", "199 / 198", "8.221 / 8.218", "0.7212 / 0.7215", "0.688 / 0.681"
+   "ss_hot", "M4", "15.07 / 15.08", "199 / 199.3", "8.221 / 9.092", "0.7212 / 0.7278", "0.688 / 0.535"
+   "ss_hot", "M5", "15.07 / 15.07", "196.3 / 194.8", "2.132 / 2.061", "0.8847 / 0.8845", "0.149 / 0.149"
+   "ss_hot", "M6", "15.07 / 15.08", "196.3 / 195", "2.132 / 1.989", "0.8847 / 0.8845", "0.149 / 0.153"
+   "ss_hot", "M7", "15.07 / 15.07", "129.6 / 129.4", "5.327 / 5.277", "1.067 / 1.066", "0.421 / 0.422"
+   "ss_hot", "M8", "15.07 / 15.08", "129.6 / 131.2", "5.327 / 4.742", "1.067 / 1.061", "0.421 / 0.570"
    "ss_hot", "MB0", "5.081 / 5.081", "59.89 / 59.84", "0.3417 / 0.341", "0.6483 / 0.6482", "0.487 / 0.487"
    "ss_hot", "M0", "35.12 / 35.12", "414.8 / 414.4", "2.932 / 2.92", "0.6483 / 0.6482", "0.316 / 0.315"
    "ss_hot", "MN0", "5.018 / 5.018", "59.26 / 59.21", "0.4171 / 0.4155", "0.6483 / 0.6482", "0.319 / 0.317"
@@ -62,16 +62,16 @@
    "ss_hot", "MR7", "5.578 / 5.564", "55.52 / 54.93", "1.657 / 1.624", "1.03 / 1.028", "0.852 / 0.852"
    "ss_hot", "MR5", "5.578 / 5.564", "19.82 / 19.82", "7.475 / 7.394", "1.324 / 1.322", "-0.089 / -0.089"
    "ss_hot", "M9", "166.8 / 166.4", "1597 / 1591", "10.92 / 10.82", "1.035 / 1.035", "1.308 / 1.308"
-   "ss_hot", "M10", "166.8 / 166.4", "1572 / 1566", "3.072 / 3.051", "0.8597 / 0.8591", "1.343 / 1.343"
+   "ss_hot", "M10", "166.8 / 166.4", "1572 / 1566", "3.072 / 3.05", "0.8597 / 0.8591", "1.343 / 1.343"
    "ff_cold", "supply", "227.1 / 227.4", "", "", "", ""
-   "ff_cold", "M1", "14.6 / 14.33", "329.7 / 322.6", "3.069 / 2.906", "0.6473 / 0.6463", "0.165 / 0.166"
-   "ff_cold", "M2", "14.6 / 14.34", "329.7 / 322.8", "3.069 / 2.941", "0.6473 / 0.6464", "0.165 / 0.163"
-   "ff_cold", "M3", "14.6 / 14.61", "322.8 / 314.1", "9.777 / 9.533", "0.8102 / 0.8101", "1.066 / 1.065"
-   "ff_cold", "M4", "14.6 / 14.62", "322.8 / 314.7", "9.777 / 9.967", "0.8102 / 0.8127", "1.066 / 0.982"
-   "ff_cold", "M5", "14.6 / 14.61", "286.9 / 283.5", "3.689 / 3.591", "1.107 / 1.107", "0.178 / 0.178"
-   "ff_cold", "M6", "14.6 / 14.62", "286.9 / 283.7", "3.689 / 3.569", "1.107 / 1.107", "0.178 / 0.180"
-   "ff_cold", "M7", "14.6 / 14.61", "178.6 / 178.1", "6.219 / 6.162", "1.187 / 1.187", "0.726 / 0.726"
-   "ff_cold", "M8", "14.6 / 14.62", "178.6 / 179.1", "6.219 / 5.96", "1.187 / 1.184", "0.726 / 0.810"
+   "ff_cold", "M1", "14.6 / 14.34", "329.7 / 322.7", "3.081 / 2.917", "0.6473 / 0.6463", "0.164 / 0.165"
+   "ff_cold", "M2", "14.6 / 14.34", "329.7 / 322.7", "3.081 / 2.941", "0.6473 / 0.6464", "0.164 / 0.163"
+   "ff_cold", "M3", "14.6 / 14.61", "323.1 / 314.2", "9.907 / 9.659", "0.8109 / 0.8108", "1.041 / 1.040"
+   "ff_cold", "M4", "14.6 / 14.61", "323.1 / 314.6", "9.907 / 9.965", "0.8109 / 0.8127", "1.041 / 0.982"
+   "ff_cold", "M5", "14.6 / 14.61", "290.6 / 286.6", "1.749 / 1.678", "1.133 / 1.133", "0.181 / 0.181"
+   "ff_cold", "M6", "14.6 / 14.61", "290.6 / 286.6", "1.749 / 1.662", "1.133 / 1.133", "0.181 / 0.183"
+   "ff_cold", "M7", "14.6 / 14.61", "178.9 / 178.4", "6.153 / 6.097", "1.187 / 1.186", "0.751 / 0.751"
+   "ff_cold", "M8", "14.6 / 14.61", "178.9 / 179.1", "6.153 / 5.96", "1.187 / 1.184", "0.751 / 0.810"
    "ff_cold", "MB0", "5.138 / 5.142", "86.85 / 86.65", "0.4709 / 0.4691", "0.6972 / 0.697", "0.598 / 0.598"
    "ff_cold", "M0", "34.11 / 34.15", "582 / 581.1", "6.961 / 6.648", "0.6972 / 0.697", "0.141 / 0.141"
    "ff_cold", "MN0", "4.875 / 4.88", "83.18 / 83.04", "0.98 / 0.9405", "0.6972 / 0.697", "0.142 / 0.142"
@@ -93,18 +93,18 @@
    "ff_cold", "MR5", "5.415 / 5.42", "31.02 / 31.28", "3.281 / 2.891", "1.441 / 1.44", "0.008 / 0.008"
    "ff_cold", "M9", "161.2 / 161.3", "2219 / 2214", "10.65 / 10.55", "1.193 / 1.192", "1.677 / 1.677"
    "ff_cold", "M10", "161.2 / 161.3", "2500 / 2491", "3.675 / 3.647", "0.9433 / 0.943", "1.706 / 1.706"
-   "ss_cold", "M1", "14.55 / 14.37", "326.7 / 320.2", "4.554 / 3.963", "0.6804 / 0.6795", "0.113 / 0.114"
-   "ss_cold", "M2", "14.55 / 14.39", "326.7 / 320.4", "4.554 / 4.222", "0.6804 / 0.6797", "0.113 / 0.108"
-   "ss_cold", "M3", "14.55 / 14.56", "330.6 / 322.1", "13.7 / 13.36", "0.94 / 0.9399", "0.409 / 0.409"
-   "ss_cold", "M4", "14.55 / 14.57", "330.6 / 325.2", "13.7 / 16.3", "0.94 / 0.9463", "0.409 / 0.266"
-   "ss_cold", "M5", "14.55 / 14.56", "282.4 / 278.8", "5.243 / 4.769", "1.141 / 1.14", "0.109 / 0.109"
-   "ss_cold", "M6", "14.55 / 14.57", "282.4 / 279.2", "5.243 / 4.659", "1.141 / 1.14", "0.109 / 0.112"
-   "ss_cold", "M7", "14.55 / 14.56", "175.1 / 173.2", "5.154 / 4.964", "1.287 / 1.285", "0.821 / 0.822"
-   "ss_cold", "M8", "14.55 / 14.57", "175.1 / 174.7", "5.154 / 4.709", "1.287 / 1.282", "0.821 / 0.968"
+   "ss_cold", "M1", "14.55 / 14.38", "326.7 / 320.2", "4.594 / 3.992", "0.6804 / 0.6796", "0.112 / 0.113"
+   "ss_cold", "M2", "14.55 / 14.39", "326.7 / 320.3", "4.594 / 4.221", "0.6804 / 0.6797", "0.112 / 0.108"
+   "ss_cold", "M3", "14.55 / 14.56", "330.6 / 322.5", "13.97 / 13.63", "0.9407 / 0.9407", "0.391 / 0.391"
+   "ss_cold", "M4", "14.55 / 14.57", "330.6 / 325.1", "13.97 / 16.3", "0.9407 / 0.9463", "0.391 / 0.266"
+   "ss_cold", "M5", "14.55 / 14.56", "286.9 / 282.9", "3.493 / 3.048", "1.159 / 1.159", "0.113 / 0.112"
+   "ss_cold", "M6", "14.55 / 14.57", "286.9 / 283.1", "3.493 / 2.949", "1.159 / 1.159", "0.113 / 0.115"
+   "ss_cold", "M7", "14.55 / 14.56", "175.3 / 173.4", "5.113 / 4.928", "1.287 / 1.285", "0.839 / 0.841"
+   "ss_cold", "M8", "14.55 / 14.57", "175.3 / 174.6", "5.113 / 4.708", "1.287 / 1.282", "0.839 / 0.968"
    "ss_cold", "MB0", "5.085 / 5.085", "85.24 / 84.97", "0.4545 / 0.4517", "0.7296 / 0.7293", "0.630 / 0.630"
    "ss_cold", "M0", "33.71 / 33.71", "570.9 / 569.1", "6.655 / 6.44", "0.7296 / 0.7293", "0.144 / 0.141"
    "ss_cold", "MN0", "4.817 / 4.816", "81.57 / 81.31", "0.9452 / 0.9168", "0.7296 / 0.7293", "0.144 / 0.142"
-   "ss_cold", "M0C", "33.71 / 33.71", "681.5 / 669.6", "1.244 / 1.19", "1.056 / 1.054", "0.903 / 0.906"
+   "ss_cold", "M0C", "33.71 / 33.71", "681.5 / 669.6", "1.244 / 1.19", "1.056 / 1.054", "0.902 / 0.906"
    "ss_cold", "MN0C", "4.817 / 4.816", "97.29 / 95.71", "0.139 / 0.1347", "1.055 / 1.054", "1.365 / 1.369"
    "ss_cold", "MR0C", "5.075 / 5.032", "101.6 / 98.86", "0.1766 / 0.1673", "1.058 / 1.056", "0.983 / 0.982"
    "ss_cold", "MR0", "5.075 / 5.032", "9.144 / 9.097", "15.17 / 15.16", "1.299 / 1.295", "-0.305 / -0.304"
@@ -112,7 +112,7 @@
    "ss_cold", "MR1", "4.622 / 4.581", "12.19 / 12.09", "15.61 / 15.32", "1.122 / 1.122", "-0.202 / -0.199"
    "ss_cold", "MPD", "4.817 / 4.774", "54.07 / 53.68", "0.2707 / 0.2679", "1.318 / 1.317", "1.178 / 1.177"
    "ss_cold", "MP1", "4.917 / 4.875", "54.85 / 54.46", "0.2555 / 0.2529", "1.318 / 1.317", "1.561 / 1.565"
-   "ss_cold", "MP2", "4.621 / 4.581", "52.44 / 52.05", "0.3418 / 0.3367", "1.318 / 1.317", "0.518 / 0.518"
+   "ss_cold", "MP2", "4.621 / 4.58", "52.44 / 52.05", "0.3418 / 0.3367", "1.318 / 1.317", "0.518 / 0.518"
    "ss_cold", "MP3", "4.988 / 4.945", "55.38 / 54.99", "0.248 / 0.2456", "1.318 / 1.317", "1.846 / 1.847"
    "ss_cold", "MBH", "5.183 / 5.138", "79.68 / 78.87", "0.1534 / 0.1502", "1.014 / 1.013", "0.918 / 0.918"
    "ss_cold", "MN4", "5.249 / 5.203", "80.5 / 79.69", "0.1147 / 0.1125", "1.014 / 1.013", "1.429 / 1.432"
@@ -126,6 +126,6 @@
 .. csv-table::
    :header: "corner", "DC gain (dB)", "UGF (MHz)", "PM (deg)"
 
-   "tt", "105.4 / 105.5", "19.04 / 18.46", "70.1 / 69.62"
-   "ss_hot", "101.5 / 102.1", "13.86 / 13.54", "73.67 / 73.71"
-   "ff_cold", "107.3 / 107.2", "24.79 / 23.99", "66.09 / 65.43"
+   "tt", "107.5 / 107.4", "18.85 / 18.45", "70.09 / 68.56"
+   "ss_hot", "103.6 / 104", "13.81 / 13.63", "74.15 / 73.61"
+   "ff_cold", "109.6 / 109.4", "24.33 / 23.78", "65.4 / 63.47"

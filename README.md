@@ -14,8 +14,10 @@ overstress run in `signoff` at every corner (doc/benches.rst). Every binding row
 measure is met on the schematic but overstress. No gate, drain-source or reverse pair passes its
 limit in any state (the project's row overstress_breakdown), and the operating points hold the
 whole table, but on the supply ramps junctions are forward by up to 0.36 V on the way up and by a
-few millivolts to 85 mV on the way down, against the thick class's 0 V. The layouts of the
-protection, bias, power-down, second stage, compensation and top cell, and the trim DAC follow.
+few millivolts to 85 mV on the way down, against the thick class's 0 V. The spread of the
+untrimmed offset, which sets the trim's range and step, is measured by a Monte Carlo run
+(`make trim`, doc/trim.rst). The layouts of the protection, bias, power-down, second stage,
+compensation and top cell, and the trim DAC itself follow.
 opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same tables for comparison.
 
 ## Commands
@@ -24,12 +26,13 @@ On a fresh machine these two commands do all set-up, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, renders the schematics and the benches, writes the layouts through Magic, checks the guard rings and runs `signoff run signoff/opamp33.toml` |
-| `make check` | the same set-up, sweeps, sizing and rendering, the tests (pytest), then the layouts, guard rings and `signoff run` |
+| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, renders the schematics and the benches, writes the layouts through Magic, checks the guard rings, runs the trim's Monte Carlo spread and runs `signoff run signoff/opamp33.toml` |
+| `make check` | the same set-up, sweeps, sizing and rendering, the tests (pytest), then the layouts, guard rings, the trim's spread and `signoff run` |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
 Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `make layout` (or
-`make layout CELL=opamp33_input` for one cell), `make guardring`, `make signoff` and `make test`.
+`make layout CELL=opamp33_input` for one cell), `make guardring`, `make trim`, `make signoff` and
+`make test`.
 Each target builds the sweeps, sizings and renderings that it needs.
 `python3 -m kurstack size designs/opamp33.toml` takes about 4 s on one core. Nearly all of it goes
 to some 225,000 table columns that the root finders of the bias and the follower ask for, each
@@ -82,8 +85,8 @@ part of the specification that is not built yet (rows under `brief:`), each with
 | kurstack/templates/ | Jinja2 templates of the cell schematics, and of the benches in benches/ |
 | designs/ | design files of targets and device choices (opamp33.toml, opamp18.toml) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`, `make -C studies/stress`) |
-| doc/ | cells, sizing with its generated agreement tables, benches, overstress, design review |
+| studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`, `make -C studies/stress`, `make -C studies/trim_replica`) |
+| doc/ | cells, sizing with its generated agreement tables, benches, overstress, offset trim, design review |
 | tests/ | pytest, with the cases in cases/, the kit's e-test figures in fixtures/ and the planted faults in faults/ |
 
 Nothing built is committed: gm/ID tables, sizing results, schematics, benches, plots, Tcl, GDS,
