@@ -57,6 +57,12 @@ def draw(kind, data_path, out_path, title):
     for axis in axes:
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_title(title)
+    return save(figure, out_path)
+
+
+def save(figure, out_path):
+    from matplotlib import pyplot
+
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()

@@ -10,6 +10,7 @@ import numpy as np
 from . import ngspice
 from .benches import context, deck
 from .design import DesignError, kit_root, load_corners, load_sizes, read_toml
+from .plots import save
 from .render import write_template
 
 TEMPLATE = "trim/montecarlo.spice.j2"
@@ -217,12 +218,7 @@ def histogram(offsets, figures, target, title):
     axis.set_title(title)
     axis.grid(True, linewidth=0.3)
     axis.legend()
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    pyplot.close(figure)
-    return target
+    return save(figure, target)
 
 
 def default_workers():
