@@ -16,7 +16,7 @@ LAYOUT_SOURCES := $(wildcard kurstack/layout/*.py)
 
 layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 
-.PHONY: all setup devices size render benches layout guardring signoff test check lock clean
+.PHONY: all setup devices size render benches layout guardring trim signoff test check lock clean
 
 all: setup devices size render benches layout guardring trim signoff
 
@@ -60,7 +60,6 @@ $(BENCH_DECKS) &: build/opamp33/sizing.json $(BENCH_TEMPLATES) kurstack/benches.
 		signoff/opamp33.limits.toml
 	$(KURSTACK) benches $< --out build/benches
 
-.PHONY: trim
 trim: build/opamp33/trim.json
 
 build/opamp33/trim.json: build/opamp33/opamp33.spice kurstack/trim.py kurstack/templates/trim/montecarlo.spice.j2
