@@ -18,7 +18,7 @@ layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 
 .PHONY: all setup devices size render benches layout guardring trim signoff test check lock clean
 
-all: setup devices size render benches layout guardring trim signoff
+all: setup devices size trim render benches layout guardring signoff
 
 setup: build/setup.stamp
 
@@ -47,8 +47,11 @@ size: devices
 build/%/sizing.json: designs/%.toml build/gm_id/tables.stamp $(wildcard kurstack/sizing/*.py)
 	$(KURSTACK) size $< --out build/$*
 
-# the top cell is written last, so it stands for every cell of its design
+# the top cell is written last, so it stands for every cell of its design; opamp33's trim DAC takes
+# its replica resistor from the Monte Carlo spread
 render: $(SCHEMATICS)
+
+build/opamp33/opamp33.spice: build/opamp33/trim.json
 
 .SECONDEXPANSION:
 $(SCHEMATICS): $$(@D)/sizing.json $(CELL_TEMPLATES) kurstack/render.py
@@ -62,7 +65,8 @@ $(BENCH_DECKS) &: build/opamp33/sizing.json $(BENCH_TEMPLATES) kurstack/benches.
 
 trim: build/opamp33/trim.json
 
-build/opamp33/trim.json: build/opamp33/opamp33.spice kurstack/trim.py kurstack/templates/trim/montecarlo.spice.j2
+build/opamp33/trim.json: build/opamp33/sizing.json kurstack/trim.py $(wildcard kurstack/templates/trim/*.j2) \
+		$(CELL_TEMPLATES) kurstack/templates/benches/code.j2 kurstack/render.py
 	$(KURSTACK) trim build/opamp33/sizing.json --out build/opamp33 --workers $(JOBS)
 
 # the layout reads the sizing alone and is drawn afresh on every call

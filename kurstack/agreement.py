@@ -13,7 +13,8 @@ TOLERANCE = {"id": 0.05, "gm": 0.10, "gds": 0.30, "vgs": 0.025}
 LOOP_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg")
 
 # unity-gain follower of each topology: ports of the top cell and the supply's name
-FOLLOWER = {"opamp33": ("INP OUT OUT IBIAS VDDH VSS", "VDDH"), "opamp18": ("INP OUT OUT IBIAS VDD VSS", "VDD")}
+FOLLOWER = {"opamp33": ("INP OUT OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4", "VDDH"),
+            "opamp18": ("INP OUT OUT IBIAS VDD VSS", "VDD")}
 
 
 def misses(predicted, simulated):
@@ -49,6 +50,10 @@ def simulate(sizes_path, corner, vcm, run_dir):
     budget = read_toml(sizes["design"], "design file")["budget"]
     sources = [f"vsupply {supply} 0 {corner.vdd}", "vss VSS 0 0", f"vinp INP 0 {vcm}",
                f"ibias {supply} IBIAS {budget['ibias_ua']}u"]
+    if "VDDL" in ports.split():
+        # the DAC at the mid code, on the corner's VDDL
+        vddl = dict(corner.params).get("vddl", 1.8)
+        sources += [f"vddl VDDL 0 {vddl}"] + [f"vtrim{bit} TRIM{bit} 0 {vddl if bit == 4 else 0}" for bit in range(5)]
     return operating.operating_point(corner, netlists, sizes["name"], ports, sources, run_dir,
                                      {"supply_current": "-i(vsupply)"})
 

@@ -6,6 +6,12 @@ from .render import cell_names, write_template
 
 BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew", "stress")
 
+# every bench runs at the mid code unless it sets another; the stress bench runs each state at
+# both ends and on both sides of the mid-code carry
+MID_CODE = 16
+STRESS_CODES = (0, 15, 16, 31)
+BITS = 5
+
 # levels as fractions of VDDH; follower 1 ties INN to OUT, force 1 holds OUT at its level through 100 Ohm
 STRESS_STATES = [
     ("normal", "follower at VDDH/2", {"follower": 1}),
@@ -51,9 +57,15 @@ def points(pairs, full=None):
     return " ".join(f"{time * 1e-6:g} {full if full and value == 1 else value}" for time, value in pairs)
 
 
-def stress_states(ibias_ua):
-    """The level of every source in each state, IBIAS present (1) or absent (0), and the pwl lists
-    and analysis of the transient states."""
+def stress_states(ibias_ua, codes=STRESS_CODES):
+    """The level of every source in each state at each trim code, IBIAS present (1) or absent (0),
+    and the pwl lists and analysis of the transient states."""
+    return [dict(state, name=f"{state['name']}_code{code}", about=f"{state['about']}, trim code {code}",
+                 dc=state["dc"] | {f"vcode{bit}": (code >> bit) & 1 for bit in range(BITS)})
+            for code in codes for state in plain_states(ibias_ua)]
+
+
+def plain_states(ibias_ua):
     def levels(given):
         dc = {SOURCES[key]: value for key, value in (BASE | given).items()}
         dc["ibias"] = f"{dc['ibias'] * ibias_ua:g}u"
@@ -92,7 +104,8 @@ def context(sizes_path):
     supply = design["supply"]
     return {"cell": sizes["name"], "vdd": supply.get("vddh", supply.get("vdd")), "vddl": dict(typical.params).get("vddl", 1.8),
             "ibias_ua": design["budget"]["ibias_ua"], "cl_pf": design["load"]["cl_pf"],
-            "gain_db": design["targets"]["dc_gain_db"], "states": stress_states(design["budget"]["ibias_ua"])}
+            "gain_db": design["targets"]["dc_gain_db"], "states": stress_states(design["budget"]["ibias_ua"]),
+            "code": MID_CODE}
 
 
 def render_benches(sizes_path, out_dir, names=BENCHES):

@@ -166,6 +166,8 @@ def parser():
     trim.add_argument("sizes")
     trim.add_argument("--out", help="folder of trim.json and the worker runs (default the sizing's)")
     trim.add_argument("--samples", type=int, default=200, help="mismatch samples, seeds 1 to N (default 200)")
+    trim.add_argument("--drift-samples", type=int, default=30,
+                      help="mismatch samples of each extreme corner's process for the drift (default 30)")
     trim.add_argument("--workers", type=int, help="ngspice processes (default JOBS if set, else the core count)")
     trim.add_argument("--plots", default="build/plots", help="folder of trim-histogram.png")
     trim.set_defaults(run=command_trim)

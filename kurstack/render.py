@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import jinja2
@@ -7,7 +8,7 @@ from .design import DesignError, load_sizes
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = {
     "opamp33": ("opamp33_protect", "opamp33_input", "opamp33_load", "opamp33_bias", "opamp33_out", "opamp33_comp",
-                "opamp33_power", "opamp33"),
+                "opamp33_power", "opamp33_trim", "opamp33"),
     "opamp18": ("opamp18",),
 }
 
@@ -32,8 +33,13 @@ def cell_names(topology, name=None, where="sizing"):
     return dict(zip([*parts, name], CELLS[topology]))
 
 
-def render_cells(sizes_path, out_dir=None, cells=None):
+def render_cells(sizes_path, out_dir=None, cells=None, provisional=False):
+    """The cell netlists of a sizing result. A design with a trim DAC takes its replica resistor
+    from trim.json beside the sizing, which `kurstack trim` writes from the Monte Carlo spread;
+    the sizing's own hand-sigma resistor is used only where provisional is asked for."""
     sizes = load_sizes(sizes_path)
+    if "trim" in sizes["cells"] and not provisional:
+        sizes["cells"]["trim"]["resistor"]["l"] = trim_resistor(Path(sizes_path).parent / "trim.json")
     if not isinstance(sizes.get("name"), str) or not sizes["name"]:
         raise DesignError(f"{sizes_path}: no design name")
     names = cell_names(sizes.get("topology"), sizes["name"], sizes_path)
@@ -58,3 +64,15 @@ def write_template(name, values, target, what):
         raise DesignError(f"{what} needs {error.message}") from error
     target.write_text(text)
     return target
+
+
+def trim_resistor(path):
+    if not path.is_file():
+        raise DesignError(f"no trim design at {path} (run `kurstack trim`)")
+    try:
+        length = json.loads(path.read_text())["design"]["resistor_l"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DesignError(f"{path}: no design.resistor_l") from error
+    if not isinstance(length, (int, float)) or not length > 0:
+        raise DesignError(f"{path}: resistor length {length!r} is not positive")
+    return length

@@ -46,6 +46,8 @@ def size_design(design_path, out_dir):
         "notes": notes,
         "corners": predictions,
     }
+    if "trim_sizes" in design:
+        result["trim"] = design["trim_sizes"]
     result = clean(result)
 
     # written only once every step has passed

@@ -4,7 +4,8 @@ import math
 import numpy as np
 
 from ..design import DesignError
-from . import core
+from ..mismatch import mismatch_constants, offset_sigma
+from . import core, dac
 from .core import (Device, Group, choice, comp_cell, extreme, input_noise, lengths, loop_figures, passives,
                    quantize, root, rz_length, table_for)
 
@@ -89,7 +90,63 @@ def cells(groups, design):
     found["power"] = {name: {"label": label, "fingers": 1, "units": 1} | power[name] for name, label in labels.items()}
     found["power"]["hold_capacitor"] = {"label": "CH"} | power["hold_capacitor"]
     found["bias"]["discharge"] = found["power"]["discharge"]
+    found["trim"] = trim_cell(groups, design)
     return found
+
+
+def trim_cell(groups, design):
+    """The DAC's unit sinks, switches and inverters, and the replica of one pair finger: its
+    tail a copy of the reference at two fingers' current, its cascodes of M3's kind, and its gate
+    current one finger of the thick pmos bias unit."""
+    trim, sizes = design["trim"], design["trim_sizes"]
+    pair, reference = groups["pair"], groups["reference"]
+    single = {"fingers": 1, "units": 1}
+    found = {name: {"label": label, **single} | trim[name] for name, label in (
+        ("unit", "MU"), ("gate_diode", "MG"), ("mirror", "MP"), ("switch", "MSA/MSB"),
+        ("inverter_p", "MIP"), ("inverter_n", "MIN"))}
+    found["unit_diode"] = dict(found["unit"], label="MUD", fingers=trim["diode_units"])
+    found["replica"] = {"label": "MRA/MRB", "model": pair.model, "w": pair.w, "l": pair.l, **single}
+    tail_w = round(reference.w * 2 * sizes["finger_ua"] / (design["budget"]["ibias_ua"]), 2)
+    found["replica_tail"] = {"label": "MRT", "model": reference.model, "w": tail_w, "l": reference.l, **single}
+    cascode = groups["cascode"]
+    found["replica_cascode"] = {"label": "MCA/MCB", "model": cascode.model, "w": cascode.w, "l": cascode.l,
+                                "fingers": trim["cascode_fingers"], "units": 1}
+    unit = groups["pmos_diode"]
+    found["gate_source"] = {"label": "MTG", "model": unit.model, "w": unit.w, "l": unit.l, **single}
+    found["resistor"] = {"label": "RT", "model": trim["resistor"], "w": trim["resistor_w"], "l": sizes["resistor_l"]}
+    found["discharge"] = {"label": "MQ", **single} | design["power"]["discharge"]
+    return found
+
+
+def trim_design(groups, tables, corners, design):
+    """The replica resistor for the unit correction that the hand sigma of the pair and mirror asks
+    for, with the range held at the corner of least resistance. The Monte Carlo spread of
+    `kurstack trim` sets it afresh."""
+    trim, budget = design["trim"], Budget(design)
+    typical = by_name(corners)[design["design_corner"]]
+    circuit = solved(groups, tables, typical, design, typical.vdd / 2)
+    pair, mirror = groups["pair"], groups["mirror"]
+    fingers = pair.fingers * pair.units
+    hand = offset_sigma(pair.entry(), mirror.entry(), circuit.point["pair"]["gm"], circuit.point["mirror"]["gm"],
+                        mismatch_constants())
+    gate_ua = budget.stack / groups["pmos_diode"].fingers * 1e6
+    least = dac.step(dac.span(0.0, hand, trim["range_sigmas"])) / 2
+
+    # the corner ratios depend a little on the length through the resistor's heads
+    length = 2.0
+    for _ in range(2):
+        ratios = dac.resistance_ratios(trim["resistor_w"], length, corners)
+        correction = least / min(ratios.values())
+        voltage = dac.replica_voltage(correction, trim["diode_units"], fingers)
+        length = dac.resistor_length(voltage * 1e-3 / (gate_ua * 1e-6), trim["resistor_w"])
+    unit_na = correction * circuit.point["pair"]["gm"] * 1e6
+    return {"hand_sigma_mv": hand, "unit_correction_mv": correction, "unit_current_na": unit_na,
+            "replica_mv": voltage, "gate_ua": gate_ua, "finger_ua": budget.half / fingers * 1e6,
+            "resistor_l": length}
+
+
+def by_name(corners):
+    return {corner.name: corner for corner in corners}
 
 
 class Circuit(core.Circuit):
@@ -357,8 +414,11 @@ class Circuit(core.Circuit):
 
     def supply(self):
         c = self.currents
+        sizes = self.design["trim_sizes"]
+        trim = dac.supply_ua(2 * sizes["finger_ua"], sizes["gate_ua"], sizes["unit_current_na"],
+                             self.design["trim"]["diode_units"])
         return (self.budget.ref + c["sink"] + c["vbc1"] + c["vbc2"] + c["vbnh"] + c["vbpn"] + c["vbp"] + c["pair"]
-                + c["second"] + c["keep"] + c["keepalive"]) * 1e6
+                + c["second"] + c["keep"] + c["keepalive"]) * 1e6 + trim
 
     def noise(self, frequency):
         amplifier = input_noise(self.pair.table, self.groups["pair"], self.mirror.table, self.groups["mirror"],
@@ -493,6 +553,8 @@ def size(design, tables, corners):
     else:
         raise DesignError(f"the phase margin can't reach its aim of {aim:g} deg: at best {best[0]:.1f} deg at "
                           f"{best[1]}, with M9 at {best[2]} fingers and RZ {best[3]:g} um long")
+
+    design["trim_sizes"] = trim_design(groups, tables, corners, design)
 
     # swing and loop, which the steps above do not choose, are checked at every corner
     for corner in corners:

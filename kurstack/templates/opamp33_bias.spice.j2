@@ -2,7 +2,7 @@
 {%- from "devices.j2" import repeat %}
 {%- set b = bias %}
 
-.subckt opamp33_bias IBIAS TAIL VBC2 VBP VBNH PD VDDH VSS
+.subckt opamp33_bias IBIAS TAIL VBC2 VBP VBNH VBPM VBC1 PD VDDH VSS
 * reference and thin sinks, gates on IBIAS
 {{- repeat("MB0", "IBIAS IBIAS VSS VSS", b.reference) }}
 {{- repeat("M0", "T0 IBIAS VSS VSS", b.tail) }}

@@ -1,12 +1,15 @@
 * {{ cell }} loop gain: unity-gain follower with {{ cl_pf }} pF, loop broken at INN by double injection
+{%- from "benches/code.j2" import trim_sources, dut %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 
 vddh VDDH 0 {vdd}
+vddl VDDL 0 {vddl}
 vss VSS 0 0
+{{- trim_sources(code) }}
 vinp INP 0 {vcm}
 ibias VDDH IBIAS {{ ibias_ua }}u
-xdut INP INN OUT IBIAS VDDH VSS {{ cell }}
+{{ dut('INP', 'INN', 'OUT', cell) }}
 cload OUT VSS {{ cl_pf }}p
 
 * voltage and current injection at the inverting input

@@ -1,12 +1,15 @@
 * {{ cell }} noise: input-referred density of the unity-gain follower
+{%- from "benches/code.j2" import trim_sources, dut %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 
 vddh VDDH 0 {vdd}
+vddl VDDL 0 {vddl}
 vss VSS 0 0
+{{- trim_sources(code) }}
 ibias VDDH IBIAS {{ ibias_ua }}u
 vinp INP 0 dc {vcm} ac 1
-xdut INP OUT OUT IBIAS VDDH VSS {{ cell }}
+{{ dut('INP', 'OUT', 'OUT', cell) }}
 cload OUT VSS {{ cl_pf }}p
 
 .control

@@ -1,13 +1,16 @@
 * {{ cell }} slew: 1 V step up and down at the input of the unity-gain follower
+{%- from "benches/code.j2" import trim_sources, dut %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 .csparam vcm={vcm}
 
 vddh VDDH 0 {vdd}
+vddl VDDL 0 {vddl}
 vss VSS 0 0
+{{- trim_sources(code) }}
 ibias VDDH IBIAS {{ ibias_ua }}u
 vinp INP 0 pulse({vcm - 0.5} {vcm + 0.5} 100n 1n 1n 1u 10u)
-xdut INP OUT OUT IBIAS VDDH VSS {{ cell }}
+{{ dut('INP', 'OUT', 'OUT', cell) }}
 cload OUT VSS {{ cl_pf }}p
 
 .control

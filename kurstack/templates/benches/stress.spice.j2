@@ -1,4 +1,4 @@
-* {{ cell }} stress: normal and overload operating points, a follower let go from VDDH and both supply-ramp orders, each written for kurstack stress
+* {{ cell }} stress: normal and overload operating points, a follower let go from VDDH and both supply-ramp orders at four trim codes, each written for kurstack stress
 .param vdd={{ vdd }} vddl={{ vddl }}
 * the control section reads the supply levels under names that no node of the deck has,
 * because $&name would take a node's vector from the last plot instead
@@ -6,7 +6,6 @@
 
 * every source that a transient moves carries a pwl, which the control section sets
 vddh VDDH 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-* VDDL feeds the trim DAC only
 vddl VDDL 0 dc {vddl} pwl(0 {vddl} 1 {vddl})
 vss VSS 0 0
 ibias VDDH IBIAS dc {{ ibias_ua }}u
@@ -27,7 +26,13 @@ vforce FORCE 0 dc 0 pwl(0 0 1 0)
 vout_level OUT_LEVEL 0 dc 1 pwl(0 1 1 1)
 bforce OUT 0 i = v(force) * (v(out) - v(out_level) * v(vddh)) / 100
 
-xdut INP INN OUT IBIAS VDDH VSS {{ cell }}
+* trim code: each set bit rides on VDDL, as 1.8 V logic would
+{%- for bit in range(5) %}
+vcode{{ bit }} CODE{{ bit }} 0 dc 0
+btrim{{ bit }} TRIM{{ bit }} 0 v = v(code{{ bit }}) * v(vddl)
+{%- endfor %}
+
+xdut INP INN OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 {{ cell }}
 cload OUT VSS {{ cl_pf }}p
 
 .control

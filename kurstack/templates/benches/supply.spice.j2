@@ -1,15 +1,16 @@
 * {{ cell }} supply current: operating point of the follower at vdd/2
+{%- from "benches/code.j2" import trim_sources, dut %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 
 vddh VDDH 0 {vdd}
-* VDDL feeds the trim DAC only
 vddl VDDL 0 {vddl}
 vss VSS 0 0
+{{- trim_sources(code) }}
 vref REF 0 {vdd}
 ibias REF IBIAS {{ ibias_ua }}u
 vinp INP 0 {vcm}
-xdut INP OUT OUT IBIAS VDDH VSS {{ cell }}
+{{ dut('INP', 'OUT', 'OUT', cell) }}
 cload OUT VSS {{ cl_pf }}p
 
 .control

@@ -1,17 +1,20 @@
 * {{ cell }} swing: inverting gain of -1, output stepped across the rails, open-loop gain at each step
+{%- from "benches/code.j2" import trim_sources, dut %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 .csparam vdd={vdd}
 .csparam vcm={vcm}
 
 vddh VDDH 0 {vdd}
+vddl VDDL 0 {vddl}
 vss VSS 0 0
+{{- trim_sources(code) }}
 ibias VDDH IBIAS {{ ibias_ua }}u
 vinp INP 0 {vcm}
 vin IN 0 dc {vcm} ac 1
 rin IN INN 100k
 rfeedback INN OUT 100k
-xdut INP INN OUT IBIAS VDDH VSS {{ cell }}
+{{ dut('INP', 'INN', 'OUT', cell) }}
 cload OUT VSS {{ cl_pf }}p
 
 .control
