@@ -105,7 +105,7 @@ def context(sizes_path):
     return {"cell": sizes["name"], "vdd": supply.get("vddh", supply.get("vdd")), "vddl": dict(typical.params).get("vddl", 1.8),
             "ibias_ua": design["budget"]["ibias_ua"], "cl_pf": design["load"]["cl_pf"],
             "gain_db": design["targets"]["dc_gain_db"], "states": stress_states(design["budget"]["ibias_ua"]),
-            "code": MID_CODE}
+            "code": MID_CODE, "trim_pins": "trim" in sizes["cells"]}
 
 
 def render_benches(sizes_path, out_dir, names=BENCHES):

@@ -612,6 +612,10 @@ def read_states(run_dir, states):
     return {state: read_raw(Path(run_dir) / f"state_{state}.raw") for state in states}
 
 
+# guard of one run, by its count of states
+SECONDS_STATE = 60
+
+
 def check(netlists, deck_path, header, run_dir, limits_path=LIMITS):
     """Run the deck on the netlists and hold every kit device in every state against the table."""
     limits = load_limits(limits_path)
@@ -624,7 +628,7 @@ def check(netlists, deck_path, header, run_dir, limits_path=LIMITS):
     # a raw file left by an earlier run would stand in for a state that this run failed to write
     for stale in run_dir.glob("state_*.raw"):
         stale.unlink()
-    ngspice.run(run_deck(deck, header, netlists), run_dir)
+    ngspice.run(run_deck(deck, header, netlists), run_dir, timeout=SECONDS_STATE * len(deck.states))
     return assess(devices, limits, read_states(run_dir, deck.states), passed)
 
 

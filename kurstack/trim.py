@@ -37,9 +37,11 @@ MISMATCH = (("MC_MM_SWITCH", 1),)
 SECONDS_BASE = 120
 SECONDS_SAMPLE = 10
 
-# the DAC's own mismatch at the mid-code carry enters the budget at three sigma; the resistor is
+# the DAC's own mismatch at the mid-code carry and the spread of its gain enter the budget at three
+# sigma; the resistor is
 # placed again until the nominal step lies this close to the one asked for
 CARRY_SIGMAS = 3
+GAIN_SIGMAS = 3
 STEP_TOLERANCE = 0.02
 PLACEMENTS = 4
 LIMIT_MV = 0.5
@@ -136,6 +138,12 @@ def drift_fit(pairs):
     offsets, steps = np.asarray(pairs["offsets"], float), np.asarray(pairs["steps"], float)
     if len(offsets) < 3 or len(steps) != len(offsets):
         raise DesignError(f"the drift needs three or more samples, not {len(offsets)}")
+    if offsets.shape != (len(offsets), 2) or steps.shape != offsets.shape:
+        raise DesignError("each drift sample needs its offset and its step at the trim point and at the corner")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(steps))):
+        raise DesignError("a drift sample is not a number")
+    if np.ptp(offsets[:, 0]) == 0:
+        raise DesignError("the drift samples share one offset, so no share of it can be fitted")
     if np.any(steps[:, 0] <= 0) or np.any(steps[:, 1] <= 0):
         raise DesignError("a code step does not rise from code 15 to code 16")
     share, constant = np.polyfit(offsets[:, 0], offsets[:, 1] - offsets[:, 0], 1)
@@ -144,17 +152,32 @@ def drift_fit(pairs):
             "tracking_error": correction - float(share)}
 
 
-def budget(design, drifts, ratios, carry_mv, limit=LIMIT_MV):
-    """The budget of the largest covered offset at each corner: half the corner's step, the
-    untrimmed drift's constant, the tracking error times the offset and the carry's mismatch."""
+def budget(design, drifts, ratios, carry_mv, trim_corner, gain_sigma=0.0, limit=LIMIT_MV):
+    """The budget of the largest covered offset at each corner: half the corner's step for the
+    sample whose DAC gain is GAIN_SIGMAS above the mean, the untrimmed drift's constant, the
+    tracking error times the offset and the carry's mismatch. Every corner but the trim point's
+    needs its drift. The range that 31 unit corrections cover is given at the mean gain and at
+    GAIN_SIGMAS below it."""
+    if not ratios:
+        raise DesignError("the budget needs one or more corners")
+    if not all(math.isfinite(value) for value in (carry_mv, gain_sigma, design["step_mv"], design["range_mv"])):
+        raise DesignError("a budget figure is not a number")
+    high, low = 1 + GAIN_SIGMAS * gain_sigma, 1 - GAIN_SIGMAS * gain_sigma
     rows = {}
     for corner, ratio in ratios.items():
-        drift = drifts.get(corner, {"constant_mv": 0.0, "tracking_error": 0.0})
-        terms = {"half_step_mv": design["step_mv"] * ratio / 2, "drift_mv": abs(drift["constant_mv"]),
+        if corner == trim_corner:
+            drift = {"constant_mv": 0.0, "tracking_error": 0.0}
+        elif corner in drifts:
+            drift = drifts[corner]
+        else:
+            raise DesignError(f"no drift of {corner} for its budget")
+        terms = {"half_step_mv": design["step_mv"] * ratio * high / 2, "drift_mv": abs(drift["constant_mv"]),
                  "tracking_mv": abs(drift["tracking_error"]) * design["range_mv"], "carry_mv": carry_mv * ratio}
-        rows[corner] = terms | {"total_mv": sum(terms.values()), "covered_mv": design["range_mv"] * ratio
-                                / min(ratios.values())}
+        covered = STEPS * design["step_mv"] / 2 * ratio
+        rows[corner] = terms | {"total_mv": sum(terms.values()), "covered_mv": covered,
+                                "covered_low_gain_mv": covered * low}
         rows[corner]["met"] = rows[corner]["total_mv"] <= limit
+        rows[corner]["range_met"] = covered >= design["range_mv"]
     return rows
 
 
@@ -330,8 +353,9 @@ def main(args):
             rows["offsets"].append(pair)
             rows["steps"].append([found[(seed, point, 16)] - found[(seed, point, 15)] for point in ("trim", "corner")])
         drifts[name] = drift_fit(rows) | {"samples": args.drift_samples}
-    # The mid-code carry's error is the step from 15 to 16 less the sample's mean step; the DAC's
-    # gain, which the replica's own mismatch sets, is trimmed out at the trim point.
+    # The mid-code carry's error is the step from 15 to 16 less the sample's mean step. The spread
+    # of the mean step is the DAC's gain, which the replica's own mismatch sets; a sample keeps
+    # half of its own step, so the gain widens the half step and narrows the range.
     carry = float(np.std(np.subtract(steps, mean_steps), ddof=1)) / 2 * scale
     gain_sigma = float(np.std(mean_steps, ddof=1) / np.mean(mean_steps))
     carry_by_hand = carry_hand(sizes["cells"]["trim"]["unit"], mismatch_constants(), final["unit_gm_id"],
@@ -340,14 +364,16 @@ def main(args):
               "unit_correction_mv": final["step_mv"] / 2, "unit_current_na": final["step_mv"] / 2 * gm1_us,
               "step_asked_mv": step_mv, "resistance_ratios": ratios, "carry_sigma_mv": carry, "gain_sigma": gain_sigma,
               "carry_sigma_hand_mv": carry_by_hand}
-    budgets = budget(design, drifts, ratios, CARRY_SIGMAS * carry)
+    budgets = budget(design, drifts, ratios, CARRY_SIGMAS * carry, typical.name, gain_sigma)
+    worst = largest({name: row["total_mv"] for name, row in budgets.items()})
 
     command = ["python3", "-m", "kurstack", "trim", str(sizes_path), "--out", str(out_dir), "--samples",
                str(args.samples), "--drift-samples", str(args.drift_samples), "--workers", str(workers), "--plots",
                str(plots_dir)]
     result = {"cell": sizes["name"], "corner": typical.name, "samples": args.samples, "seeds": seeds,
               "offsets_mv": offsets, "steps_mv": steps, "mean_steps_mv": mean_steps, **figures, "design": design, "placements": placements,
-              "drift": drifts, "budget": budgets, "command": shlex.join(command)}
+              "drift": drifts, "budget": budgets, "largest_budget": {"corner": worst[0], "total_mv": worst[1]},
+              "command": shlex.join(command)}
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / "trim.json"
     target.write_text(json.dumps(result, indent=2) + "\n")
@@ -366,7 +392,10 @@ def main(args):
     for name, row in budgets.items():
         print(f"budget {name}: half step {row['half_step_mv']:.3f} + drift {row['drift_mv']:.3f} + tracking "
               f"{row['tracking_mv']:.3f} + carry {row['carry_mv']:.3f} = {row['total_mv']:.3f} mV "
-              f"({'met' if row['met'] else 'missed'} against {LIMIT_MV} mV), range {row['covered_mv']:.2f} mV")
+              f"({'met' if row['met'] else 'missed'} against {LIMIT_MV} mV); 31 units cover {row['covered_mv']:.2f} mV "
+              f"({row['covered_low_gain_mv']:.2f} mV at {GAIN_SIGMAS} sigma low gain) of the {design['range_mv']:.2f} mV "
+              f"range")
+    print(f"largest budget: {worst[1]:.3f} mV at {worst[0]}")
     print(f"wrote {target}")
     print(f"wrote {plot}")
     return 0

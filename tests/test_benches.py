@@ -2,6 +2,7 @@ import copy
 import json
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -87,6 +88,7 @@ def comp_variant(sizes_path, folder, scale):
     capacitor["l"] = round(capacitor["l"] * math.sqrt(scale), 3)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(variant))
+    shutil.copy(sizes_path.parent / "trim.json", folder / "trim.json")
     render.render_cells(folder / "sizing.json", folder)
     return sizes
 
@@ -265,28 +267,44 @@ def test_plots_need_their_columns(tmp_path):
 
 def test_stress_bench_states(rendered):
     text = rendered["stress"].read_text()
-    states = re.findall(r"^write state_(\w+)\.raw$", text, re.M)
-    assert len(states) == len(set(states)) == 24
-    for name in ("inp_high_inn_low", "inp_low_inn_high", "out_low", "out_high", "ibias_absent_low",
-                 "ibias_absent_high", "ibias_absent_inp_high_inn_low", "ibias_absent_inp_low_inn_high",
-                 "follower_start"):
-        assert name in states
-    ramps = [name for name in states if name.startswith("ramp_")]
-    assert sorted(ramps) == sorted(f"ramp_{first}_first_{level}" for first in ("vddh", "vddl")
-                                   for level in ("low", "half", "high", "inp_high_inn_low", "inp_low_inn_high"))
-    # design review B2 and B3: the opposite rails on the ramps and with IBIAS absent
-    block = text[text.index("* VDDH up first and down last, inputs at opposite rails, INP at VDDH"):]
-    block = block[:block.index("write state_")]
-    assert "alter vinp_level dc = 1" in block and "alter vinn_level dc = 0" in block
-    assert "alter @vinp_level[pwl] = [ 0 1 1 1 ]" in block and "alter @vinn_level[pwl] = [ 0 0 1 0 ]" in block
-    block = text[text.index("* IBIAS absent, inputs at opposite rails, INN at VDDH"):]
-    block = block[:block.index("write state_")]
-    assert "alter ibias dc = 0u" in block and "alter vinp_level dc = 0" in block and "alter vinn_level dc = 1" in block
-    # VDDH comes up first in its own order and goes down last
-    block = text[text.index("* VDDH up first"):]
-    block = block[:block.index("write state_")]
-    assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vddh_level 9e-05 $&vddh_level 0.0001 0 ]" in block
-    assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl_level 6e-05 $&vddl_level 7e-05 0 ]" in block
+    control = text[text.index(".control"):]
+    blocks = re.split(r"^write state_(\w+)\.raw$", control, flags=re.M)
+    states = dict(zip(blocks[1::2], blocks[0:-1:2]))
+    codes = (0, 15, 16, 31)
+    assert benches.STRESS_CODES == codes
+    assert len(blocks[1::2]) == len(states) == 24 * len(codes)
+
+    # every state at each code, with each bit of the code on its vcode source
+    for code in codes:
+        named = [name.removesuffix(f"_code{code}") for name in states if name.endswith(f"_code{code}")]
+        assert len(named) == 24
+        for name in named:
+            block = states[f"{name}_code{code}"]
+            assert f", trim code {code}\n" in block
+            for bit in range(5):
+                assert f"alter vcode{bit} dc = {(code >> bit) & 1}\n" in block, (name, code, bit)
+        for name in ("inp_high_inn_low", "inp_low_inn_high", "out_low", "out_high", "ibias_absent_low",
+                     "ibias_absent_high", "ibias_absent_inp_high_inn_low", "ibias_absent_inp_low_inn_high",
+                     "follower_start"):
+            assert name in named
+        ramps = [name for name in named if name.startswith("ramp_")]
+        assert sorted(ramps) == sorted(f"ramp_{first}_first_{level}" for first in ("vddh", "vddl")
+                                       for level in ("low", "half", "high", "inp_high_inn_low", "inp_low_inn_high"))
+
+        # design review B2 and B3: the opposite rails on the ramps and with IBIAS absent
+        block = states[f"ramp_vddh_first_inp_high_inn_low_code{code}"]
+        assert "* VDDH up first and down last, inputs at opposite rails, INP at VDDH" in block
+        assert "alter vinp_level dc = 1" in block and "alter vinn_level dc = 0" in block
+        assert "alter @vinp_level[pwl] = [ 0 1 1 1 ]" in block and "alter @vinn_level[pwl] = [ 0 0 1 0 ]" in block
+        block = states[f"ibias_absent_inp_low_inn_high_code{code}"]
+        assert "* IBIAS absent, inputs at opposite rails, INN at VDDH" in block
+        assert "alter ibias dc = 0u" in block
+        assert "alter vinp_level dc = 0" in block and "alter vinn_level dc = 1" in block
+
+        # VDDH comes up first in its own order and goes down last
+        block = states[f"ramp_vddh_first_low_code{code}"]
+        assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vddh_level 9e-05 $&vddh_level 0.0001 0 ]" in block
+        assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl_level 6e-05 $&vddl_level 7e-05 0 ]" in block
 
 
 def test_stress_bench_reads_no_node_as_a_level(rendered):

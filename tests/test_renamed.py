@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import shutil
 
 import pytest
 
@@ -13,9 +14,10 @@ from conftest import ROOT
 
 
 def renamed_copy(sizes_path, name, folder):
-    """A design file and a sizing that differ from the built ones in their name alone. The sizing
-    never reads the name, so the built sizing is copied and renamed instead of being sized again,
-    and rendering and simulation take the same path as for a sizing of the renamed file."""
+    """A design file and a sizing, with the trim design where there is one, that differ from the
+    built ones in their name alone. The sizing never reads the name, so the built sizing is copied
+    and renamed instead of being sized again, and rendering and simulation take the same path as
+    for a sizing of the renamed file."""
     sizes = json.loads(sizes_path.read_text())
     design, count = re.subn(rf'^name = "{sizes["name"]}"$', f'name = "{name}"',
                             (ROOT / sizes["design"]).read_text(), count=1, flags=re.M)
@@ -25,6 +27,8 @@ def renamed_copy(sizes_path, name, folder):
     sizes["name"] = name
     sizes["design"] = str(folder / f"{name}.toml")
     (folder / "sizing.json").write_text(json.dumps(sizes))
+    if "trim" in sizes["cells"]:
+        shutil.copy(sizes_path.parent / "trim.json", folder / "trim.json")
     return folder / "sizing.json"
 
 
@@ -53,7 +57,8 @@ def test_top_cell_takes_the_design_name(fast, sizes33, tmp_path):
     top = top.replace(".subckt opamp33 ", ".subckt opamp33_fast ", 1)
     top = top.replace(".ends opamp33\n", ".ends opamp33_fast\n", 1)
     assert written["opamp33_fast.spice"] == top
-    assert re.search(r"^\.subckt opamp33_fast INP INN OUT IBIAS VDDH VSS$", top, re.M)
+    ports = "INP INN OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4"
+    assert re.search(rf"^\.subckt opamp33_fast {ports}$", top, re.M)
 
 
 def test_operating_point_of_renamed_design(fast, tmp_path):
@@ -68,7 +73,7 @@ def test_loop_bench_of_renamed_design(fast, tmp_path):
     figures = loop_check(fast, corner_of(fast, "tt"), tmp_path / "loop")
     deck = (tmp_path / "loop" / "loop.spice").read_text()
     assert deck.startswith("* opamp33_fast loop gain")
-    assert "xdut INP INN OUT IBIAS VDDH VSS opamp33_fast" in deck.splitlines()
+    assert "xdut INP INN OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 opamp33_fast" in deck.splitlines()
     assert all(math.isfinite(value) for value in figures.values())
     assert figures["dc_gain_db"] > 0 and figures["ugf_mhz"] > 0
 

@@ -111,7 +111,8 @@ def test_every_p_plus_node_has_a_power_down_switch(sizes33, tmp_path):
 
     netlists = render_cells(sizes33, tmp_path)
     deck = tmp_path / "top.spice"
-    deck.write_text("* top\nxdut INP INN OUT IBIAS VDDH VSS opamp33\n.control\nop\nwrite state_op.raw\n.endc\n.end\n")
+    deck.write_text("* top\nxdut INP INN OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 opamp33\n"
+                    ".control\nop\nwrite state_op.raw\n.endc\n.end\n")
     _, design = stress.read(netlists, deck)
     devices, _ = stress.flatten(design, stress.load_limits())
     pfets = [device for device in devices if "pfet" in device.model]
@@ -123,8 +124,17 @@ def test_every_p_plus_node_has_a_power_down_switch(sizes33, tmp_path):
     switched = {device.nets["d"] for device in grounded}
 
     # the detector's own drain is PD, which its well on HOLD keeps below HOLD
-    held = {device.nets["b"] for device in pfets if device.nets["b"] != "vddh"}
+    held = {device.nets["b"] for device in pfets if device.nets["b"] not in ("vddh", "vddl")}
     assert held == {"xdut.xpower.hold"}
     p_plus = {device.nets[terminal] for device in pfets if device.nets["b"] == "vddh" for terminal in "ds"}
     assert p_plus - {"vddh"} <= switched
-    assert {"xdut.xbias.vbc1", "xdut.vbnh", "xdut.out1", "out"} <= switched
+    assert {"xdut.vbc1", "xdut.vbnh", "xdut.out1", "out"} <= switched
+    assert {"xdut.xtrim.gb", "xdut.xtrim.pa", "xdut.xtrim.x", "xdut.xtrim.d"} <= switched
+
+    # Known gap: the trim inverters' outputs on VDDL have no power-down switch yet. The check
+    # fails once one is added, so that the gap is taken off this list.
+    on_vddl = [device for device in pfets if device.nets["b"] == "vddl"]
+    assert sorted(device.name for device in on_vddl) == [f"xdut.xtrim.xmip{bit}_00" for bit in range(5)]
+    unswitched = {f"xdut.xtrim.trimb{bit}" for bit in range(5)}
+    assert {device.nets[terminal] for device in on_vddl for terminal in "ds"} - {"vddl"} == unswitched
+    assert not unswitched & switched

@@ -40,7 +40,8 @@ def grid_point(folder, load, ugf):
     if result.returncode != 0:
         return {"stopped": result}
     sizes = out / "sizing.json"
-    render_cells(sizes, out)
+    # a grid point's loop needs no Monte Carlo spread, so its DAC keeps the sizing's own resistor
+    render_cells(sizes, out, provisional=True)
     tt = next(corner for corner in load_corners(ROOT / "signoff" / "opamp33.limits.toml") if corner.name == "tt")
     predicted = json.loads(sizes.read_text())["corners"]["tt"]["block"]
     return {"predicted": predicted, "simulated": loop_check(sizes, tt, folder / "loop")}

@@ -50,5 +50,7 @@ def supply_ua(replica_tail_ua, gate_ua, unit_na, diode_units, code=2 ** (BITS - 
     """Current that the DAC adds to VDDH at a code: the replica's tail and gate current, its
     difference current into the unit diode, and the load current that the sinks on LA draw
     through both mirror devices."""
+    if not 0 <= code <= STEPS:
+        raise DesignError(f"trim code {code} is outside 0 to {STEPS}")
     on_la = STEPS - code
     return replica_tail_ua + gate_ua + (diode_units + 2 * on_la) * unit_na * 1e-3

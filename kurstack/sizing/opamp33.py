@@ -229,6 +229,14 @@ class Circuit(core.Circuit):
                               "keepalive": keepalive})
         self.vsg_unit = vsg
 
+    def trim_loads(self, code=2 ** (dac.BITS - 1)):
+        """The DAC's current on LA and on LB at a code, none before the trim is designed."""
+        sizes = self.design.get("trim_sizes")
+        if not sizes:
+            return 0.0, 0.0
+        unit = sizes["unit_current_na"] * 1e-9
+        return (dac.STEPS - code) * unit, code * unit
+
     def solve(self, vdd, vcm):
         """Node voltages of the follower (OUT on INN) at an input common mode."""
         self.vdd, self.vcm = vdd, vcm
@@ -241,6 +249,8 @@ class Circuit(core.Circuit):
         vsg9 = self.driver.vgs(i10 - self.driver.isub(vsg9, vdd - vcm), vdd - vcm)
         out1 = vdd - vsg9
 
+        # the trim DAC's sinks at the mid code, which both mirror devices carry beside the pair's half
+        on_la, on_lb = self.trim_loads()
         pair, tail, vbc2, mir, la, lb, n1, n2 = self.budget.pair, vcm - 0.6, vcm + 0.6, vdd - 1.0, vdd - 0.3, vdd - 0.3, vcm, vcm
         for _ in range(80):
             half = pair / 2
@@ -253,8 +263,8 @@ class Circuit(core.Circuit):
             vbc2_new = y2 + self.vbc2_cascode.diode(i2)
 
             la_new = vbp + self.load_cascode.vgs(half, max(la - mir, 0.05), vdd - la)
-            mir_new = vdd - self.mirror.vgs(half, vdd - la_new)
-            lb_new = vbp + self.load_cascode.vgs(half, max(lb - out1, 0.05), vdd - lb)
+            mir_new = vdd - self.mirror.vgs(half + on_la, vdd - la_new)
+            lb_new = vbp + self.load_cascode.vgs(half + on_la - on_lb, max(lb - out1, 0.05), vdd - lb)
             n1_new = vbc2_new - self.cascode.vgs(half, max(mir_new - n1, 0.05))
             n2_new = vbc2_new - self.cascode.vgs(half, max(out1 - n2, 0.05))
             tail_new = vcm - self.pair.vgs(half, max(n1_new - tail, 0.02))

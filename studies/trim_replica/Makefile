@@ -1,7 +1,7 @@
-# The trim DAC's candidate replica, run once outside CI after `make render` in the project's root
+# Held trim code at the extreme corners, run once outside CI after `make render` in the project's root
 PYTHON ?= python3
 ROOT := $(abspath ../..)
-JOBS ?= $(shell nproc)
+JOBS ?= 3
 
 .PHONY: all
 all:

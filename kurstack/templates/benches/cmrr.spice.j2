@@ -1,5 +1,5 @@
 * {{ cell }} common-mode rejection: DC transfer of the follower from one source on both inputs
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 

@@ -1,5 +1,5 @@
 * {{ cell }} loop gain: unity-gain follower with {{ cl_pf }} pF, loop broken at INN by double injection
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 

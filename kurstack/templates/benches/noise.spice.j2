@@ -1,5 +1,5 @@
 * {{ cell }} noise: input-referred density of the unity-gain follower
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 

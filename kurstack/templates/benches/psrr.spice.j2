@@ -1,5 +1,5 @@
 * {{ cell }} supply rejection: DC transfer of the follower from VDDH to OUT
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 

@@ -1,5 +1,5 @@
 * {{ cell }} slew: 1 V step up and down at the input of the unity-gain follower
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 .csparam vcm={vcm}

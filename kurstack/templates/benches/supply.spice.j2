@@ -1,5 +1,5 @@
 * {{ cell }} supply current: operating point of the follower at vdd/2
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 

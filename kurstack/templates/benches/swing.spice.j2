@@ -1,5 +1,5 @@
 * {{ cell }} swing: inverting gain of -1, output stepped across the rails, open-loop gain at each step
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 .param vcm={vdd/2}
 .csparam vdd={vdd}

@@ -1,5 +1,5 @@
 * {{ cell }} offset drift from the trim point to {{ corner }}: follower with {{ cl_pf }} pF, mismatch seeds {{ seeds | first }} to {{ seeds | last }}
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 
 vddh VDDH 0 {vdd}

@@ -1,5 +1,5 @@
 * {{ cell }} trim steps without mismatch: follower with {{ cl_pf }} pF at codes {{ codes | join(", ") }}
-{%- from "benches/code.j2" import trim_sources, dut %}
+{%- from "benches/code.j2" import trim_sources, dut with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
 
 vddh VDDH 0 {vdd}
