@@ -1,124 +1,302 @@
 Offset trim
 ===========
 
-opamp33 is trimmed once, at 27 C and 3.3 V, by a 5-bit current DAC in the first-stage load. The
-DAC steers binary-weighted unit currents (1, 2, 4, 8 and 16 units) to one load node or the other,
-so that adjacent codes differ by two units and codes 15 and 16 sit one unit either side of zero.
-The DAC is not yet part of the block. This page gives the measured spread that sets its range and
-step, and a study of the unit-current replica.
+opamp33 is trimmed once, at 27 C, VDDH 3.3 V, VDDL 1.8 V and an input common mode of 1.65 V, by a
+5-bit current DAC in the first-stage load, and must then hold its offset over temperature and
+supply. The DAC (cell ``opamp33_trim``) steers binary-weighted unit currents (1, 2, 4, 8 and 16
+units) to the load node LA (the drain of M5) or LB (the drain of M6). Code c puts 31 − c units on LA
+and c units on LB, so that the total never changes with the code, adjacent codes differ by two
+units, and codes 15 and 16 sit one unit either side of no correction. The follower's offset
+v(OUT) − v(INP) rises with the code.
 
-Spread of the untrimmed offset
-------------------------------
+The DAC
+-------
 
-``python3 -m kurstack trim build/opamp33/sizing.json --out build/opamp33`` (``make trim``) runs
-the untrimmed follower at tt with INP at VDDH/2 and the kit's mismatch switched on. Each ngspice
-process draws many samples in turn (``setseed`` then ``reset``, seeds 1 to 200, one folder a
-worker and one thread a run), and the offset is v(OUT) − v(INP). From the spread it derives the
-trim range (the mean's magnitude plus 4.5 sigma), the code step (two thirty-firsts of the range),
-the unit correction (half a step) and the unit current (the unit correction times gm1 at tt). It
-writes ``build/opamp33/trim.json`` and the histogram ``build/plots/trim-histogram.png``.
+.. list-table:: ports of opamp33_trim
+   :header-rows: 1
 
-The hand figure beside it takes the kit's threshold-mismatch constants from
-``models_global.spice`` (3.356 mV·um for nfet_01v8 with its geometry factor, 5.856 mV·um for
-pfet_01v8), each finger's sigma as the constant over the root of its area, and
-sigma = sqrt(2 s_pair² + 2 (gm_mirror/gm_pair)² s_mirror²).
+   * - port
+     - use
+   * - LA, LB
+     - the load nodes that the unit sinks pull on
+   * - IBIAS
+     - gate of the replica's tail, a copy of the reference MB0
+   * - VBPM, VBC1
+     - the bias cell's thick pmos mirror gate and the tail cascode gate
+   * - PD
+     - the power-down line, which empties the replica's p+ nodes as VDDH falls
+   * - VDDH, VDDL, VSS
+     - supplies; VDDL feeds only the inverters
+   * - TRIM0 to TRIM4
+     - the code, 1.8 V logic
 
-.. list-table:: ``make trim``, 200 samples at tt, on the chip machine
+Each unit is a thin nmos sink (1 um by 20 um) whose drain S{bit} is steered to LA or LB through a
+pair of thick nmos switches (0.42 um by 0.5 um), one gated by the TRIM bit and the other by that
+bit's inverter of thick devices on VDDL. The thick switch sits between a node near 3 V and the
+thin sink, so it is both switch and shield, and no thin gate sits on VDDL or a TRIM pin. Each
+steering node also carries a cap_mim_m3_1 of 4.5 um by 4.5 um a unit (see Stress below).
+
+The unit current is set by a replica of one pair finger (5 um by 2 um, MRA and MRB) at the pair's
+current density: its tail MRT copies the reference at two fingers' current (3.75 uA), one finger of
+the thick pmos bias unit (MTG, 1.67 uA) flows through the res_xhigh_po resistor RT into the diode
+MG, and so the replica's gates sit I_G·R apart. Thick cascodes on VBC1, each in its own p-well with
+its body on its source, hold the replica's drains. A thick pmos mirror (4 um by 8 um) subtracts one
+side's current from the other and copies the difference into the unit diode MUD of 16 units, which
+biases every sink. The correction of one unit is then I_G·R/128, a fixed voltage against gm1, so
+that the correction follows gm1 as it falls with temperature.
+
+The DAC adds about 7.6 uA at tt to the supply current: the replica's 3.75 uA and 1.67 uA, the unit
+diode and the load current of the units on LA through both mirror devices. The sizing's supply
+figure and its mirror currents take it in at the mid code.
+
+Spread, range and step
+----------------------
+
+``make trim`` (``python3 -m kurstack trim build/opamp33/sizing.json --out build/opamp33``) runs a
+fixed-seed Monte Carlo of the follower at tt, 200 samples (seeds 1 to 200), many a process with
+``setseed`` and ``reset``, one folder a worker and one thread a run, on the cells rendered with the
+sizing's own resistor. Each sample is measured at codes 0, 15, 16 and 31 by ``alter`` of the TRIM
+sources alone, which keeps the sample. The mean of codes 15 and 16 is the untrimmed offset, their
+difference the step at the mid-code carry, and (code 31 − code 0)/31 the sample's mean step.
+
+The range is the mean's magnitude plus 4.5 sigma, and the step two thirty-firsts of it. The range
+must hold at the corner of least resistance (ff_cold, low R, 0.853 of the typical resistance), so
+the typical step is larger by the inverse. ``kurstack trim`` then places RT: it renders the cells
+with a length, runs codes 0 and 31 without mismatch at tt, and scales the resistance by the ratio
+of the step asked for to the step simulated until the simulated step lies at or up to 2 % above it.
+The result goes to ``build/opamp33/trim.json``, from which the renderer takes RT's length, and the
+histogram to ``build/plots/trim-histogram.png``.
+
+.. list-table:: ``make trim`` on the chip machine, 2026-12-23, design of commit STEER_COMMIT
    :header-rows: 1
 
    * - figure
-     - mirror 0.5 um (commit a3f7663)
-     - mirror 1 um (commit 11a1442)
+     - value
    * - mean
-     - −0.018 mV
-     - 0.094 mV
+     - 0.099 mV
    * - sigma, Monte Carlo
-     - 1.710 mV
-     - 1.028 mV
+     - 1.053 mV
    * - sigma, hand figure
-     - 1.633 mV
-     - 0.955 mV
-   * - trim range
-     - 7.72 mV
-     - 4.72 mV
-   * - code step
-     - 0.498 mV
-     - 0.305 mV
-   * - unit current
-     - 70.1 nA
-     - 42.9 nA
+     - 0.981 mV
+   * - range
+     - 4.84 mV
+   * - step asked, typical resistance
+     - 0.366 mV
+   * - step simulated without mismatch
+     - 0.368 mV
+   * - unit correction and unit current at tt
+     - 0.184 mV and 51.8 nA
+   * - RT
+     - 0.35 um by 2.00 um
+   * - carry's sigma, Monte Carlo and hand figure
+     - 0.0163 mV and 0.0150 mV
+   * - spread of the DAC's gain (sigma of the mean step over its mean)
+     - 11.8 %
 
-With the 0.5 um mirror its threshold mismatch, at a gm of 0.83 times the pair's, gave 1.54 mV of
-the 1.63 mV hand figure. At 1 um and the same gm/ID the mirror's area is four times larger, its
-share falls to 0.78 mV, and the pair's 0.55 mV is unchanged. The loop bench's least phase margin
-falls from 65.4 to 63.5 degrees (ff_cold, ``signoff run`` at commit 11a1442), because the
-mirror's gates bring its doublet down.
+The hand sigma takes the kit's threshold-mismatch constants from ``models_global.spice`` (3.356
+mV·um for nfet_01v8 with its geometry factor, 5.856 mV·um for pfet_01v8), each finger's sigma as the
+constant over the root of its area, and sigma = sqrt(2 s_pair² + 2 (gm_mirror/gm_pair)² s_mirror²).
+The carry's error is the step from 15 to 16 less the sample's mean step, and half of it enters the
+residual. Its hand figure is the unit's gm/ID times its threshold sigma times sqrt(31) unit
+corrections, since bit 4's sixteen units stand against the fifteen of the lower bits.
 
-Unit-current replica
---------------------
+The gain's spread comes from the replica's own mismatch against its 23 mV gate voltage and from its
+pmos mirror. A sample keeps half of its own step, so a high gain widens the half step and a low one
+narrows the range. Its 11.8 % is large: at three sigma of low gain the 31 units cover 3.15 mV at
+ff_cold, short of the 4.84 mV range (``brief:trim-gain-spread``).
 
-The correction of one unit is Iunit/gm1, and gm1 at a fixed current falls with temperature, so a
-unit current that is a fixed share of IBIAS would not follow it. The candidate replica in
-``studies/trim_replica`` copies one finger of the pair (5/2 um) at the pair's current density. A
-thin NMOS diode sets one gate, and one finger of the thick PMOS bias unit (a third of a stack
-current, matched to the bias mirror) flows through a res_xhigh_po resistor into that diode, so
-the other gate sits I_G R higher. Each side's drain is cascoded by two thick NMOS fingers in an
-isolated p-well with the body on the source, gated by VBC1, which holds the replica's Vds near the
-pair's. A thick PMOS mirror subtracts one side's current from the other, and the difference is
-copied into a diode of 16 thin unit devices (1/8 um) whose gate biases the 31 unit sinks. Each
-unit sink drives LA or LB through a thick NMOS switch gated by its TRIM bit or by that bit's
-inverter of thick devices on VDDL.
+Drift and tracking
+------------------
 
-``make -C studies/trim_replica`` (commit 11a1442, resistor 1.4 um) gives, from codes 0 and 31
-without mismatch, the offset change a code at each point, and from 30 mismatch samples of each
-extreme corner's process the untrimmed offset at 27 C and 3.3 V and at the corner. The drift is
-fitted as a share of the offset plus a constant. The tracking error is the correction's drift
-less the untrimmed offset's proportional drift.
+The same command draws 30 samples (seeds 1 to 30) of each extreme corner's process, with the
+corner's R and C models, and takes each from the trim point to the corner by ``alter`` and
+``option temp`` alone. Codes 15 and 16 at both points give the untrimmed offset and the step, so
+the untrimmed drift is fitted as a share of the offset plus a constant, and the correction's drift
+is the mean ratio of the corner's step to the trim point's. The tracking error is the correction's
+drift less the untrimmed share.
 
-.. list-table:: ``make -C studies/trim_replica`` at commit 11a1442
+.. list-table:: drift, same run
    :header-rows: 1
 
    * - corner
-     - offset change a code, trim point / corner
-     - correction drift
      - untrimmed drift
+     - correction drift
      - tracking error
    * - ss_hot (ss, 125 C, 3.0 V)
-     - 277.0 / 289.2 uV
-     - +4.4 %
-     - +1.9 % of the offset − 26 uV
-     - +2.5 %
+     - +1.55 % of the offset − 26 uV
+     - −0.80 %
+     - −2.36 %
    * - ff_cold (ff, −40 C, 3.6 V)
-     - 287.3 / 281.7 uV
-     - −2.0 %
-     - +2.8 % of the offset + 8 uV
-     - −4.8 %
+     - +2.82 % of the offset + 14 uV
+     - +0.45 %
+     - −2.37 %
 
-The 30 samples give a sigma of 0.93 mV at both processes.
+The replica's drain voltage sets its tracking. With the gate diode MG at 0.6 um by 8 um the replica
+ran at a Vds of 0.14 V against the pair's 0.30 V, and the correction drifted by +4.4 % (ss_hot) and
+−0.9 % (ff_cold) in the nominal run. A lower MG lowers the replica's tail and opens its Vds, and
+these forms were run without mismatch (the drift deck of ``kurstack trim``, one nominal sample)
+on the design as it stood before MG and the mirror were changed (unit sinks 1 um by 20 um, pmos
+mirror 2 um by 4 um, RT 1.87 um), with MG alone changed in the rendered netlist.
 
-Earlier forms of the replica were run in scratch decks outside the study, and are not kept. With
-the cascodes on the substrate the replica's drains sat about 50 mV above its tail, so the
-cascodes were moved into their own wells. A narrow copy of IBIAS for the gate current (1/2 um
-against the reference's 5/2 um) then rose by 12 % from 27 C to 125 C, and the correction drifted
-by +13.6 % (ss_hot) and −8.0 % (ff_cold). A 5/10 um copy gave −2.7 % and −6.6 % with a 5 um
-resistor, −4.3 % and −2.3 % with 2.5 um, and −4.0 % and −1.2 % with 1.5 um. The matched PMOS
-finger gave +5.3 % and −2.2 % with a 2 um resistor, and the figures above with 1.4 um.
+.. list-table:: correction drift against MG, nominal
+   :header-rows: 1
+
+   * - MG (W by L, um)
+     - ss_hot
+     - ff_cold
+   * - 0.6 by 8
+     - +4.80 %
+     - −1.15 %
+   * - 1 by 4
+     - −0.13 %
+     - −0.01 %
+   * - 2 by 4
+     - −0.48 %
+     - +0.31 %
+   * - 4 by 4
+     - −0.98 %
+     - +0.80 %
+   * - 2 by 2
+     - −2.72 %
+     - +2.64 %
+   * - 5 by 2
+     - −4.21 %
+     - +3.66 %
+
+The untrimmed offset grows at both extreme corners, so no temperature coefficient of the correction
+follows both. MG at 2 um by 4 um leaves the least of the larger error of the two, and with the
+mirror at 4 um by 8 um (which narrows the gain's spread from 12.8 % to 11.8 %) the Monte Carlo
+above gives −2.4 % at both.
 
 Budget
 ------
 
-The budget of a sample with offset V is half a step, plus the constant part of the untrimmed
-drift, plus the tracking error times V, plus the DAC's unit mismatch at the mid-code carry, and it
-must stay under 0.5 mV at the largest offset that the range covers. From the figures above, by
-arithmetic and without the unit mismatch, the range of 4.72 mV gives 0.152 + 0.026 + 0.025 × 4.72
-= 0.30 mV at ss_hot and 0.152 + 0.008 + 0.048 × 4.72 = 0.39 mV at ff_cold. The tracking error at
-ff_cold is above the 2 % aimed at. These are estimates from the study, not a trim bench result.
+The budget of the largest offset that the range covers is half the corner's step for a sample
+three sigma above the mean gain, plus the untrimmed drift's constant, plus the tracking error times
+the range, plus three sigma of the carry's error. tt is the trim point and has no drift.
+
+.. list-table:: budget, same run (limit 0.5 mV)
+   :header-rows: 1
+
+   * - corner
+     - half step
+     - drift
+     - tracking
+     - carry
+     - total
+   * - tt
+     - 0.249 mV
+     - 0
+     - 0
+     - 0.049 mV
+     - 0.297 mV
+   * - ss_hot
+     - 0.285 mV
+     - 0.026 mV
+     - 0.114 mV
+     - 0.056 mV
+     - 0.481 mV
+   * - ff_cold
+     - 0.212 mV
+     - 0.014 mV
+     - 0.115 mV
+     - 0.041 mV
+     - 0.382 mV
+
+Trim bench
+----------
+
+The trim bench (``kurstack/templates/benches/trim.spice.j2``) runs in ``signoff`` for the rows
+trimmed_offset, untrimmed_offset and trimmed_offset_cm_range, one sample a run. It first measures
+the untrimmed offset (code 16) at the corner. It then moves to the trim point by ``alter`` of the
+supplies and the input and ``option temp``, and finds the code by a binary search from bit 4 down:
+a bit is kept while the offset stays at or below zero. It takes the better of the found code and
+its upper neighbour, holds that code, and measures the offset at the corner's temperature, VDDH,
+VDDL and input common mode (1.3 V and 1.9 V for the cm_range row, whose code is still found at
+1.65 V). A sample costs seven operating points, or eight where the search left the found code or
+its neighbour unsimulated. The deck solves at reltol 1e-6, because an operating point that falls
+back to the transient stops within reltol of OUT's level. It prints trimmed_offset_mv (the
+magnitude), untrimmed_offset_mv and trim_code. ``tests/test_trim_bench.py`` checks the search
+against the offset at all 32 codes from one more run, with the offset shifted so that the code
+lands on each side of a step and at both ends.
+
+BENCH_RESULTS
+
+Held code
+---------
+
+``make -C studies/trim_replica`` repeats the search and the held code outside signoff, in plain
+ngspice (``alter`` and ``option temp`` alone, one ``setseed`` and ``reset`` a sample), for the
+replica of the design and for a unit current fixed as a share of IBIAS (two copies of the bias
+diode finger on VBPM into 72 unit diodes, the same unit current at tt). It writes each sample's
+code, residual at 27 C and held offset to ``build/studies/trim_replica/held_code.csv``.
+
+.. list-table:: ``make -C studies/trim_replica``, 2026-12-23, design of commit 935c496, 30 samples
+   :header-rows: 1
+
+   * - unit current
+     - corner
+     - worst residual at 27 C
+     - worst held offset
+     - over 0.5 mV
+     - mean drift
+   * - replica
+     - ss_hot
+     - 0.226 mV
+     - 0.236 mV
+     - 0
+     - −0.024 mV
+   * - replica
+     - ff_cold
+     - 0.152 mV
+     - 0.197 mV
+     - 0
+     - +0.016 mV
+   * - fixed share of IBIAS
+     - ss_hot
+     - 0.182 mV
+     - 0.628 mV
+     - 2
+     - −0.049 mV
+   * - fixed share of IBIAS
+     - ff_cold
+     - 0.203 mV
+     - 0.438 mV
+     - 0
+     - +0.037 mV
+
+The fixed share drifts by +0.079 mV (ss_hot) and −0.061 mV (ff_cold) a code away from the middle,
+about a fifth of a step, where the replica's drift is under 0.01 mV a code. The 30 samples land on
+codes 10 to 22, so the study does not reach the range's ends. The design of commit 935c496 differs
+from the present one by the steering capacitors alone, which add no DC path.
+
+One sample under alter
+----------------------
+
+``reset`` in ngspice 45 draws new kit mismatch (design review R11). ``tests/test_trim_sample.py``
+draws seed 7 with the mismatch switched on, measures its untrimmed offset (0.856 mV), makes five
+code changes with ``alter`` alone and measures it again to within 1 uV, and shows that one more
+``reset`` draws another sample (1.667 mV).
+
+Stress with the DAC
+-------------------
+
+Every stress state and both ramp orders run at codes 0, 15, 16 and 31, VDDL at the corner's level
+(1.98 V at ff_cold). In the ramps with VDDL first, the unit sinks are off while VDDH comes up, and
+each steering node floats behind its switch. Without the steering capacitors ngspice lifted every
+steering node to 7.1 V at ff_cold as the sinks' gate D rose from 0.15 V to 0.5 V, about ten times
+D's own rise, which put 6,820 gate and drain-source pairs of the thin sinks past their limit. The
+charge comes from the sinks' own channel as their gate comes up, and it grows with their gate
+area: with the node's junction areas given it was 5.0 V, with the sinks at 1 um by 8 um 2.6 V, and
+at 1 um by 4 um 1.95 V. An ideal 10 fF a unit held the node at 1.67 V and 40 fF at 1.35 V (all in
+one state, ramp_vddl_first_inp_high_inn_low_code0 at ff_cold). The design takes a cap_mim_m3_1 of
+4.5 um by 4.5 um a unit. doc/stress.rst gives the figures of the stress bench.
+
+STRESS_RESULTS
 
 Open items
 ----------
 
-The trim DAC is not in the block, so the top cell has no VDDL or TRIM pins and the benches do not
-feed them. The trim bench with its binary search and held code, the budget printed by
-``kurstack trim``, the trim figures in the sizing result, the repeatability test of one sample
-under ``alter`` (design review R11), the stress states at codes 0, 15, 16 and 31, the noise audit
-with the switches, and the fault trim_bit_halved are not built. Each is listed in signoff/pending.
+The layout of opamp33_trim is not drawn. The inverter outputs TRIMB0 to TRIMB4 on VDDL have no
+power-down switch yet (design review C1). The spread of the DAC's gain is listed as
+``brief:trim-gain-spread``.

@@ -4,7 +4,7 @@ from . import ngspice
 from .design import DesignError, header, load_corners, load_sizes, read_toml
 from .render import cell_names, write_template
 
-BENCHES = ("loop", "swing", "supply", "cmrr", "psrr", "noise", "slew", "stress")
+BENCHES = ("loop", "swing", "supply", "trim", "cmrr", "psrr", "noise", "slew", "stress")
 
 # every bench runs at the mid code unless it sets another; the stress bench runs each state at
 # both ends and on both sides of the mid-code carry

@@ -203,7 +203,8 @@ def load_design(path):
 PASSIVE_KEYS = {("comp", "capacitor"): ("model", "w", "l"), ("comp", "resistor"): ("model", "w", "l"),
                 ("protect", "resistor"): ("model", "w", "l"),
                 ("input", "bleed"): ("model", "w", "l"), ("bias", "keep_resistor"): ("model", "w", "l", "count"),
-                ("power", "hold_capacitor"): ("model", "w", "l"), ("trim", "resistor"): ("model", "w", "l")}
+                ("power", "hold_capacitor"): ("model", "w", "l"), ("trim", "resistor"): ("model", "w", "l"),
+                ("trim", "steer_capacitor"): ("model", "w", "l")}
 
 
 def load_sizes(path):

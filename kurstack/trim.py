@@ -38,8 +38,7 @@ SECONDS_BASE = 120
 SECONDS_SAMPLE = 10
 
 # the DAC's own mismatch at the mid-code carry and the spread of its gain enter the budget at three
-# sigma; the resistor is
-# placed again until the nominal step lies this close to the one asked for
+# sigma; the resistor is placed again until the nominal step lies this close above the one asked for
 CARRY_SIGMAS = 3
 GAIN_SIGMAS = 3
 STEP_TOLERANCE = 0.02
@@ -266,7 +265,8 @@ def nominal_steps(sizes_path, folder, corner, codes=(0, 15, 16, 31)):
 
 def place_resistor(sizes_path, out_dir, corner, step_mv, first_l, width):
     """The replica resistor's length for a code step at the design corner: scaled by the ratio of
-    the step asked for to the nominal step simulated, until the two agree."""
+    the step asked for to the nominal step simulated, until the simulated step lies at or up to
+    STEP_TOLERANCE above it, so that the range is never short."""
     length, tries = first_l, []
     for attempt in range(1, PLACEMENTS + 1):
         folder = Path(out_dir) / "trim" / f"placement-{attempt}"
@@ -274,9 +274,9 @@ def place_resistor(sizes_path, out_dir, corner, step_mv, first_l, width):
         offsets, gm_id = nominal_steps(copy, folder / "run", corner)
         simulated = (offsets[31] - offsets[0]) / STEPS
         tries.append({"resistor_l": length, "step_mv": simulated, "offsets_mv": offsets, "unit_gm_id": gm_id})
-        if abs(simulated / step_mv - 1) <= STEP_TOLERANCE:
+        if 0 <= simulated / step_mv - 1 <= STEP_TOLERANCE:
             return length, tries
-        resistance = dac.typical_resistance(width, length) * step_mv / simulated
+        resistance = dac.typical_resistance(width, length) * step_mv * (1 + STEP_TOLERANCE / 2) / simulated
         length = dac.resistor_length(resistance, width)
     raise DesignError(f"the replica resistor gives a step of {tries[-1]['step_mv']:.4f} mV against "
                       f"{step_mv:.4f} mV after {PLACEMENTS} placements")

@@ -115,6 +115,7 @@ def trim_cell(groups, design):
     found["gate_source"] = {"label": "MTG", "model": unit.model, "w": unit.w, "l": unit.l, **single}
     found["resistor"] = {"label": "RT", "model": trim["resistor"], "w": trim["resistor_w"], "l": sizes["resistor_l"]}
     found["discharge"] = {"label": "MQ", **single} | design["power"]["discharge"]
+    found["steer_capacitor"] = {"label": "CS"} | trim["steer_capacitor"]
     return found
 
 

@@ -26,6 +26,7 @@ XRT GB GA VSS {{ t.resistor.model }} W={{ t.resistor.w }} L={{ t.resistor.l }}
 {{- repeat("MU" ~ bit ~ "_" ~ unit, "S" ~ bit ~ " D VSS VSS", t.unit) }}
 {{- repeat("MSA" ~ bit ~ "_" ~ unit, "LA TRIMB" ~ bit ~ " S" ~ bit ~ " VSS", t.switch) }}
 {{- repeat("MSB" ~ bit ~ "_" ~ unit, "LB TRIM" ~ bit ~ " S" ~ bit ~ " VSS", t.switch) }}
+XCS{{ bit }}_{{ unit }} S{{ bit }} VSS {{ t.steer_capacitor.model }} W={{ t.steer_capacitor.w }} L={{ t.steer_capacitor.l }}
 {%- endfor %}
 {{- repeat("MIP" ~ bit, "TRIMB" ~ bit ~ " TRIM" ~ bit ~ " VDDL VDDL", t.inverter_p) }}
 {{- repeat("MIN" ~ bit, "TRIMB" ~ bit ~ " TRIM" ~ bit ~ " VSS VSS", t.inverter_n) }}

@@ -2,22 +2,21 @@
 
 kurstack sizes, lays out and signs off SKY130 op-amps that run from a 3.3 V rail while their fast
 devices stay inside the 1.8 V oxide class: thin input and mirror devices sit under thick-oxide
-(g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp. Its whole schematic
-but the trim DAC is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
+(g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp with a 5-bit offset
+trim. Its schematic is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
 first stage is drawn as two cells, the stacked input pair `opamp33_input` and the cascoded load
 `opamp33_load` (doc/cells.rst). Input resistors and gate clamps in a well on the lower gate,
 bleeds on the pair's drains, an always-on reference for the start-up and keep-alive currents, and
 an active power-down (a detector on a held node and thick switches that empty every node with a p+
 drain as VDDH falls, in `opamp33_power`) protect the thin devices in overload and on the supply
-ramps (doc/stress.rst). Benches of loop gain, swing, supply current, CMRR, PSRR, noise, slew and
-overstress run in `signoff` at every corner (doc/benches.rst). Every binding row that they
-measure is met on the schematic but overstress. No gate, drain-source or reverse pair passes its
-limit in any state (the project's row overstress_breakdown), and the operating points hold the
-whole table, but on the supply ramps junctions are forward by up to 0.36 V on the way up and by a
-few millivolts to 85 mV on the way down, against the thick class's 0 V. The spread of the
-untrimmed offset, which sets the trim's range and step, is measured by a Monte Carlo run
-(`make trim`, doc/trim.rst). The layouts of the protection, bias, power-down, second stage,
-compensation and top cell, and the trim DAC itself follow.
+ramps (doc/stress.rst). The trim DAC `opamp33_trim` steers binary-weighted unit sinks to the load
+nodes through thick switches, and a replica of one pair finger sets its unit current so that the
+correction follows gm1 over temperature. The Monte Carlo spread of the untrimmed offset sets its
+range, step and replica resistor (`make trim`), and signoff's trim bench finds each sample's code
+at 27 C and 3.3 V and holds it at the corner (doc/trim.rst). Benches of loop gain, swing, supply
+current, trim, CMRR, PSRR, noise, slew and overstress run in `signoff` at every corner
+(doc/benches.rst). The layouts of the protection, bias, power-down, second stage, compensation,
+trim DAC and top cell follow, so every row is held to the schematic until then.
 opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same tables for comparison.
 
 ## Commands
@@ -26,8 +25,8 @@ On a fresh machine these two commands do all set-up, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, renders the schematics and the benches, writes the layouts through Magic, checks the guard rings, runs the trim's Monte Carlo spread and runs `signoff run signoff/opamp33.toml` |
-| `make check` | the same set-up, sweeps, sizing and rendering, the tests (pytest), then the layouts, guard rings, the trim's spread and `signoff run` |
+| `make` | installs the Python packages, sweeps the transistors into gm/ID tables, sizes opamp33 and opamp18, runs the trim's Monte Carlo spread and places its replica resistor, renders the schematics and the benches, writes the layouts through Magic, checks the guard rings and runs `signoff run signoff/opamp33.toml` |
+| `make check` | the same set-up, sweeps, sizing, trim design and rendering, the tests (pytest), then the layouts, guard rings and `signoff run` |
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
 Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `make layout` (or
@@ -40,6 +39,11 @@ interpolated on the grid's own arrays; through Lookup's scipy interpolation the 
 42 s. Where the loop model can't reach the phase-margin target at every corner, the command prints
 one line, exits with status 2 and writes no sizing. A design file may carry any name: its top
 cell takes it, and the sub-cells keep the topology's names.
+`python3 -m kurstack trim build/opamp33/sizing.json` (`make trim`) runs the Monte Carlo spread at tt
+(200 samples) and the drift of 30 samples of each extreme corner's process, places the replica
+resistor, prints the range, step, unit current and the trim budget at each corner, and writes
+build/opamp33/trim.json. The renderer takes the resistor's length from it, so `make render` runs it
+first.
 `make lock` copies the locked specification from the shared lock and is for developers only.
 `python3 -m kurstack agree build/opamp33/sizing.json` compares a sizing with ngspice's operating
 point and loop gain and writes build/opamp33/agreement.rst, from which doc/agreement_opamp33.rst
