@@ -12,7 +12,8 @@ common-mode rows), which follow the deck's own defaults and so win over them. Un
 is laid out, signoff holds each row to the schematic.
 
 Each deck sets the input common mode at VDDH/2 (``vcm = {vdd/2}``), sources IBIAS's 5 uA from
-VDDH, and loads OUT with 2 pF. VDDL feeds only the trim DAC, which is not in the block yet. The
+VDDH, and loads OUT with 2 pF. VDDL, at the corner's ``vddl``, feeds only the trim DAC, and the
+TRIM pins are held at the mid code 16 (each set bit at VDDL) unless the bench sets another. The
 stress bench sets its own input levels for each state.
 
 .. list-table::
@@ -41,6 +42,14 @@ stress bench sets its own input levels for each state.
      - Operating point of the follower, with IBIAS sourced from its own supply so that each current
        is read apart. idd_ua is the sum of the VDDH, VDDL and IBIAS currents.
      - idd_ua, and iddh_ua and ibias_ua
+   * - trim
+     - Unity-gain follower. The untrimmed offset at code 16 is taken at the corner, then the code is
+       found at 27 C, 3.3 V, VDDL 1.8 V and 1.65 V by a binary search from bit 4 down, the better of
+       the found code and its upper neighbour is held, and the offset is measured at the corner's
+       temperature, supplies and vcm. Levels move by ``alter`` and the temperature by ``option
+       temp``, so a sample keeps its mismatch outside signoff too (doc/trim.rst).
+     - trimmed_offset_mv, untrimmed_offset_mv, trim_code, and held_offset_mv and
+       trim_point_offset_mv
    * - cmrr
      - DC transfer (``tf``) of the follower from one source that moves both INP (through a unit
        VCVS on the common mode) and INN (through a unit VCVS in the feedback path). The output then
@@ -64,7 +73,8 @@ stress bench sets its own input levels for each state.
      - slew_vus, and rise_vus and fall_vus
    * - stress
      - Operating points of the normal and overload states, a follower let go from VDDH and both
-       supply-ramp orders (doc/stress.rst), each written as an ASCII raw file. signoff runs
+       supply-ramp orders (doc/stress.rst), each at trim codes 0, 15, 16 and 31 with the set bits
+       riding on VDDL, and each written as an ASCII raw file. signoff runs
        ``python3 -m kurstack stress`` on the netlist that it simulates, with this deck and the
        corner's header, so it is a ``command`` bench.
      - violations, margin_mv, operating_point_violations, breakdown_violations, the largest

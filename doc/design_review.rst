@@ -26,8 +26,9 @@ First review
      - The inverters are thick devices, which must still switch fully at VDDL = 1.62 V, ss,
        −40 C. No thin device sits across VDDL or a TRIM pin.
      - ``tests/test_stress.py::test_thin_inverter_and_body_on_source_clamps_fail``: a thin
-       inverter on 1.96 V reports violations. The stress bench at ff_cold waits for the trim DAC
-       and its inverters (``brief:review-r1``).
+       inverter on 1.96 V reports violations. The DAC's inverters are thick (opamp33_trim), and
+       the stress bench at ff_cold runs every state at VDDL = 1.98 V and codes 0, 15, 16 and 31
+       (doc/trim.rst, Stress with the DAC).
    * - R2
      - A cascode-gate fault placed on M3 is not caught, because M5 clamps M3's drain near
        VDDH − 1.2 V and M1 keeps its Vds under 1.1 V at every corner.
@@ -74,7 +75,10 @@ First review
      - The bench searches at 27 C and 3.3 V in the sample's own process and holds the code at
        the corner. The unit current comes from a replica of the input device, so the correction
        moves by under 8 % over temperature.
-     - Trim bench with the held code, 30 samples at ss_hot and ff_cold. Not run yet.
+     - The trim bench holds the code at every corner (30 samples, doc/trim.rst). In
+       ``make -C studies/trim_replica`` the replica's held offsets stay under 0.24 mV in 30 samples
+       at ss_hot and ff_cold, where a unit current fixed as a share of IBIAS leaves 0.63 mV and two
+       samples over 0.5 mV at ss_hot.
    * - R6
      - The limit table had no class for the poly resistor RZ, and an extracted netlist adds R and
        C elements without a model, so the checker would stop on every netlist.
@@ -134,7 +138,8 @@ First review
      - medium
      - Outside signoff a search changes only the TRIM sources with ``alter``, and one sample is
        drawn for each reset.
-     - A test that repeats one sample's untrimmed offset after five code changes. Not run yet.
+     - ``tests/test_trim_sample.py``: seed 7's untrimmed offset repeats to within 1 uV after five
+       code changes made with ``alter``, and one more ``reset`` draws another sample.
 
 Second review
 -------------
@@ -464,7 +469,10 @@ listed with the fix taken in the design and the test or run that covers each. Th
      - high
      - The trim budget includes the untrimmed drift, the spread comes down and the replica follows
        the drift.
-     - Not run yet: the trim design and its bench wait for the trim DAC (``brief:review-b1``).
+     - ``make trim`` prints the budget at each corner (0.30, 0.48 and 0.39 mV at tt, ss_hot and
+       ff_cold, with three sigma of the DAC's gain and carry), with the spread at 1.05 mV sigma and
+       a tracking error of −2.3 % (ss_hot) and −2.5 % (ff_cold). The trim bench's 30 samples are
+       in doc/trim.rst.
    * - B2
      - A ramp up with INP at 0 V and INN at VDDH puts 2.45 V across the gates of M5 and M6 at tt
        (2.26 V at ss_hot, 2.46 V at ff_cold) for about 40 ns, because VBP comes down after the

@@ -67,19 +67,19 @@ of the step asked for to the step simulated until the simulated step lies at or 
 The result goes to ``build/opamp33/trim.json``, from which the renderer takes RT's length, and the
 histogram to ``build/plots/trim-histogram.png``.
 
-.. list-table:: ``make trim`` on the chip machine, 2026-12-23, design of commit STEER_COMMIT
+.. list-table:: ``make trim`` on the chip machine, 2026-12-23, design of commit fcf01cf
    :header-rows: 1
 
    * - figure
      - value
    * - mean
-     - 0.099 mV
+     - 0.098 mV
    * - sigma, Monte Carlo
-     - 1.053 mV
+     - 1.055 mV
    * - sigma, hand figure
      - 0.981 mV
    * - range
-     - 4.84 mV
+     - 4.85 mV
    * - step asked, typical resistance
      - 0.366 mV
    * - step simulated without mismatch
@@ -89,9 +89,9 @@ histogram to ``build/plots/trim-histogram.png``.
    * - RT
      - 0.35 um by 2.00 um
    * - carry's sigma, Monte Carlo and hand figure
-     - 0.0163 mV and 0.0150 mV
+     - 0.0162 mV and 0.0151 mV
    * - spread of the DAC's gain (sigma of the mean step over its mean)
-     - 11.8 %
+     - 11.9 %
 
 The hand sigma takes the kit's threshold-mismatch constants from ``models_global.spice`` (3.356
 mV·um for nfet_01v8 with its geometry factor, 5.856 mV·um for pfet_01v8), each finger's sigma as the
@@ -102,8 +102,8 @@ corrections, since bit 4's sixteen units stand against the fifteen of the lower 
 
 The gain's spread comes from the replica's own mismatch against its 23 mV gate voltage and from its
 pmos mirror. A sample keeps half of its own step, so a high gain widens the half step and a low one
-narrows the range. Its 11.8 % is large: at three sigma of low gain the 31 units cover 3.15 mV at
-ff_cold, short of the 4.84 mV range (``brief:trim-gain-spread``).
+narrows the range. Its 11.9 % is large: at three sigma of low gain the 31 units cover 3.13 mV at
+ff_cold, short of the 4.85 mV range (``brief:trim-gain-spread``).
 
 Drift and tracking
 ------------------
@@ -123,13 +123,13 @@ drift less the untrimmed share.
      - correction drift
      - tracking error
    * - ss_hot (ss, 125 C, 3.0 V)
-     - +1.55 % of the offset − 26 uV
-     - −0.80 %
-     - −2.36 %
+     - +1.79 % of the offset − 28 uV
+     - −0.54 %
+     - −2.33 %
    * - ff_cold (ff, −40 C, 3.6 V)
-     - +2.82 % of the offset + 14 uV
-     - +0.45 %
-     - −2.37 %
+     - +2.63 % of the offset + 15 uV
+     - +0.18 %
+     - −2.45 %
 
 The replica's drain voltage sets its tracking. With the gate diode MG at 0.6 um by 8 um the replica
 ran at a Vds of 0.14 V against the pair's 0.30 V, and the correction drifted by +4.4 % (ss_hot) and
@@ -166,7 +166,7 @@ mirror 2 um by 4 um, RT 1.87 um), with MG alone changed in the rendered netlist.
 The untrimmed offset grows at both extreme corners, so no temperature coefficient of the correction
 follows both. MG at 2 um by 4 um leaves the least of the larger error of the two, and with the
 mirror at 4 um by 8 um (which narrows the gain's spread from 12.8 % to 11.8 %) the Monte Carlo
-above gives −2.4 % at both.
+above gives −2.3 % and −2.5 %.
 
 Budget
 ------
@@ -189,19 +189,19 @@ the range, plus three sigma of the carry's error. tt is the trim point and has n
      - 0
      - 0
      - 0.049 mV
-     - 0.297 mV
+     - 0.298 mV
    * - ss_hot
-     - 0.285 mV
-     - 0.026 mV
-     - 0.114 mV
+     - 0.286 mV
+     - 0.028 mV
+     - 0.113 mV
      - 0.056 mV
-     - 0.481 mV
+     - 0.483 mV
    * - ff_cold
-     - 0.212 mV
-     - 0.014 mV
-     - 0.115 mV
+     - 0.213 mV
+     - 0.015 mV
+     - 0.119 mV
      - 0.041 mV
-     - 0.382 mV
+     - 0.388 mV
 
 Trim bench
 ----------
@@ -220,7 +220,37 @@ magnitude), untrimmed_offset_mv and trim_code. ``tests/test_trim_bench.py`` chec
 against the offset at all 32 codes from one more run, with the offset shifted so that the code
 lands on each side of a step and at both ends.
 
-BENCH_RESULTS
+.. list-table:: ``signoff run signoff/opamp33.toml`` at commit fcf01cf, 30 samples a corner, on the schematic
+   :header-rows: 1
+
+   * - corner
+     - worst trimmed offset, vcm 1.65 V
+     - worst at 1.3 V and 1.9 V
+     - over 0.5 mV
+   * - tt
+     - 0.208 mV
+     - 0.204 and 0.213 mV
+     - 0
+   * - ss_hot
+     - 0.268 mV
+     - 0.277 and 0.288 mV
+     - 0
+   * - ff_cold
+     - 0.200 mV
+     - 0.199 and 0.201 mV
+     - 0
+
+The untrimmed offset's three sigma is at most 3.10 mV (tt) against the stretch row's 8 mV. In an
+earlier run of the bench alone (``signoff sim ... trim --schematic --samples 30`` on the design
+before the steering capacitors), the codes found lay between 11 and 22 and the untrimmed sigma
+between 0.94 mV and 0.96 mV at the three corners.
+
+In that run, from the trim point to the corner the held offset moved by −0.127 mV to +0.042 mV at ss_hot and by
+−0.041 mV to +0.076 mV at ff_cold. The residual at the trim point reached 0.237 mV (ss_hot, sample
+10), past half the nominal step, because that sample's own step is larger (the gain's spread).
+signoff draws the same mismatch for a sample at every corner, so the code and the residual are the
+same in the three runs of a sample. The three corners take 57 CPU minutes (7 or 8 operating points
+a run, 12.3 s to 12.6 s a run alone), two thirds of it for the common-mode ends.
 
 Held code
 ---------
@@ -292,7 +322,34 @@ at 1 um by 4 um 1.95 V. An ideal 10 fF a unit held the node at 1.67 V and 40 fF 
 one state, ramp_vddl_first_inp_high_inn_low_code0 at ff_cold). The design takes a cap_mim_m3_1 of
 4.5 um by 4.5 um a unit. doc/stress.rst gives the figures of the stress bench.
 
-STRESS_RESULTS
+.. list-table:: stress bench with the steering capacitors, ``signoff run`` at commit fcf01cf
+   :header-rows: 1
+
+   * - corner
+     - violations
+     - breakdown
+     - operating points
+     - margin
+   * - tt
+     - 13815
+     - 0
+     - 0
+     - 358 mV
+   * - ss_hot
+     - 13245
+     - 0
+     - 0
+     - 442 mV
+   * - ff_cold
+     - 13895
+     - 0
+     - 0
+     - 222 mV
+
+Every violation is a forward-biased junction. The largest are the DAC's thick inverters on VDDL
+(MIP4 0.51 V at tt while VDDH rises ahead of VDDL, MIN4 0.37 V at tt on the way down), whose
+outputs no power-down switch reaches yet, and the pair's M2 drain junction, 0.37 V at tt on the way
+down with VDDL first at code 31, past the thin class's 0.3 V.
 
 Open items
 ----------
