@@ -331,8 +331,10 @@ opamp33
 -------
 
 The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, opamp33_out,
-opamp33_comp and opamp33_power, and PD runs from opamp33_power to opamp33_bias. Its ports are INP,
-INN, OUT, IBIAS, VDDH and VSS. VDDL and TRIM[4:0] come with the trim DAC.
+opamp33_comp, opamp33_power and opamp33_trim. PD runs from opamp33_power to opamp33_bias and
+opamp33_trim, and the bias cell brings out VBPM and VBC1 for the DAC's replica. Its ports are INP,
+INN, OUT, IBIAS, VDDH, VDDL, VSS and TRIM0 to TRIM4. opamp33_trim, a schematic only, is described
+in doc/trim.rst.
 
 Guard rings
 -----------

@@ -220,7 +220,7 @@ ramp starts with every node at 0 V (``uic``), which is the circuit's state with 
 The control section reads the supply levels as ``vddh_level`` and ``vddl_level``. It used to read
 them as ``vdd`` and ``vddl``, and after a transient ``$&vddl`` gave the node VDDL's whole vector
 from the last plot, so the pwl list of VDDL was garbled and VDDL stood at its level through every
-ramp. Nothing in the design draws from VDDL yet, so no figure changed, but the trim DAC will.
+ramp. Nothing in the design drew from VDDL then, so no figure changed.
 ``test_stress_bench_reads_no_node_as_a_level`` holds the names apart.
 
 The signoff bench prints ``violations`` and ``margin_mv`` for the overstress and stress_margin
@@ -229,9 +229,9 @@ operating points alone) and ``breakdown_violations`` for the project's row overs
 (the gate, drain-source and reverse pairs in every state and along both ramps). It also prints,
 for each group of the limit table (thin n, thin p, thick n, thick p, diode), the largest forward
 bias of any device in any state, where it was and the group's limit, with the figure
-``forward_GROUP_mv``. Not in the bench yet, each listed in signoff/pending: the trim codes 0, 15,
-16 and 31 (``brief:review2-case2``) and the p-well to deep n-well junctions
-(``brief:stress-wells``). The kit's diode_pw2dn in a deck settles the tail at −0.47 V with every
+``forward_GROUP_mv``. Every state runs at trim codes 0, 15, 16 and 31, with the set bits riding
+on VDDL, and doc/trim.rst (Stress with the DAC) gives the figures with the DAC. Not in the bench
+yet, and listed in signoff/pending: the p-well to deep n-well junctions (``brief:stress-wells``). The kit's diode_pw2dn in a deck settles the tail at −0.47 V with every
 supply at 0 V and stops transients within picoseconds, so the wells are not in the decks.
 
 Power-down
