@@ -297,8 +297,9 @@ code, residual at 27 C and held offset to ``build/studies/trim_replica/held_code
 
 The fixed share drifts by +0.079 mV (ss_hot) and −0.061 mV (ff_cold) a code away from the middle,
 about a fifth of a step, where the replica's drift is under 0.01 mV a code. The 30 samples land on
-codes 10 to 22, so the study does not reach the range's ends. The design of commit 935c496 differs
-from the present one by the steering capacitors alone, which add no DC path.
+codes 10 to 22, so the study does not reach the range's ends. The netlist of commit 935c496
+differs from the present one by the steering capacitors, which add no DC path, and by RT, which
+the placement then set at 1.98 um and now sets at 2.00 um. The study was not run again.
 
 One sample under alter
 ----------------------

@@ -105,6 +105,8 @@ one run to the next.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `signoff sim signoff/opamp33.toml trim --schematic --samples 30` at tt, ss_hot and ff_cold (270 runs of the trim bench, its share of `signoff run`; 57 CPU minutes, the machine loaded by other runs) | 3 | bench of fcf01cf on the design before the steering capacitors, 2026-12-23 | 20 min 6 s |
+| `signoff run signoff/opamp33.toml` (spec with the trim bench and 96 stress states a corner, then six faults; the machine loaded by a pytest run) | 8 | fcf01cf, 2026-12-23 | 45 min (spec 23 min 26 s, faults 21 min 43 s) |
 | `bash .ci/run` (sweeps, sizing, 210 tests with the sizing grid, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 9a61abb, 2026-12-23 | 12 min 29 s |
 | `bash .ci/run` (sweeps, sizing, 175 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 1c42b3d, 2026-12-23 | 14 min 59 s |
 | `bash .ci/run` (sweeps, sizing, 164 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's operating points and transients, and four faults) | 2 | 645bfb7, 2026-12-23 | 12 min 31 s |
