@@ -59,8 +59,9 @@ $(SCHEMATICS): $$(@D)/sizing.json $(CELL_TEMPLATES) kurstack/render.py
 
 benches: $(BENCH_DECKS)
 
-$(BENCH_DECKS) &: build/opamp33/sizing.json $(BENCH_TEMPLATES) kurstack/benches.py kurstack/render.py \
-		signoff/opamp33.limits.toml
+# the trim bench's starting guesses come from an operating point of the rendered cells
+$(BENCH_DECKS) &: build/opamp33/sizing.json build/opamp33/opamp33.spice $(BENCH_TEMPLATES) kurstack/benches.py \
+		kurstack/templates/benches/code.j2 kurstack/render.py kurstack/design.py signoff/opamp33.limits.toml
 	$(KURSTACK) benches $< --out build/benches
 
 trim: build/opamp33/trim.json

@@ -46,8 +46,11 @@ stress bench sets its own input levels for each state.
      - Unity-gain follower. The untrimmed offset at code 16 is taken at the corner, then the code is
        found at 27 C, 3.3 V, VDDL 1.8 V and 1.65 V by a binary search from bit 4 down, the better of
        the found code and its upper neighbour is held, and the offset is measured at the corner's
-       temperature, supplies and vcm. Levels move by ``alter`` and the temperature by ``option
-       temp``, so a sample keeps its mismatch outside signoff too (doc/trim.rst).
+       temperature, supplies and vcm. The trim point's and the corner's levels and codes are set
+       by ``alterparam`` and a reset, the temperature by ``option temp`` after it, and the codes
+       of the search by ``alter``. signoff draws each reset's mismatch from the run's seed, so a
+       reset keeps the sample. Every operating point starts from the nodesets that
+       ``make benches`` writes (doc/trim.rst).
      - trimmed_offset_mv, untrimmed_offset_mv, trim_code, and held_offset_mv and
        trim_point_offset_mv
    * - cmrr
@@ -80,6 +83,13 @@ stress bench sets its own input levels for each state.
      - violations, margin_mv, operating_point_violations, breakdown_violations, the largest
        forward bias of each group (forward_thin_n_mv and the like), devices, states,
        passed_over_r and passed_over_c
+   * - stress_op
+     - The stress bench's 52 operating points alone (``stress_op.spice.j2`` renders the stress
+       template with its transient states left out), for the row overstress_operating_points. It
+       takes 23 s of CPU a corner against 211 s for the whole stress bench (``signoff sim`` at tt,
+       2026-12-24), so the planted fault held to that row, cascode_gate_to_rail, runs no
+       transient. It still fails the row (1792 violations at tt with the fault's patch).
+     - the stress bench's figures, over the operating points
 
 The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
 ``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.
@@ -108,7 +118,8 @@ It also prints the input pair's own share, referred to the input (``pair_en_*``)
 ``tests/cases/noise_trap.spice``, a divider through a fully-on nfet_g5v0d10v5, is the case that
 must be cut (``tests/test_benches.py``). In opamp33 every thick device (the cascodes M3/M4, M0C,
 M7/M8, the replica stacks, M9 and M10) is in saturation, and the audit finds no cut contribution
-at any corner. The trim DAC's switches are not in the block yet.
+at any corner. With the trim DAC in the block, the audit finds MIN4, the inverter nfet of bit 4,
+cut at ff_cold (listed as ``brief:noise-trim-switches``).
 
 Hand checks
 -----------
@@ -161,7 +172,7 @@ Every binding row that has a bench is met on the schematic at every corner and, 
 common-mode rows, at both ends of the range, but overstress. The overstress row is missed at
 every corner, every violation a forward-biased junction on a supply ramp or in follower_start,
 while the project's rows overstress_operating_points and overstress_breakdown are met
-(doc/stress.rst). The trimmed-offset rows wait for the trim DAC. Stretch rows that miss: CMRR at
+(doc/stress.rst). The trimmed-offset rows waited for the trim DAC in that run. Stretch rows that miss: CMRR at
 ss_hot (85.4 dB against 90), the 1 kHz noise at every corner, and the 1 MHz noise at tt and ss_hot
 (27.7 nV/rtHz at ss_hot against 20), which the input resistors raised from 25.6 (design review
 A4). The noise rows were given up in the sizing (design review R9). The planted faults are caught

@@ -224,9 +224,10 @@ ramp. Nothing in the design drew from VDDL then, so no figure changed.
 ``test_stress_bench_reads_no_node_as_a_level`` holds the names apart.
 
 The signoff bench prints ``violations`` and ``margin_mv`` for the overstress and stress_margin
-rows, ``operating_point_violations`` for the project's row overstress_operating_points (the
-operating points alone) and ``breakdown_violations`` for the project's row overstress_breakdown
-(the gate, drain-source and reverse pairs in every state and along both ramps). It also prints,
+rows and ``breakdown_violations`` for the project's row overstress_breakdown
+(the gate, drain-source and reverse pairs in every state and along both ramps). The project's row
+overstress_operating_points takes ``operating_point_violations`` from the stress_op bench, which
+runs the same deck's operating points alone. The bench also prints,
 for each group of the limit table (thin n, thin p, thick n, thick p, diode), the largest forward
 bias of any device in any state, where it was and the group's limit, with the figure
 ``forward_GROUP_mv``. Every state runs at trim codes 0, 15, 16 and 31, with the set bits riding

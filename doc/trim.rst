@@ -59,6 +59,15 @@ sizing's own resistor. Each sample is measured at codes 0, 15, 16 and 31 by ``al
 sources alone, which keeps the sample. The mean of codes 15 and 16 is the untrimmed offset, their
 difference the step at the mid-code carry, and (code 31 − code 0)/31 the sample's mean step.
 
+Every operating point starts from nodesets, the schematic's own operating point at tt and code 16
+(see the trim bench below), and is solved at reltol 1e-6. From the nodesets, Newton stops after a
+few iterations, and at the default reltol of 1e-3 the offsets of 24 samples lay up to 0.06 mV from
+the same samples solved from zero by gmin stepping. At 1e-6 they lie within 0.3 uV of them (24
+samples at four codes, ``kurstack trim --samples 24`` against the 200-sample run of commit fcf01cf,
+2026-12-24). A share of six samples then takes 12 s of CPU where it took 41 s. The whole ``make
+trim`` with the nodesets (2026-12-24, 85 s on the 8-core machine) gave back every figure of the
+two tables below to the digits shown.
+
 The range is the mean's magnitude plus 4.5 sigma, and the step two thirty-firsts of it. The range
 must hold at the corner of least resistance (ff_cold, low R, 0.853 of the typical resistance), so
 the typical step is larger by the inverse. ``kurstack trim`` then places RT: it renders the cells
@@ -109,8 +118,11 @@ Drift and tracking
 ------------------
 
 The same command draws 30 samples (seeds 1 to 30) of each extreme corner's process, with the
-corner's R and C models, and takes each from the trim point to the corner by ``alter`` and
-``option temp`` alone. Codes 15 and 16 at both points give the untrimmed offset and the step, so
+corner's R and C models, at the trim point and at the corner. A sample is drawn again by its seed
+(``setseed`` and ``reset``) at each point, after ``alterparam`` has set the point's levels, so that
+the nodesets follow them, and the temperature is set after the reset. The offsets of six samples a
+corner at both points lie within 24 nV of those of the earlier deck, which took each sample from the
+trim point to the corner by ``alter`` and ``option temp`` alone. Codes 15 and 16 at both points give the untrimmed offset and the step, so
 the untrimmed drift is fitted as a share of the offset plus a constant, and the correction's drift
 is the mean ratio of the corner's step to the trim point's. The tracking error is the correction's
 drift less the untrimmed share.
@@ -208,17 +220,34 @@ Trim bench
 
 The trim bench (``kurstack/templates/benches/trim.spice.j2``) runs in ``signoff`` for the rows
 trimmed_offset, untrimmed_offset and trimmed_offset_cm_range, one sample a run. It first measures
-the untrimmed offset (code 16) at the corner. It then moves to the trim point by ``alter`` of the
-supplies and the input and ``option temp``, and finds the code by a binary search from bit 4 down:
-a bit is kept while the offset stays at or below zero. It takes the better of the found code and
-its upper neighbour, holds that code, and measures the offset at the corner's temperature, VDDH,
+the untrimmed offset (code 16) at the corner. It then sets the trim point's supplies, input and
+code 16 by ``alterparam``, resets, sets ``option temp``, and finds the code by a binary search from
+bit 4 down, changing the TRIM sources by ``alter``: a bit is kept while the offset stays at or below
+zero. It takes the better of the found code and its upper neighbour, sets the corner's levels and
+that code by ``alterparam``, resets, and measures the offset at the corner's temperature, VDDH,
 VDDL and input common mode (1.3 V and 1.9 V for the cm_range row, whose code is still found at
-1.65 V). A sample costs seven operating points, or eight where the search left the found code or
-its neighbour unsimulated. The deck solves at reltol 1e-6, because an operating point that falls
-back to the transient stops within reltol of OUT's level. It prints trimmed_offset_mv (the
-magnitude), untrimmed_offset_mv and trim_code. ``tests/test_trim_bench.py`` checks the search
-against the offset at all 32 codes from one more run, with the offset shifted so that the code
-lands on each side of a step and at both ends.
+1.65 V). signoff draws a run's mismatch from its seed, so each reset draws the same sample again.
+A sample costs seven operating points and two resets, or eight operating points where the search
+left the found code or its neighbour unsimulated. It prints trimmed_offset_mv (the magnitude),
+untrimmed_offset_mv and trim_code. ``tests/test_trim_bench.py`` checks the search against the
+offset at all 32 codes from one more run, with the offset shifted so that the code lands on each
+side of a step and at both ends.
+
+From zero, an operating point of the whole op-amp takes about 1800 Newton iterations (direct
+iteration fails, then dynamic gmin stepping, then true gmin stepping completes), 1.3 s of CPU. The
+bench therefore starts every operating point from nodesets. ``make benches`` solves the bench's own
+circuit at tt and code 16 and at VDDH 0.3 V higher and the common mode 0.35 V lower, and writes
+each net's voltage with its two slopes as an expression of the bench's levels, so that after a reset
+the nodesets follow the corner's VDDH and common mode. Nets that move by more than 0.1 V between
+codes 16 and 15 (the inverter outputs TRIMB0 to TRIMB4) are left out, because a nodeset held at the
+other code's level stops Newton from converging. Most operating points then converge in under ten
+iterations. The others fall back to gmin stepping or to the transient, which the deck's reltol of
+1e-6 keeps within tens of nanovolts. A run costs 1.9 s (ss_hot) to 4.3 s (ff_cold) of CPU, the mean
+of 12 runs a corner with ``signoff sim signoff/opamp33.toml trim --schematic --samples 4``
+(2026-12-24, the machine shared with other runs), against 13.7 s before. The figures of those 36
+runs lie within 37 nV of the same runs without nodesets (``signoff run`` at commit fcf01cf), and
+every code is the same. ``tests/test_trim_bench.py`` also
+solves four codes from zero and holds them to the same offsets.
 
 .. list-table:: ``signoff run signoff/opamp33.toml`` at commit fcf01cf, 30 samples a corner, on the schematic
    :header-rows: 1
@@ -249,8 +278,8 @@ In that run, from the trim point to the corner the held offset moved by −0.127
 −0.041 mV to +0.076 mV at ff_cold. The residual at the trim point reached 0.237 mV (ss_hot, sample
 10), past half the nominal step, because that sample's own step is larger (the gain's spread).
 signoff draws the same mismatch for a sample at every corner, so the code and the residual are the
-same in the three runs of a sample. The three corners take 57 CPU minutes (7 or 8 operating points
-a run, 12.3 s to 12.6 s a run alone), two thirds of it for the common-mode ends.
+same in the three runs of a sample. Without nodesets the three corners took 57 CPU minutes (7 or 8
+operating points a run, 12.3 s to 12.6 s a run alone), two thirds of it for the common-mode ends.
 
 Held code
 ---------

@@ -1,10 +1,12 @@
+import math
+import re
 from pathlib import Path
 
 from . import ngspice
 from .design import DesignError, header, load_corners, load_sizes, read_toml
 from .render import cell_names, write_template
 
-BENCHES = ("loop", "swing", "supply", "trim", "cmrr", "psrr", "noise", "slew", "stress")
+BENCHES = ("loop", "swing", "supply", "trim", "cmrr", "psrr", "noise", "slew", "stress", "stress_op")
 
 # every bench runs at the mid code unless it sets another; the stress bench runs each state at
 # both ends and on both sides of the mid-code carry
@@ -50,6 +52,12 @@ RAMP = {"first": ((0, 0), (10, 1), (90, 1), (100, 0)), "second": ((0, 0), (30, 0
 RAMP_TRAN = "tran 100n 110u uic"
 START_TRAN = "tran 10n 8u"
 SUPPLIES = {"vddh": "$&vddh_level", "vddl": "$&vddl_level"}
+
+# nodesets of the trim bench: codes 15 and 16 differ in every bit, and a net that moves by more
+# than this between them follows the code
+CODE_NET_V = 0.1
+GUESS_STEP = {"vdd": 0.3, "vcm": -0.35}
+NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 def points(pairs, full=None):
@@ -105,15 +113,100 @@ def context(sizes_path):
     return {"cell": sizes["name"], "vdd": supply.get("vddh", supply.get("vdd")), "vddl": dict(typical.params).get("vddl", 1.8),
             "ibias_ua": design["budget"]["ibias_ua"], "cl_pf": design["load"]["cl_pf"],
             "gain_db": design["targets"]["dc_gain_db"], "states": stress_states(design["budget"]["ibias_ua"]),
-            "code": MID_CODE, "trim_pins": "trim" in sizes["cells"]}
+            "code": MID_CODE, "trim_pins": "trim" in sizes["cells"], "guesses": ()}
 
 
 def render_benches(sizes_path, out_dir, names=BENCHES):
     values = context(sizes_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    return [write_template(f"benches/{name}.spice.j2", values, out_dir / f"{name}.spice", f"bench {name}")
-            for name in names]
+    written = []
+    for name in names:
+        target = out_dir / f"{name}.spice"
+        write_template(f"benches/{name}.spice.j2", values, target, f"bench {name}")
+        if name == "trim" and values["trim_pins"]:
+            guesses = operating_guesses(sizes_path, target, out_dir / "trim_guesses")
+            write_template(f"benches/{name}.spice.j2", values | {"guesses": guesses}, target, f"bench {name}")
+        written.append(target)
+    return written
+
+
+def node_voltages(path):
+    """The nets of a `print all` listing, without device-internal nodes and branch currents."""
+    if not path.is_file():
+        raise DesignError(f"no node listing at {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            if line.strip():
+                raise DesignError(f"{path}: unreadable line {line.strip()!r}")
+            continue
+        name, value = match.groups()
+        if "#" in name or name.startswith("m."):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise DesignError(f"{path}: {name} has no number but {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise DesignError(f"{path}: {name} is {value}")
+    return found
+
+
+def operating_guesses(sizes_path, bench_path, run_dir):
+    """Starting guesses for the trim bench's nets, from its own circuit at the design corner and the
+    mid code: each net's voltage carried along its slopes against VDDH and the input common mode,
+    as an expression of the bench's levels. Nets that the bench drives and nets that move with the
+    code are left out."""
+    sizes = load_sizes(sizes_path)
+    design = read_toml(sizes["design"], "design file")
+    typical = {corner.name: corner for corner in load_corners(design["corners"])}[design["design_corner"]]
+    bench_path, run_dir = Path(bench_path), Path(run_dir)
+    circuit = bench_path.read_text().split("\n.control")[0]
+    driven = {line.split()[1].lower() for line in circuit.splitlines() if re.match(r"^v\w*\s", line, re.I)}
+
+    # the mid code, then every bit flipped, then VDDH and the common mode moved in turn
+    other = MID_CODE ^ (2 ** BITS - 1)
+    vddl = dict(typical.params).get("vddl", 1.8)
+    listings = {name: run_dir.resolve() / f"{name}.txt" for name in ("mid", "other", *GUESS_STEP)}
+
+    def code(value):
+        return [f"alter vtrim{bit} dc = {vddl if (value >> bit) & 1 else 0}" for bit in range(BITS)]
+
+    lines = [".control", *code(MID_CODE), "op", f"print all > {listings['mid']}"]
+    lines += [*code(other), "op", f"print all > {listings['other']}", *code(MID_CODE)]
+    lines += [f"alter vddh dc = {typical.vdd + GUESS_STEP['vdd']:g}", "op", f"print all > {listings['vdd']}",
+              f"alter vddh dc = {typical.vdd:g}", f"alter vinp dc = {typical.vdd / 2 + GUESS_STEP['vcm']:g}", "op",
+              f"print all > {listings['vcm']}", ".endc", ".end", ""]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    guess_deck = run_dir / "guess.spice"
+    guess_deck.write_text(circuit + "\n" + "\n".join(lines))
+    for path in listings.values():
+        path.unlink(missing_ok=True)
+    ngspice.run(deck(guess_deck, typical, Path(sizes_path).parent, sizes["topology"], top=sizes["name"]),
+                run_dir / "run")
+    found = {name: node_voltages(path) for name, path in listings.items()}
+    return starting_guesses(found, driven, typical.vdd, run_dir)
+
+
+def starting_guesses(found, driven, vdd, where):
+    """(net, expression) for each net of the listings that the bench does not drive and that stays
+    within CODE_NET_V between the mid code and its complement, carried along its slopes."""
+    if set(found) != {"mid", "other", *GUESS_STEP}:
+        raise DesignError(f"{where}: listings {', '.join(sorted(found))} are not the mid code, its complement and the moved levels")
+    if any(set(values) != set(found["mid"]) for values in found.values()):
+        raise DesignError(f"{where}: the listings name different nets")
+    kept = []
+    for name, value in found["mid"].items():
+        if name in driven or abs(found["other"][name] - value) > CODE_NET_V:
+            continue
+        slopes = {key: (found[key][name] - value) / step for key, step in GUESS_STEP.items()}
+        kept.append((name, f"{{{value:.6g}{slopes['vdd']:+.4g}*(level_vdd-{vdd:g})"
+                           f"{slopes['vcm']:+.4g}*(level_vcm-{vdd / 2:g})}}"))
+    if not any(name.startswith("xdut.") for name, _ in kept):
+        raise DesignError(f"{where}: no net of the design is left to guess")
+    return kept
 
 
 def deck(bench_path, corner, cells_dir, topology, params=(), top=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .benches import context, deck
+from .benches import context, deck, operating_guesses
 from .design import DesignError, load_corners, load_sizes, read_toml
 from .mismatch import GEOMETRY, device_sigma, group_gm, hand_sigma, mismatch_constants
 from .plots import save
@@ -29,8 +29,8 @@ MID_CODES = (15, 16)
 SPREAD_CODES = (0, 15, 16, 31)
 DRIFT_CORNERS = ("ss_hot", "ff_cold")
 
-# The kit's tt section sets MC_MM_SWITCH=0. deck() writes this card after the .lib line, where it
-# wins, to switch on every mismatch term.
+# The kit's tt section sets MC_MM_SWITCH=0. deck() writes this card after the section's cards,
+# where it wins, to switch on every mismatch term.
 MISMATCH = (("MC_MM_SWITCH", 1),)
 
 # ngspice needs about a second an operating point, so the guard grows with the share
@@ -211,6 +211,14 @@ def prepared(sizes_path, folder, resistor_l=None):
     return copy
 
 
+def with_guesses(values, sizes_path, folder):
+    """The deck values with starting guesses from the steps deck's circuit at the design corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit = write_template(TEMPLATES["steps"], values | {"seeds": [0], "codes": MID_CODES}, folder / "steps.spice",
+                             "trim steps deck")
+    return values | {"guesses": operating_guesses(sizes_path, circuit, folder / "run")}
+
+
 def run(template, values, corner, sizes_path, run_dir, seeds, points=(None,), codes=MID_CODES, mismatch=True):
     sizes = load_sizes(sizes_path)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -227,7 +235,7 @@ def monte_carlo(sizes_path, out_dir, samples, drift_samples, workers):
     drift_samples of each extreme corner's process at the trim point and at the corner."""
     sizes = load_sizes(sizes_path)
     typical, corners, _ = design_corner(sizes)
-    values = context(sizes_path)
+    values = with_guesses(context(sizes_path), sizes_path, Path(out_dir) / "trim" / "guesses")
     jobs = [("montecarlo", typical, seeds, (None,), {}, SPREAD_CODES) for seeds in split(samples, workers) if seeds]
     for name in DRIFT_CORNERS:
         corner = corners[name]

@@ -34,7 +34,10 @@ def test_every_bench_renders(rendered):
     for name, path in rendered.items():
         text = path.read_text()
         assert text.startswith("* opamp33 "), name
-        assert re.search(r"^vddh VDDH 0 (dc )?\{vdd\}", text, re.M), name
+        level = re.search(r"^vddh VDDH 0 (dc )?\{(vdd|level_vdd)\}", text, re.M)
+        assert level, name
+        if level.group(2) == "level_vdd":
+            assert re.search(r"^\.param level_vdd=\{vdd\} ", text, re.M), name
         assert any(line.startswith("xdut ") and line.endswith(" opamp33") for line in text.splitlines()), name
         assert " m=" not in text.lower(), name
 
@@ -305,6 +308,21 @@ def test_stress_bench_states(rendered):
         block = states[f"ramp_vddh_first_low_code{code}"]
         assert "alter @vddh[pwl] = [ 0 0 1e-05 $&vddh_level 9e-05 $&vddh_level 0.0001 0 ]" in block
         assert "alter @vddl[pwl] = [ 0 0 3e-05 0 4e-05 $&vddl_level 6e-05 $&vddl_level 7e-05 0 ]" in block
+
+
+def test_stress_op_bench_is_the_operating_points(rendered):
+    def states(name):
+        text = rendered[name].read_text()
+        control = text[text.index(".control"):]
+        blocks = re.split(r"^write state_(\w+)\.raw$", control, flags=re.M)
+        return text, dict(zip(blocks[1::2], blocks[0:-1:2]))
+
+    whole, every = states("stress")
+    text, held = states("stress_op")
+    operating = {name: block for name, block in every.items() if re.search(r"^op$", block, re.M)}
+    assert len(held) == len(operating) == 13 * len(benches.STRESS_CODES)
+    assert held == operating and "tran" not in text[text.index(".control"):]
+    assert text.split(".control")[0].splitlines()[1:] == whole.split(".control")[0].splitlines()[1:]
 
 
 def test_stress_bench_reads_no_node_as_a_level(rendered):

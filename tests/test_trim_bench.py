@@ -38,16 +38,18 @@ def shifted(bench, folder, shift_mv):
     return path
 
 
-def brute_force(bench, folder):
-    """The trim deck's circuit with a control section that steps through every code at the trim point."""
-    circuit = bench.read_text().split(".control")[0]
+def brute_force(bench, folder, codes=CODES, guesses=True):
+    """The trim deck's circuit, with or without its starting guesses, and a control section that
+    steps through the codes at the trim point."""
+    circuit = [line for line in bench.read_text().split(".control")[0].splitlines()
+               if guesses or not line.startswith(".nodeset")]
     lines = [".control", f"option temp = {trim.TRIM_TEMP:g}", f"alter vddh dc = {trim.TRIM_VDD:g}",
              f"alter vddl dc = {trim.TRIM_VDDL:g}", f"alter vinp dc = {trim.TRIM_VDD / 2:g}"]
-    for code in CODES:
+    for code in codes:
         lines += [f"alter vtrim{bit} dc = {trim.TRIM_VDDL if (code >> bit) & 1 else 0:g}" for bit in range(benches.BITS)]
         lines += ["op", f"let offset_{code} = (v(out) - v(inp)) * 1e3", f"print offset_{code}"]
-    path = folder / "brute.spice"
-    path.write_text(circuit + "\n".join(lines + [".endc", ".end", ""]))
+    path = folder / f"brute_{'guessed' if guesses else 'from_zero'}.spice"
+    path.write_text("\n".join(circuit + lines + [".endc", ".end", ""]))
     return path
 
 
@@ -66,13 +68,41 @@ def searched(bench, sizes33, folder, shift_mv):
     return ngspice.printed(text), len(re.findall(r"^Doing analysis at TEMP", text, re.M))
 
 
+def test_guesses_keep_the_offsets(bench, sizes33, every_code, tmp_path):
+    # ops that start from zero, as a deck without nodesets does, land on the guessed ops' offsets
+    codes = (0, 15, 16, 31)
+    deck = brute_force(bench, tmp_path, codes, guesses=False)
+    assert ".nodeset" in bench.read_text() and ".nodeset" not in deck.read_text()
+    found = ngspice.printed(ngspice.run(benches.deck(deck, typical(), sizes33.parent, "opamp33"), tmp_path / "run"))
+    for code in codes:
+        assert found[f"offset_{code}"] == pytest.approx(every_code[code], abs=SOLVED_MV), code
+
+
 def test_trim_point_is_the_project_trim_point(bench):
     text = bench.read_text()
-    for line in (f"option temp = {trim.TRIM_TEMP:g}", f"alter vddh dc = {trim.TRIM_VDD:g}",
-                 f"alter vddl dc = {trim.TRIM_VDDL:g}", f"alter vinp dc = {trim.TRIM_VDD / 2:g}"):
-        assert re.search(rf"^{re.escape(line)}$", text, re.M), line
     control = text[text.index(".control"):]
-    assert not re.search(r"^\s*(alterparam|reset)\b", control, re.M)
+    search = control[:control.index("* held code at the corner")]
+    for line in (f"alterparam level_vdd = {trim.TRIM_VDD:g}", f"alterparam level_vddl = {trim.TRIM_VDDL:g}",
+                 f"alterparam level_vcm = {trim.TRIM_VDD / 2:g}", "reset", f"option temp = {trim.TRIM_TEMP:g}"):
+        assert re.search(rf"^{re.escape(line)}$", search, re.M), line
+
+    # a reset puts back the deck's .temp, so each one is followed by the temperature
+    lines = control.splitlines()
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 2 and all(lines[index + 1].startswith("option temp = ") for index in resets)
+
+    # the sources take their levels from the parameters that alterparam sets
+    for source in ("vddh VDDH 0 {level_vdd}", "vddl VDDL 0 {level_vddl}", "vinp INP 0 {level_vcm}"):
+        assert re.search(rf"^{re.escape(source)}$", text, re.M), source
+
+
+def test_starting_guesses_leave_out_the_code(bench):
+    guessed = re.findall(r"^\.nodeset v\((\S+)\)=\{(\S+)\}$", bench.read_text(), re.M)
+    nets = {name for name, _ in guessed}
+    assert len(guessed) == len(nets) > 20
+    assert {"xdut.la", "xdut.lb", "xdut.out1", "xdut.vbp", "xdut.xtrim.d", "ibias", "out"} <= nets
+    assert not any(re.search(r"trimb\d|^trim\d|^vdd|^vss|^inp$", name) for name in nets)
+    assert all("level_vdd" in expression and "level_vcm" in expression for _, expression in guessed)
 
 
 # A source between OUT and INN shifts every code's offset alike, so one brute-force run at tt

@@ -1,4 +1,4 @@
-* {{ cell }} stress: normal and overload operating points, a follower let go from VDDH and both supply-ramp orders at four trim codes, each written for kurstack stress
+* {{ cell }} stress: {{ about | default("normal and overload operating points, a follower let go from VDDH and both supply-ramp orders") }} at four trim codes, each written for kurstack stress
 .param vdd={{ vdd }} vddl={{ vddl }}
 * the control section reads the supply levels under names that no node of the deck has,
 * because $&name would take a node's vector from the last plot instead

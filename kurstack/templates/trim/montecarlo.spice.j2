@@ -1,6 +1,7 @@
 * {{ cell }} untrimmed offset: unity-gain follower at vdd/2 with {{ cl_pf }} pF, mismatch seeds {{ seeds | first }} to {{ seeds | last }}
-{%- from "benches/code.j2" import trim_sources, dut with context %}
+{%- from "benches/code.j2" import trim_sources, dut, nodesets with context %}
 .param vdd={{ vdd }} vddl={{ vddl }}
+.param level_vdd={vdd} level_vcm={vdd/2}
 
 vddh VDDH 0 {vdd}
 vddl VDDL 0 {vddl}
@@ -10,6 +11,11 @@ vinp INP 0 {vdd/2}
 ibias VDDH IBIAS {{ ibias_ua }}u
 {{ dut("INP", "OUT", "OUT", cell) }}
 cload OUT VSS {{ cl_pf }}p
+
+* Newton stops once no node moves by more than reltol of its level, over a millivolt at OUT at the
+* default of 1e-3, so the offsets are solved at 1e-6.
+.option reltol=1e-6
+{{- nodesets(guesses) }}
 
 * Codes 15 and 16 sit one unit either side of no correction, so their mean is the untrimmed
 * offset and their difference the code step. Only TRIM4 and the four lower bits change, by alter,
