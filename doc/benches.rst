@@ -33,10 +33,14 @@ stress bench sets its own input levels for each state.
      - dc_gain_db, ugf_mhz, pm_deg
    * - swing
      - Inverting gain of −1 with 100 kOhm input and feedback resistors and INP at vcm. The output
-       is stepped from 20 mV above VSS to 20 mV below VDDH in 20 mV steps. At each step an
-       operating point gives the output, and an AC point at 0.1 Hz gives the open-loop gain
-       −v(OUT)/v(INN). The span is the run of steps round the middle whose gain is at or above the
-       70 dB row, with its ends interpolated to 70 dB.
+       is set on a grid of 20 mV steps from 20 mV above VSS to 20 mV below VDDH. An AC point at
+       0.1 Hz gives the open-loop gain −v(OUT)/v(INN) at a step, and the output level is read from
+       the operating point that the AC analysis solves for itself (``option keepopinfo``). The gain
+       is taken at the middle step and at every fifth step out from it up to the first step under
+       the 70 dB row (or the end of the grid), and then step by step beyond the last step at or
+       above the row up to the first step under it. The span is the run of steps round the middle
+       whose gain is at or above the row, with its ends interpolated to 70 dB, and swing_vpp is 0
+       when the middle step is under the row. ``swing.data`` holds the simulated steps alone.
      - swing_vpp, and out_low_v, out_high_v and gain_middle_db
    * - supply
      - Operating point of the follower, with IBIAS sourced from its own supply so that each current
@@ -90,6 +94,25 @@ stress bench sets its own input levels for each state.
        2026-12-24), so the planted fault held to that row, cascode_gate_to_rail, runs no
        transient. It still fails the row (1792 violations at tt with the fault's patch).
      - the stress bench's figures, over the operating points
+
+Every operating point of the block from scratch needs gmin stepping, and a DC sweep gains
+nothing from continuation because each of its steps falls back to gmin stepping too. The swing
+bench therefore solves only the steps that its span needs (35 to 42 of 149 to 179). A notch in the
+gain under the row that is narrower than 100 mV and lies between two of the coarse steps is not
+seen, where a full grid of steps would end the span there. ``tests/test_benches.py`` runs the
+deck on a behavioural stand-in for the block and holds its figures to the full grid's within
+1 uV. From commit c718958, the full grid (an operating point and an AC point at every step) and
+this deck were run on the schematic with ``signoff sim signoff/opamp33.toml swing --schematic``,
+each on one core. Both print the same figures to ten digits, and every step in ``swing.data``
+has the full grid's output and gain at that step. At commit 4798af5 this deck printed the same
+figures again, in 33.6 s, 21.6 s and 48.7 s of CPU at tt, ss_hot and ff_cold.
+
+.. csv-table::
+   :header: "corner", "swing_vpp (Vpp)", "out_low_v (V)", "out_high_v (V)", "steps simulated", "user CPU, full grid (s)", "user CPU, this deck (s)"
+
+   "tt", "3.0857", "0.085049", "3.1707", "38 of 164", "278.2", "30.9"
+   "ss_hot", "2.7136", "0.11885", "2.8324", "35 of 149", "145.3", "19.3"
+   "ff_cold", "3.4263", "0.066668", "3.4929", "42 of 179", "422.4", "47.0"
 
 The specification's common-mode rows (``dc_gain_cm_range``, ``ugf_cm_range``,
 ``phase_margin_cm_range``) run the loop bench again with ``vcm`` at 1.3 V and 1.9 V.

@@ -81,6 +81,125 @@ def test_corner_parameters_follow_the_deck(rendered, sizes33):
     assert lines[-2:] == [".param vcm=1.9", ".end"]
 
 
+# the swing bench on a behavioural stand-in for opamp33 whose gain against output is known, a gain a0
+# that saturates towards vcm - low and vcm + high, with an optional notch (centre, width, depth)
+
+SWING_STEP = 0.02
+SWING_LEAK = 1e-4
+
+
+def stand_in_curve(u, a0, low, high, notch=(0.0, 1.0, 0.0)):
+    centre, width, depth = notch
+    n = a0 * u
+    m = n - depth * width * np.tanh((n - centre) / width)
+    limit = np.where(m > 0, high, low)
+    out = limit * np.tanh(m / limit) + SWING_LEAK * m
+    slope = a0 * (1 - depth * (1 - np.tanh((n - centre) / width) ** 2)) * (1 - np.tanh(m / limit) ** 2 + SWING_LEAK)
+    return out, slope
+
+
+def stand_in_cell(vcm, a0, low, high, notch=(0.0, 1.0, 0.0)):
+    centre, width, depth = notch
+    return "\n".join([
+        ".subckt opamp33 INP INN OUT IBIAS VDDH VDDL VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+        "rbias IBIAS VSS 1k",
+        # the gain drives a node of its own, so that the solver's tolerance bears on the amplified
+        # input and not on the microvolts between INP and INN
+        f"bgain N VSS v = {a0:.12g} * (v(INP) - v(INN))",
+        f"bnotch M VSS v = v(N) - {depth * width:.12g} * tanh((v(N) - {centre:.12g}) / {width:.12g})",
+        f"bout OUT VSS v = {vcm:.12g} + (v(M) > 0 ? {high:.12g} * tanh(v(M) / {high:.12g}) : "
+        f"{low:.12g} * tanh(v(M) / {low:.12g})) + {SWING_LEAK:g} * v(M)",
+        ".ends opamp33",
+    ])
+
+
+def full_grid_swing(vdd, floor_db, **shape):
+    """Outputs, gains and figures of the stand-in on the whole 20 mV grid, with the span walked out
+    from the middle step by step."""
+    vcm = vdd / 2
+    count = math.floor((vdd - 2 * SWING_STEP) / SWING_STEP) + 1
+    wanted = SWING_STEP + SWING_STEP * np.arange(count) - vcm
+
+    # OUT = vcm + out(u) with INN at (IN + OUT) / 2, solved for u by bisection
+    lower, upper = np.full(count, -2.0), np.full(count, 2.0)
+    for _ in range(200):
+        u = (lower + upper) / 2
+        above = 2 * u + stand_in_curve(u, **shape)[0] > wanted
+        upper, lower = np.where(above, u, upper), np.where(above, lower, u)
+    out, slope = stand_in_curve((lower + upper) / 2, **shape)
+    outputs, gains = vcm + out, 20 * np.log10(slope)
+
+    middle = count // 2
+    low = high = middle
+    while low > 0 and gains[low - 1] >= floor_db:
+        low -= 1
+    while high < count - 1 and gains[high + 1] >= floor_db:
+        high += 1
+    bottom, top = outputs[low], outputs[high]
+    if low > 0:
+        share = (floor_db - gains[low - 1]) / (gains[low] - gains[low - 1])
+        bottom = outputs[low - 1] + share * (outputs[low] - outputs[low - 1])
+    if high < count - 1:
+        share = (gains[high] - floor_db) / (gains[high] - gains[high + 1])
+        top = outputs[high] + share * (outputs[high + 1] - outputs[high])
+    figures = {"swing_vpp": (top - bottom) * (gains[middle] >= floor_db), "out_low_v": bottom,
+               "out_high_v": top, "gain_middle_db": gains[middle]}
+    return figures, outputs, gains, (low, high)
+
+
+def run_swing(text, folder, shape):
+    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
+    title, body = text.split("\n", 1)
+    values = ngspice.printed(ngspice.run(f"{title}\n{stand_in_cell(vdd / 2, **shape)}\n{body}", folder))
+    return vdd, values, np.loadtxt(folder / "swing.data", ndmin=2)
+
+
+SWING_SHAPES = {
+    "lower_edge_nearer_the_rail": dict(a0=1e5, low=1.6, high=1.4),
+    "upper_edge_nearer_the_rail": dict(a0=1e5, low=1.4, high=1.6),
+    "span_reaches_both_grid_ends": dict(a0=1e5, low=2.2, high=2.2),
+    "middle_just_under_the_row": dict(a0=10 ** (69.99 / 20), low=1.6, high=1.5),
+    "middle_just_over_the_row": dict(a0=10 ** (70.05 / 20), low=1.0, high=1.0),
+    "notch_above_the_middle": dict(a0=1e5, low=1.6, high=1.6, notch=(0.78, 32, 0.9999)),
+    "notch_below_the_middle": dict(a0=1e5, low=1.6, high=1.6, notch=(-0.76, 32, 0.9999)),
+}
+
+
+@pytest.mark.parametrize("name", SWING_SHAPES)
+def test_swing_span_matches_the_full_grid(name, rendered, tmp_path):
+    shape = SWING_SHAPES[name]
+    deck = rendered["swing"].read_text()
+    vdd, values, data = run_swing(deck, tmp_path, shape)
+    floor_db = float(re.search(r"^let floor_db = (\S+)$", deck, re.M).group(1))
+    figures, outputs, gains, (low, high) = full_grid_swing(vdd, floor_db, **shape)
+    print(name, {key: round(float(value), 6) for key, value in values.items()})
+    assert set(values) == set(figures)
+    for key, value in figures.items():
+        assert values[key] == pytest.approx(value, abs=1e-6), key
+    if figures["gain_middle_db"] < floor_db:
+        assert values["swing_vpp"] == 0
+    else:
+        assert values["swing_vpp"] > 0
+
+    # swing.data holds the simulated steps alone, in output order, each on the grid
+    assert len(data) < len(outputs) / 3
+    assert np.all(np.diff(data[:, 0]) > 0)
+    steps = [int(np.argmin(abs(outputs - level))) for level in data[:, 0]]
+    assert data[:, 0] == pytest.approx(outputs[steps], abs=1e-6)
+    assert data[:, 1] == pytest.approx(gains[steps], abs=1e-4)
+    edges = {low, high, len(outputs) // 2} | {step for step in (low - 1, high + 1) if 0 <= step < len(outputs)}
+    assert edges <= set(steps)
+    assert plots.draw("swing", tmp_path / "swing.data", tmp_path / "swing.png", name).stat().st_size > 0
+
+
+@pytest.mark.parametrize("line", ["option keepopinfo\n", "let floor_db = 70.0\n"])
+def test_swing_fails_without_its_inputs(line, rendered, tmp_path):
+    deck = rendered["swing"].read_text()
+    assert line in deck
+    with pytest.raises(ngspice.SimulationError):
+        run_swing(deck.replace(line, ""), tmp_path, SWING_SHAPES["lower_edge_nearer_the_rail"])
+
+
 # design review R8: the loop bench against the two-pole hand model, with CC and with CC/4
 
 def comp_variant(sizes_path, folder, scale):
