@@ -246,8 +246,10 @@ iterations. The others fall back to gmin stepping or to the transient, which the
 of 12 runs a corner with ``signoff sim signoff/opamp33.toml trim --schematic --samples 4``
 (2026-12-24, the machine shared with other runs), against 13.7 s before. The figures of those 36
 runs lie within 37 nV of the same runs without nodesets (``signoff run`` at commit fcf01cf), and
-every code is the same. ``tests/test_trim_bench.py`` also
-solves four codes from zero and holds them to the same offsets.
+every code is the same. In ``.ci/run`` on two cores (commit 15fa27c, 2026-12-24) the 270 runs took
+828 CPU seconds, 48 % of the spec's, and the worst trimmed offsets (0.268 mV at vcm 1.65 V and
+0.288 mV at 1.9 V, both ss_hot) were those of the run of commit fcf01cf.
+``tests/test_trim_bench.py`` also solves four codes from zero and holds them to the same offsets.
 
 .. list-table:: ``signoff run signoff/opamp33.toml`` at commit fcf01cf, 30 samples a corner, on the schematic
    :header-rows: 1

@@ -43,7 +43,8 @@ cell takes it, and the sub-cells keep the topology's names.
 (200 samples) and the drift of 30 samples of each extreme corner's process, places the replica
 resistor, prints the range, step, unit current and the trim budget at each corner, and writes
 build/opamp33/trim.json. The renderer takes the resistor's length from it, so `make render` runs it
-first.
+first. `make benches` solves the trim bench's circuit at tt and writes its operating point into the
+deck as nodesets, from which every operating point of the bench starts (doc/trim.rst).
 `make lock` copies the locked specification from the shared lock and is for developers only.
 `python3 -m kurstack agree build/opamp33/sizing.json` compares a sizing with ngspice's operating
 point and loop gain and writes build/opamp33/agreement.rst, from which doc/agreement_opamp33.rst
@@ -100,12 +101,15 @@ ring records and sign-off reports are written under build/.
 
 Measured on the chip machine (8 cores, 24 GiB) from fresh clones with an empty HOME. The two-core
 figures were taken with the run held to two cores by `taskset` (the make stages one after the
-other). Each row names the commit and the day of its run. The runs differ by a few seconds from
-one run to the next.
+other). Each row names the commit and the day of its run. A commit's run was not repeated, so the
+spread from one run to the next is not measured.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
-| `signoff sim signoff/opamp33.toml trim --schematic --samples 30` at tt, ss_hot and ff_cold (270 runs of the trim bench, its share of `signoff run`; 57 CPU minutes, the machine loaded by other runs) | 3 | bench of fcf01cf on the design before the steering capacitors, 2026-12-23 | 20 min 6 s |
+| `bash .ci/run` (pip, 116 sweeps, sizing, `make trim`, 338 tests, layout of both cells, `signoff run`: drc, lvs, pex, ten benches at three corners with 270 runs of the trim bench, then six faults), green, last line SIGNOFF OPEN; run beside the next row's run, each on its own two cores | 2 | 15fa27c, 2026-12-24 | 37 min 0 s: sweeps and sizing 1 min 25 s, `make trim` 4 min 23 s, pytest 5 min 41 s, signoff spec 14 min 36 s and faults 10 min 43 s |
+| the trim bench's share of that run: 270 runs, 828 of the spec's 1729 CPU seconds (the stress bench 626, the swing bench 94); in the faults, trim_bit_halved's 90 runs 251 s and bleeds_removed's stress bench 620 s | 2 | 15fa27c, 2026-12-24 | about 7 min of the spec |
+| `bash .ci/run` as above, with the swing bench's full grid of 164 points a corner (940 CPU seconds) | 2 | 4798af5, 2026-12-24 | 47 min 56 s (spec 22 min 8 s, faults 10 min 39 s) |
+| `signoff sim signoff/opamp33.toml trim --schematic --samples 30` at tt, ss_hot and ff_cold (270 runs of the trim bench without nodesets; 57 CPU minutes, the machine loaded by other runs) | 3 | bench of fcf01cf on the design before the steering capacitors, 2026-12-23 | 20 min 6 s |
 | `signoff run signoff/opamp33.toml` (spec with the trim bench and 96 stress states a corner, then six faults; the machine loaded by a pytest run) | 8 | fcf01cf, 2026-12-23 | 45 min (spec 23 min 26 s, faults 21 min 43 s) |
 | `bash .ci/run` (sweeps, sizing, 210 tests with the sizing grid, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 9a61abb, 2026-12-23 | 12 min 29 s |
 | `bash .ci/run` (sweeps, sizing, 175 tests, layout of both cells, `signoff run` with drc, lvs, pex, eight benches at three corners with the stress bench's 24 states, and five faults) | 2 | 1c42b3d, 2026-12-23 | 14 min 59 s |
