@@ -139,10 +139,25 @@ checks that the devices' power adds up to the total output noise within 1e-6. It
 number of cut contributions and exits non-zero when there is any, which voids the noise run.
 It also prints the input pair's own share, referred to the input (``pair_en_*``).
 ``tests/cases/noise_trap.spice``, a divider through a fully-on nfet_g5v0d10v5, is the case that
-must be cut (``tests/test_benches.py``). In opamp33 every thick device (the cascodes M3/M4, M0C,
-M7/M8, the replica stacks, M9 and M10) is in saturation, and the audit finds no cut contribution
-at any corner. With the trim DAC in the block, the audit finds MIN4, the inverter nfet of bit 4,
-cut at ff_cold (listed as ``brief:noise-trim-switches``).
+must be cut (``tests/test_benches.py``).
+
+Given the deck that wrote the file and its cells' netlists (``--deck`` and ``--netlist``, as the
+bench's ``post`` passes them), the command bounds each cut transistor before it judges. It finds
+the device's drain and source in the flattened netlist, runs the deck's circuit once more with the
+input source silenced and a unit AC current injected from drain to source, and takes the
+transimpedance to OUT at 1 kHz and 1 MHz with the device's gds at the operating point. Ten times
+4kT·gds, the device's own channel noise at Vds = 0, through that transimpedance must stay under
+1e-6 of the output power at both spots. A cut transistor that holds is printed as ``bounded:``
+and no longer counts, and one that does not, or a cut that is not a transistor (a sum that does
+not add up), still voids the run.
+
+In opamp33 every thick device of the signal path (the cascodes M3/M4, M0C, M7/M8, the replica
+stacks, M9 and M10) and every conducting switch of the trim DAC is in saturation. At ff_cold the
+audit finds MIN4, the inverter nfet of bit 4 that holds TRIMB4 at VSS, cut, and bounds it at
+2.9e-20 (1 kHz) and 8.3e-11 (1 MHz) of the output power, because TRIMB4 drives only the gates of
+switches. The noise rows are then measured at ff_cold too: 140.0 nV/rtHz at 1 kHz and 17.7 nV/rtHz
+at 1 MHz (``signoff sim signoff/opamp33.toml noise --corner ff_cold --schematic``, 2026-12-24).
+The trap's switch, in the signal path, is not bounded (``tests/test_noise_dac.py``).
 
 Hand checks
 -----------

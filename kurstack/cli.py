@@ -150,6 +150,8 @@ def parser():
 
     noise = commands.add_parser("noise", help="input-referred noise and cut contributions of a noise bench run")
     noise.add_argument("raw", help="ASCII raw file of the noise bench")
+    noise.add_argument("--deck", help="the deck that wrote it; a cut transistor is then bounded through it")
+    noise.add_argument("--netlist", nargs="+", default=[], help="netlists of the cells that the deck reaches")
     noise.set_defaults(run=command_noise)
 
     stress = commands.add_parser("stress", help="hold every kit device of a bench run against the limit table")
