@@ -157,10 +157,9 @@ def absolute_includes(deck, folder):
     return re.sub(r"^(\.include\s+)(\S+)\s*$", absolute, deck, flags=re.M | re.I)
 
 
-def bound_cuts(raw, deck_path, netlists, run_dir, source="vinp", output="out"):
-    """The bound of every cut transistor, as {contribution: shares}; a cut that is not a transistor
-    (a sum that does not add up) gets no bound."""
-    _, cut = audit(raw)
+def bound_cuts(raw, cut, deck_path, netlists, run_dir, source="vinp", output="out"):
+    """The bound of every cut transistor of the audit, as {contribution: shares}; a cut that is not
+    a transistor (a sum that does not add up) gets no bound."""
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise DesignError(f"noise deck not found: {deck_path}")
@@ -185,7 +184,7 @@ def main(args):
         raise DesignError("a deck to bound the cuts needs the netlists of its cells")
     figures, cut = audit(args.raw)
     if cut and args.deck:
-        shares = bound_cuts(args.raw, args.deck, args.netlist, Path(args.raw).parent / "bounds")
+        shares = bound_cuts(args.raw, cut, args.deck, args.netlist, Path(args.raw).parent / "bounds")
         for contribution, share in shares.items():
             if bounded(share):
                 print(f"bounded: {contribution} at {share['1khz']:.3g} (1 kHz) and {share['1mhz']:.3g} (1 MHz) "

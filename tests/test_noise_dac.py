@@ -34,7 +34,7 @@ def test_no_dac_cut_reaches_the_output(sizes33, tmp_path, name):
     deck.write_text(benches.deck(bench, corner(name), sizes33.parent, "opamp33", top="opamp33"))
     ngspice.run(deck.read_text(), tmp_path)
     _, cut = noise.audit(tmp_path / "noise.raw")
-    shares = noise.bound_cuts(tmp_path / "noise.raw", deck, cells(sizes33), tmp_path / "bounds")
+    shares = noise.bound_cuts(tmp_path / "noise.raw", cut, deck, cells(sizes33), tmp_path / "bounds")
     assert set(shares) == set(cut)
     for contribution, share in shares.items():
         assert re.fullmatch(r"xdut\.xtrim\.xmin\d_\d+", noise.instance(contribution)), f"{contribution} is cut"
@@ -85,8 +85,10 @@ def test_trap_deck_is_not_bounded_through_the_command(tmp_path):
     # the trap has no xdut line, so the command can't bound its switch and the cut stands
     (tmp_path / "trap.spice").write_text(trap_deck())
     ngspice.run(trap_deck(), tmp_path / "run")
+    _, cut = noise.audit(tmp_path / "run" / "trap.raw")
+    assert cut
     with pytest.raises(DesignError, match="xdut line"):
-        noise.bound_cuts(tmp_path / "run" / "trap.raw", tmp_path / "trap.spice", [tmp_path / "trap.spice"],
+        noise.bound_cuts(tmp_path / "run" / "trap.raw", cut, tmp_path / "trap.spice", [tmp_path / "trap.spice"],
                          tmp_path / "bounds")
 
 
