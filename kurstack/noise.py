@@ -1,6 +1,5 @@
 import math
 import re
-
 from pathlib import Path
 
 import numpy as np
@@ -111,6 +110,9 @@ def bound(deck, contribution, nets, temp_c, totals, run_dir, source, output):
     for label, index in AC_POINTS.items():
         control += [f"let z_{label} = mag(v({output})[{index}])", f"let f_{label} = real(frequency[{index}])",
                     f"print z_{label} f_{label}"]
+    cards = [line.strip().lower() for line in deck.splitlines()]
+    if cards.count(".control") != 1 or cards.count(".endc") != 1:
+        raise DesignError(f"{run_dir}: the deck needs one control section to replace")
     lines, inside = [], False
     for line in deck.splitlines():
         if line.strip().lower() == ".control":
@@ -121,8 +123,6 @@ def bound(deck, contribution, nets, temp_c, totals, run_dir, source, output):
             lines.append(line)
         elif not inside:
             lines.append(re.sub(r"\bac 1\s*$", "ac 0", line) if line.split()[:1] == [source] else line)
-    if not inside and ".control" not in [line.strip().lower() for line in deck.splitlines()]:
-        raise DesignError(f"{run_dir}: the deck has no control section to replace")
     values = ngspice.printed(ngspice.run("\n".join(lines) + "\n", run_dir))
     missing = [name for name in ["gds_cut", *(f"{kind}_{label}" for label in SPOTS for kind in "zf")]
                if name not in values]

@@ -79,6 +79,10 @@ def test_bound_needs_the_deck_and_its_netlists(tmp_path):
         noise.deck_parts(".temp 27\nvin IN 0 1\n")
     with pytest.raises(DesignError, match="not a transistor"):
         noise.instance("onoise.r.xdut.xr1")
+    for deck in (".temp 27\nxdut A B opamp33\n.end\n", ".temp 27\nxdut A B opamp33\n.control\nop\n.end\n"):
+        with pytest.raises(DesignError, match="one control section"):
+            noise.bound(deck, "onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8", {"d": "a", "s": "0"}, 27,
+                        {"1khz": 1e-9}, tmp_path, "vinp", "out")
 
 
 def test_trap_deck_is_not_bounded_through_the_command(tmp_path):
