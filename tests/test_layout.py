@@ -5,6 +5,7 @@ import pytest
 
 from kurstack.design import load_sizes
 from kurstack.layout import LayoutError, input_cell, run_magic, write_layout
+from kurstack.layout.magic import Mos, Script, grow
 from kurstack.layout.input_cell import Snake
 
 
@@ -70,3 +71,52 @@ def test_bleeds_lie_on_the_substrate_below_the_wells(sizes33, tmp_path):
     record = json.loads((tmp_path / "gds" / "opamp33_input.rings.json").read_text())
     enclosed = {device["name"] for ring in record["rings"] for device in ring["devices"]}
     assert not enclosed & {"RB1", "RB2"}
+
+
+MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+          "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+CONTACTS = ((True, False), (False, True), (True, True))
+
+
+@pytest.fixture(scope="module")
+def gencells(tmp_path_factory):
+    """Every model with each choice of gate-contact sides, placed through magic.Script."""
+    folder = tmp_path_factory.mktemp("gencells")
+    script = Script("gencells")
+    devices = []
+    for row, model in enumerate(MODELS):
+        for column, (top, bottom) in enumerate(CONTACTS):
+            mos = Mos(model, 2.0, 0.5 + 0.5 * column, 2 + column, x=8.0 * column, y=6.0 * row,
+                      top=top, bottom=bottom, name=f"D{row}{column}")
+            script.mos(mos)
+            devices.append(mos)
+    (folder / "cell.tcl").write_text(script.text(folder / "cell.gds"))
+    run_magic(folder / "cell.tcl", folder / "run", "gencells")
+    layout = db.Layout()
+    layout.read(str(folder / "cell.gds"))
+    return layout, devices
+
+
+def layer_box(layout, layer, datatype, near):
+    region = db.Region(layout.cell("gencells").begin_shapes_rec(layout.layer(layer, datatype)))
+    window = db.Region(db.DBox(*near).to_itype(layout.dbu))
+    box = (region.merged() & window).bbox().to_dtype(layout.dbu)
+    return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+@pytest.mark.parametrize("row", range(len(MODELS)))
+@pytest.mark.parametrize("column", range(len(CONTACTS)))
+def test_mos_outline_matches_the_gencell(gencells, row, column):
+    layout, devices = gencells
+    mos = devices[row * len(CONTACTS) + column]
+    near = grow(mos.outline(), 0.6)
+
+    assert layer_box(layout, 65, 20, near) == pytest.approx(mos.diff(), abs=1e-3)
+    poly, outline = layer_box(layout, 66, 20, near), mos.outline()
+    assert (poly[1], poly[3]) == pytest.approx((outline[1], outline[3]), abs=1e-3)
+    for side, present in ((1, mos.top), (-1, mos.bottom)):
+        if present:
+            contacts = mos.gate_li(side)
+            band = (contacts[0] - 0.01, contacts[1] - 0.01, contacts[2] + 0.01, contacts[3] + 0.01)
+            found = layer_box(layout, 66, 44, band)
+            assert (found[1], found[3]) == pytest.approx((contacts[1], contacts[3]), abs=1e-3)

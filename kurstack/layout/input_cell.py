@@ -72,19 +72,18 @@ def draw_pair(script, pair):
         x = 0.0
         for kind in pattern:
             nf = pair["dummy_fingers"] if kind == "D" else fingers
-            mos = Mos(w, l, nf, top=side > 0, bottom=side < 0)
-            cx = x + mos.half_width
-            x = cx + mos.half_width + DEVICE_GAP
+            cx = x + Mos.width(l, nf) / 2
             name = f"{NAMES[kind]}_{counters[kind]}"
+            mos = Mos(pair["model"], w, l, nf, x=cx, y=y, top=side > 0, bottom=side < 0, name=name)
+            x = cx + mos.half_width + DEVICE_GAP
             counters[kind] += 1
-            script.device(pair["model"], name, cx, y, mos)
-            devices.append((name, shift(mos.outline(), cx, y)))
+            script.mos(mos)
+            devices.append((name, mos.outline()))
 
             # sources straight across the channel, drains to their own track
             channel_end = y - side * (w / 2 - 0.05)
             gate_end = y + side * (w / 2 - 0.05)
-            for index, strip in enumerate(mos.strips):
-                sx = cx + strip
+            for index, sx in enumerate(mos.strips):
                 if kind == "D" or index % 2 == 0:
                     if side > 0:
                         script.paint("locali", vertical(sx, w / 2 - 0.05, channel_end, STUB))
@@ -96,7 +95,7 @@ def draw_pair(script, pair):
                     mcon(script, sx, track)
 
             # a dummy's gate to its own strips, a unit's to its input track
-            script.paint("locali", shift(mos.gate_li(side), cx, y))
+            script.paint("locali", mos.gate_li(side))
             if kind == "D":
                 span = mos.strips[-1] - mos.strips[0] + 0.17
                 script.paint("locali", vertical(cx, gate_end, y + side * (w / 2 + 0.36), span))
@@ -145,10 +144,11 @@ def draw_pair(script, pair):
 def draw_cascode(script, cascode, name, x, y, side):
     """One cascode in its own p-tap ring; side +1 puts the gate at the top."""
     w = cascode["w"]
-    mos = Mos(w, cascode["l"], cascode["fingers"], top=side > 0, bottom=side < 0)
+    mos = Mos(cascode["model"], w, cascode["l"], cascode["fingers"], x=x, y=y, top=side > 0,
+              bottom=side < 0, name=name)
     if mos.nf % 2:
         raise LayoutError("the cascodes need an even finger count")
-    script.device(cascode["model"], name, x, y, mos)
+    script.mos(mos)
 
     # ring, with room for the gate's via on the gate side
     hw, hh = mos.half_width, w / 2
@@ -164,26 +164,25 @@ def draw_cascode(script, cascode, name, x, y, side):
     # sources to the ring, which carries the body, and drains joined on met1 short of it
     strip_end = y - side * (hh - 0.05)
     drain_end = ring_edge + side * 0.3
-    for index, strip in enumerate(mos.strips):
-        sx = x + strip
+    for index, sx in enumerate(mos.strips):
         if index % 2 == 0:
             script.paint("locali", vertical(sx, strip_end, ring_edge - side * 0.1, STUB))
         else:
             script.paint("metal1", vertical(sx, y - side * (hh - 0.5), drain_end))
-    bar = horizontal(x + mos.strips[1] - TRACK / 2, x + mos.strips[-2] + TRACK / 2,
+    bar = horizontal(mos.strips[1] - TRACK / 2, mos.strips[-2] + TRACK / 2,
                      drain_end + side * TRACK / 2)
     script.paint("metal1", bar)
-    drain = vertical(x + mos.strips[1], y - side * hh, drain_end)
+    drain = vertical(mos.strips[1], y - side * hh, drain_end)
 
     # gate contacts joined, then a via to met2
-    script.paint("locali", shift(mos.gate_li(side), x, y))
-    script.paint("metal1", shift(mos.gate_met1(side), x, y))
+    script.paint("locali", mos.gate_li(side))
+    script.paint("metal1", mos.gate_met1(side))
     via_y = y + side * (hh + 0.74)
     script.paint("metal1", vertical(x, y + side * (hh + 0.16), via_y))
     via1(script, x, via_y)
 
     outer = ring(script, tuple(inner), "mvptap", MV_TAP_WIDTH)
-    return {"device": (name, shift(mos.outline(), x, y)), "outer": outer,
+    return {"device": (name, mos.outline()), "outer": outer,
             "gate": (x, via_y), "drain": drain}
 
 
@@ -293,7 +292,7 @@ def draw(design, gds_path):
     cascode = design["input"]["cascode"]
     strip_x0 = pair["outer"][2] + PTAP_TO_NWELL
     strip_x1 = strip_x0 + NWELL_STRIP
-    half_width = Mos(cascode["w"], cascode["l"], cascode["fingers"]).half_width
+    half_width = Mos.width(cascode["l"], cascode["fingers"]) / 2
     cx = strip_x1 + MV_TO_NWELL + MV_TAP_WIDTH + CASCODE_CLEARANCE + half_width
     offset = MV_TO_NWELL + NWELL_STRIP / 2 + MV_TAP_WIDTH + GATE_ROOM + cascode["w"] / 2
     m3 = draw_cascode(script, cascode, "M3", cx, middle + offset, -1)

@@ -1,13 +1,9 @@
 from . import LayoutError
-from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, STRIP_PITCH_EXTRA, STRIP_TO_DIFF_EDGE,
-                    TAP_WIDTH, Script, centred, grow, mcon, ring, snap, tap_strip, via1)
+from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, centred, grow,
+                    mcon, ring, snap, tap_strip, via1)
 
 CELL = "opamp33_load"
 
-# Outline of the kit's pfet gencells with the gate contacts on top only (topc 1, botc 0). Their
-# gate contacts sit 0.045 um further out than an nfet's, so the cell origin lies 0.18 um above
-# the centre of the diffusion, and magic.Mos, whose numbers are the nfet's, would misplace them.
-DIFF_SHIFT = 0.18
 MIN_LENGTH = 0.5
 
 MIRROR_GAP = 0.62
@@ -36,73 +32,22 @@ def rect(x0, y0, x1, y1):
     return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
-class Device:
-    def __init__(self, name, params, centre, bottom, strip_nets, gate_net):
-        self.name = name
-        self.model = params["model"]
-        self.w = float(params["w"])
-        self.l = float(params["l"])
-        self.nf = len(strip_nets) - 1
-        if self.l < MIN_LENGTH:
-            raise LayoutError(f"{name}: l = {self.l:g} um is below the {MIN_LENGTH} um drawn here")
-        pitch = self.l + STRIP_PITCH_EXTRA
-        self.x = snap(centre)
-        self.bottom = snap(bottom)
-        self.top = snap(bottom + self.w)
-        self.strips = [snap(centre + (k - self.nf / 2) * pitch) for k in range(self.nf + 1)]
-        self.gates = [snap(centre + (k + 0.5 - self.nf / 2) * pitch) for k in range(self.nf)]
-        self.strip_nets = strip_nets
-        self.gate_net = gate_net
+def device(name, params, centre, strip_nets, gate_net):
+    l = float(params["l"])
+    if l < MIN_LENGTH:
+        raise LayoutError(f"{name}: l = {l:g} um is below the {MIN_LENGTH} um drawn here")
+    w = float(params["w"])
+    return Mos(params["model"], w, l, len(strip_nets) - 1, x=centre, y=w / 2, top=True,
+               bottom=False, name=name, strip_nets=strip_nets, gate_net=gate_net)
 
-    @staticmethod
-    def width(params, fingers):
-        return fingers * (float(params["l"]) + STRIP_PITCH_EXTRA) + 2 * STRIP_TO_DIFF_EDGE
 
-    def parameters(self):
-        return {"w": self.w, "l": self.l, "nf": self.nf, "guard": 0, "topc": 1, "botc": 0}
-
-    def origin(self):
-        return DIFF_SHIFT
-
-    def centre(self):
-        return self.bottom + self.w / 2
-
-    def outline(self):
-        box = self.box()
-        middle = self.centre()
-        return (box[0] - self.x, box[1] - middle, box[2] - self.x, box[3] - middle)
-
-    def diff(self):
-        return rect(self.strips[0] - STRIP_TO_DIFF_EDGE, self.bottom,
-                    self.strips[-1] + STRIP_TO_DIFF_EDGE, self.top)
-
-    def box(self):
-        diff = self.diff()
-        return rect(diff[0], self.bottom - 0.13, diff[2], self.top + 0.485)
-
-    def strip_li(self, k):
-        x = self.strips[k]
-        return rect(x - 0.085, self.bottom - 0.02, x + 0.085, self.top + 0.02)
-
-    def strip_met1(self, k):
-        x = self.strips[k]
-        return rect(x - 0.115, self.bottom, x + 0.115, self.top)
-
-    def pad_li(self, j):
-        half = self.l / 2
-        return rect(self.gates[j] - half, self.top + 0.235, self.gates[j] + half, self.top + 0.405)
-
-    def pad_met1(self, j):
-        half = self.l / 2 - 0.02
-        return rect(self.gates[j] - half, self.top + 0.205, self.gates[j] + half, self.top + 0.435)
-
-    def strips_on(self, net):
-        return [k for k, strip_net in enumerate(self.strip_nets) if strip_net == net]
+def width(params, fingers):
+    return Mos.width(params["l"], fingers)
 
 
 def place(script, devices):
-    for device in devices:
-        script.device(device.model, device.name, device.x, device.centre(), device)
+    for mos in devices:
+        script.mos(mos)
 
 
 def alternate(fingers, even, odd):
@@ -120,20 +65,20 @@ def mirror_row(params):
     devices, counts, x = [], {"A": 0, "B": 0, "D": 0}, 0.0
     for kind in order:
         if kind == "D":
-            width = Device.width(params, dummy_fingers)
+            size = width(params, dummy_fingers)
             nets, gate, prefix = ["VDDH"] * (dummy_fingers + 1), "VDDH", "MD"
         else:
-            width = Device.width(params, fingers)
+            size = width(params, fingers)
             drain, prefix = ("LA", "M5") if kind == "A" else ("LB", "M6")
             nets, gate = alternate(fingers, "VDDH", drain), "MIR"
-        devices.append(Device(f"{prefix}_{counts[kind]}", params, x + width / 2, 0.0, nets, gate))
+        devices.append(device(f"{prefix}_{counts[kind]}", params, x + size / 2, nets, gate))
         counts[kind] += 1
-        x += width + MIRROR_GAP
+        x += size + MIRROR_GAP
     return devices
 
 
 def draw_mirror(script, devices):
-    top = max(device.top for device in devices)
+    top = max(device.diff_top for device in devices)
     level_la = (-DRAIN_TO_BUS - BUS, -DRAIN_TO_BUS)
     level_lb = (level_la[0] - BUS_GAP - BUS, level_la[0] - BUS_GAP)
     level_mir = (top + GATE_TO_BUS, top + GATE_TO_BUS + GATE_BUS)
@@ -184,8 +129,8 @@ def cascode_row(load, x):
             " strips, so at most two fingers can be drawn"
         )
     clamp_fingers = int(clamp["fingers"])
-    clamp_width = Device.width(clamp, clamp_fingers)
-    cascode_width = Device.width(cascode, cascode_fingers)
+    clamp_width = width(clamp, clamp_fingers)
+    cascode_width = width(cascode, cascode_fingers)
 
     rows = (
         ("MC5", clamp, clamp_width, alternate(clamp_fingers, "VDDH", "LA"), "LA", HV_GAP),
@@ -194,15 +139,15 @@ def cascode_row(load, x):
         ("MC6", clamp, clamp_width, alternate(clamp_fingers, "VDDH", "LB")[::-1], "LB", 0.0),
     )
     devices = []
-    for name, params, width, nets, gate, gap in rows:
-        devices.append(Device(name, params, x + width / 2, 0.0, nets, gate))
-        x += width + gap
+    for name, params, size, nets, gate, gap in rows:
+        devices.append(device(name, params, x + size / 2, nets, gate))
+        x += size + gap
     return devices
 
 
 def draw_cascodes(script, devices, levels, tap):
     mc5, m7, m8, mc6 = devices
-    height = max(device.top for device in devices)
+    height = max(device.diff_top for device in devices)
     level_out = (height + OUTPUT_RISE, height + OUTPUT_RISE + GATE_BUS)
     tap_middle = (tap[1] + tap[3]) / 2
     spans = {}
@@ -223,7 +168,7 @@ def draw_cascodes(script, devices, levels, tap):
                 extend(net, metal[0], metal[2])
             else:
                 column = device.strips[k] + (-JOG if k == 0 else JOG)
-                jog = rect(device.strips[k], device.top - JOG_DROP, column, strip[3])
+                jog = rect(device.strips[k], device.diff_top - JOG_DROP, column, strip[3])
                 script.paint("locali", grow(jog, CONTACT / 2, 0))
                 riser = rect(column - CONTACT / 2, jog[1], column + CONTACT / 2, level_out[1])
                 script.paint("locali", riser)
@@ -277,7 +222,7 @@ def draw(design, gds_path):
     levels = {"LA": buses["LA"], "LB": buses["LB"]}
     spans, outputs, vbp = draw_cascodes(script, cascodes, levels, tap)
     tap_strip(script, tap, "mvntap")
-    height = max(device.box()[3] for device in cascodes)
+    height = max(device.outline()[3] for device in cascodes)
     script.paint("nwell", rect(hv_left, tap[1] - HV_TAP_INSET, tap[2] + HV_TAP_INSET,
                                height + HV_TAP_INSET))
 
@@ -308,7 +253,7 @@ def draw(design, gds_path):
         "type": "ntap",
         "net": "VDDH",
         "devices": [
-            {"name": device.name, "box": [round(value, 3) for value in script.place(device.box())]}
+            {"name": device.name, "box": [round(value, 3) for value in script.place(device.outline())]}
             for device in mirror
         ],
     }]

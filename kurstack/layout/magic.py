@@ -17,6 +17,14 @@ STRIP_TO_DIFF_EDGE = 0.145
 CONTACT_INSET = 0.12
 METAL_INSET = 0.04
 
+# gencell gate-contact geometry: poly beyond the diffusion on a contacted and a bare side, the
+# pfets' extra reach, and the origin's offset from the diffusion with one side contacted
+POLY_OVER_CONTACTED = 0.44
+POLY_OVER_BARE = 0.13
+PFET_CONTACT_REACH = 0.045
+NFET_ORIGIN_OFFSET = 0.155
+PFET_ORIGIN_OFFSET = 0.18
+
 # magic::gencell puts the lower-left corner of a new use's bounding box at the edit box, which
 # only `box values` sets under -dnull (`box position` wants the box tool). That corner moves
 # with the gate contacts, so each device is deleted and placed again with getcell, which puts
@@ -72,50 +80,91 @@ def centred(x, y, width, height):
 
 
 class Mos:
-    """Outline of an nfet gencell of the kit drawn with guard 0, in its diffusion's frame.
+    """A MOS gencell of the kit drawn with guard 0, its diffusion centred on (x, y).
 
-    The offsets are those of the generator's nfet_01v8 and nfet_g5v0d10v5: contacted source
-    and drain strips at `strips`, a gate between each pair of strips, and gate contacts beyond
-    the diffusion on the sides asked for (topc, botc). Its pfets put the gate contacts further
-    out and need offsets of their own.
+    Source and drain strips sit at `strips`, a gate between each pair of strips, and the gate
+    contacts lie beyond the diffusion on the sides asked for (top, bottom). The kit's pfets put
+    their gate contacts 0.045 um further out than its nfets, and move the generator's origin
+    0.18 um from the centre of the diffusion instead of 0.155 um when one side is contacted.
+    `strip_nets` and `gate_net` are the nets that a cell's own wiring gives the device.
     """
 
-    def __init__(self, w, l, nf, top=True, bottom=True):
-        self.w, self.l, self.nf = w, l, nf
+    def __init__(self, model, w, l, nf, x=0.0, y=0.0, top=True, bottom=True, name=None,
+                 strip_nets=None, gate_net=None):
+        self.model, self.name = model, name
+        self.w, self.l, self.nf = float(w), float(l), int(nf)
+        self.x, self.y = snap(x), snap(y)
         self.top, self.bottom = top, bottom
-        self.pitch = l + STRIP_PITCH_EXTRA
-        self.strips = [(i - nf / 2) * self.pitch for i in range(nf + 1)]
-        self.half_width = nf * self.pitch / 2 + STRIP_TO_DIFF_EDGE
-        self.half_height = w / 2
+        self.strip_nets, self.gate_net = strip_nets, gate_net
+        self.pfet = "pfet" in model
+        self.reach = PFET_CONTACT_REACH if self.pfet else 0.0
+        self.pitch = self.l + STRIP_PITCH_EXTRA
+        self.strips = [snap(self.x + (i - self.nf / 2) * self.pitch) for i in range(self.nf + 1)]
+        self.gates = [snap(self.x + (i + 0.5 - self.nf / 2) * self.pitch) for i in range(self.nf)]
+        self.half_width = self.nf * self.pitch / 2 + STRIP_TO_DIFF_EDGE
+        self.half_height = self.w / 2
+        self.diff_bottom = snap(self.y - self.w / 2)
+        self.diff_top = snap(self.y + self.w / 2)
+
+    @staticmethod
+    def width(l, nf):
+        return nf * (float(l) + STRIP_PITCH_EXTRA) + 2 * STRIP_TO_DIFF_EDGE
 
     def parameters(self):
         return {"w": self.w, "l": self.l, "nf": self.nf, "guard": 0,
                 "topc": int(self.top), "botc": int(self.bottom)}
 
+    def origin(self):
+        """Offset of the generator's origin from the centre of the diffusion."""
+        offset = PFET_ORIGIN_OFFSET if self.pfet else NFET_ORIGIN_OFFSET
+        return offset * (int(self.top) - int(self.bottom))
+
     def gate(self, finger):
         return (self.strips[finger] + STRIP_TO_DIFF_EDGE, self.strips[finger + 1] - STRIP_TO_DIFF_EDGE)
 
-    def outline(self):
-        """Diffusion and poly, which reaches 0.44 um past the diffusion on a contacted side."""
-        top = self.half_height + (0.44 if self.top else 0.13)
-        bottom = self.half_height + (0.44 if self.bottom else 0.13)
-        return (-self.half_width, -bottom, self.half_width, top)
+    def diff(self):
+        return (self.x - self.half_width, self.diff_bottom, self.x + self.half_width, self.diff_top)
 
-    def origin(self):
-        """Offset of the generator's origin, the middle of the outline, from the diffusion's."""
-        _, bottom, _, top = self.outline()
-        return (top + bottom) / 2
+    def outline(self):
+        """Diffusion and poly, which reaches 0.44 um past the diffusion on an nfet's contacted side."""
+        top = self.diff_top + (POLY_OVER_CONTACTED + self.reach if self.top else POLY_OVER_BARE)
+        bottom = self.diff_bottom - (POLY_OVER_CONTACTED + self.reach if self.bottom else POLY_OVER_BARE)
+        return (self.x - self.half_width, bottom, self.x + self.half_width, top)
+
+    def gate_band(self, side, near, far):
+        if side > 0:
+            return self.diff_top + near + self.reach, self.diff_top + far + self.reach
+        return self.diff_bottom - far - self.reach, self.diff_bottom - near - self.reach
 
     def gate_li(self, side):
         """li1 of the gate contacts on one side (+1 top, -1 bottom), joined over every finger."""
-        near, far = self.half_height + 0.19, self.half_height + 0.36
-        y0, y1 = (near, far) if side > 0 else (-far, -near)
+        y0, y1 = self.gate_band(side, 0.19, 0.36)
         return (self.gate(0)[0], y0, self.gate(self.nf - 1)[1], y1)
 
     def gate_met1(self, side):
-        near, far = self.half_height + 0.16, self.half_height + 0.39
-        y0, y1 = (near, far) if side > 0 else (-far, -near)
+        y0, y1 = self.gate_band(side, 0.16, 0.39)
         return (self.gate(0)[0] + 0.02, y0, self.gate(self.nf - 1)[1] - 0.02, y1)
+
+    def pad_li(self, finger, side=1):
+        y0, y1 = self.gate_band(side, 0.19, 0.36)
+        half = self.l / 2
+        return (self.gates[finger] - half, y0, self.gates[finger] + half, y1)
+
+    def pad_met1(self, finger, side=1):
+        y0, y1 = self.gate_band(side, 0.16, 0.39)
+        half = self.l / 2 - 0.02
+        return (self.gates[finger] - half, y0, self.gates[finger] + half, y1)
+
+    def strip_li(self, k):
+        x = self.strips[k]
+        return (x - 0.085, self.diff_bottom - 0.02, x + 0.085, self.diff_top + 0.02)
+
+    def strip_met1(self, k):
+        x = self.strips[k]
+        return (x - 0.115, self.diff_bottom, x + 0.115, self.diff_top)
+
+    def strips_on(self, net):
+        return [k for k, strip_net in enumerate(self.strip_nets) if strip_net == net]
 
 
 class Script:
@@ -145,15 +194,23 @@ class Script:
     def port(self, text, layer, rect):
         self.commands.append(lambda: f"{self.box(rect)}\nlabel {text} c {layer}\nport make")
 
-    def device(self, generator, name, x, y, mos):
-        arguments = " ".join(f"{key} {value}" for key, value in mos.parameters().items())
+    def generate(self, generator, name, x, y, parameters):
+        arguments = " ".join(f"{key} {value}" for key, value in parameters.items())
 
         def command():
-            px, py = x + self.offset[0], y + mos.origin() + self.offset[1]
+            px, py = x + self.offset[0], y + self.offset[1]
             return f"place_device {generator} {name} {microns(px)} {microns(py)} {arguments}"
 
         self.commands.append(command)
-        self.extent.append(shift(mos.outline(), x, y))
+
+    def device(self, generator, name, x, y, shape):
+        """A gencell whose outline and origin `shape` gives round its own centre."""
+        self.generate(generator, name, x, y + shape.origin(), shape.parameters())
+        self.extent.append(shift(shape.outline(), x, y))
+
+    def mos(self, mos):
+        self.generate(mos.model, mos.name, mos.x, mos.y + mos.origin(), mos.parameters())
+        self.extent.append(mos.outline())
 
     def origin_at_lower_left(self):
         x0, y0, _, _ = bounds(self.extent)
