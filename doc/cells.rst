@@ -342,3 +342,10 @@ Guard rings
 The layout generator writes, next to each GDS, a record of every guard ring with its type, its net
 and the boxes of the devices that it must enclose. ``kurstack guardring GDS RECORD`` reads both and
 fails unless each ring is a closed loop of tap, contact and metal round all of its devices.
+A ring can also name how it stands to a deep n-well. A p-tap ring ``inside`` one is the body
+contact of an isolated p-well, and the check fails unless its tap loop lies within a single deep
+n-well and off every n-well, because a ring that reached the substrate would short its net to VSS.
+An n-tap ring ``round`` one closes it, and the check fails unless its tap loop lies on n-well and
+that n-well meets the deep n-well under the ring's devices. Cases for each kind, with one side of
+the ring removed, a ring on the substrate, a deep n-well that ends under the ring and a gap in the
+n-well, are in tests/cases/guardring.

@@ -14,8 +14,14 @@ LAYERS = {
     "met1": (68, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
 }
 IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
+
+# how a ring stands to a deep n-well: a p-tap ring inside one taps an isolated p-well, and an
+# n-tap ring round one closes it through its n-well
+DEEP_NWELL = {"inside": "ptap", "round": "ntap"}
 LOOP_LAYERS = ("tap", "li1", "met1")
 CONTACTS = {"licon": ("tap", "li1"), "mcon": ("li1", "met1")}
 
@@ -62,6 +68,11 @@ def load_record(path):
         names.add(name)
         if ring.get("type") not in IMPLANTS:
             raise CheckError(f"{where}: ring {name} has type {ring.get('type')!r}, not ptap or ntap")
+        if "deep_nwell" in ring:
+            relation = ring["deep_nwell"]
+            if DEEP_NWELL.get(relation) != ring["type"]:
+                allowed = ", ".join(f"{key} for {kind}" for key, kind in DEEP_NWELL.items())
+                raise CheckError(f"{where}: ring {name} has deep_nwell {relation!r}, not {allowed}")
         devices = ring.get("devices")
         if not isinstance(devices, list) or not devices:
             raise CheckError(f"{where}: ring {name} lists no devices")
@@ -168,7 +179,47 @@ def check_ring(layers, ring, dbu):
 
     if not (loops["tap"] - implant).is_empty():
         return f"{IMPLANTS[ring['type']]} does not cover the tap loop of this {ring['type']} ring"
+    relation = ring.get("deep_nwell")
+    if relation == "inside":
+        return inside_deep_nwell(layers, loops["tap"])
+    if relation == "round":
+        return round_deep_nwell(layers, loops["tap"], boxes)
     return None
+
+
+def inside_deep_nwell(layers, tap_loop):
+    """A p-tap ring of an isolated p-well: its loop and all it holds lie on one deep n-well."""
+    wells = [db.Region(polygon) for polygon in layers["dnwell"].each()
+             if not (db.Region(polygon) & tap_loop).is_empty()]
+    if not wells:
+        return "tap loop lies on no deep n-well, so it taps the substrate"
+    if len(wells) > 1 or not (hull_of(tap_loop) - wells[0]).is_empty():
+        return "tap loop is not inside one deep n-well"
+    if not (tap_loop & layers["nwell"]).is_empty():
+        return "tap loop of the isolated p-well lies on n-well"
+    return None
+
+
+def round_deep_nwell(layers, tap_loop, boxes):
+    """An n-tap ring that closes a deep n-well: its loop lies on n-well that meets the well."""
+    if not (tap_loop - layers["nwell"]).is_empty():
+        return "n-tap loop does not lie on n-well"
+    devices = db.Region()
+    for _, box in boxes:
+        devices.insert(box)
+    wells = layers["dnwell"].interacting(devices)
+    if wells.is_empty():
+        return "no deep n-well under the ring's devices"
+    if layers["nwell"].interacting(tap_loop).interacting(wells).is_empty():
+        return "n-well under the n-tap loop does not meet the deep n-well of its devices"
+    return None
+
+
+def hull_of(region):
+    hulls = db.Region()
+    for polygon in region.each():
+        hulls += hull(polygon)
+    return hulls.merged()
 
 
 def main(args):

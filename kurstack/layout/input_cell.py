@@ -342,9 +342,13 @@ def draw(design, gds_path):
 
     everything = pair["devices"] + [m3["device"], m4["device"]]
     rings = [
-        {"name": "pair", "type": "ptap", "net": "TAIL", "devices": listed(pair["devices"])},
-        {"name": "cascode_m3", "type": "ptap", "net": "N1", "devices": listed([m3["device"]])},
-        {"name": "cascode_m4", "type": "ptap", "net": "N2", "devices": listed([m4["device"]])},
-        {"name": "isolation", "type": "ntap", "net": "VDDH", "devices": listed(everything)},
+        {"name": "pair", "type": "ptap", "net": "TAIL", "deep_nwell": "inside",
+         "devices": listed(pair["devices"])},
+        {"name": "cascode_m3", "type": "ptap", "net": "N1", "deep_nwell": "inside",
+         "devices": listed([m3["device"]])},
+        {"name": "cascode_m4", "type": "ptap", "net": "N2", "deep_nwell": "inside",
+         "devices": listed([m4["device"]])},
+        {"name": "isolation", "type": "ntap", "net": "VDDH", "deep_nwell": "round",
+         "devices": listed(everything)},
     ]
     return script.text(gds_path), rings
