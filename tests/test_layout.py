@@ -2,10 +2,12 @@ import json
 
 import klayout.db as db
 import pytest
+from matplotlib import image
 
 from kurstack.design import load_sizes
 from kurstack.layout import LayoutError, input_cell, run_magic, write_layout
 from kurstack.layout.magic import Mos, Script, grow
+from kurstack.layout.picture import draw_png
 from kurstack.layout.input_cell import Snake
 
 
@@ -120,3 +122,27 @@ def test_mos_outline_matches_the_gencell(gencells, row, column):
             band = (contacts[0] - 0.01, contacts[1] - 0.01, contacts[2] + 0.01, contacts[3] + 0.01)
             found = layer_box(layout, 66, 44, band)
             assert (found[1], found[3]) == pytest.approx((contacts[1], contacts[3]), abs=1e-3)
+
+
+def test_picture_keeps_the_cell_aspect(sizes33, tmp_path):
+    written = write_layout(sizes33, tmp_path, ["opamp33_load"])
+    picture = tmp_path / "plots" / "layout-opamp33_load.png"
+    assert picture in written
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "opamp33_load.gds"))
+    box = layout.cell("opamp33_load").dbbox()
+    height, width = image.imread(picture).shape[:2]
+    assert width == 1200
+    assert height == pytest.approx(1200 * box.height() / box.width(), abs=1)
+
+
+def test_picture_of_a_missing_gds_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no GDS file"):
+        draw_png(tmp_path / "none.gds", "opamp33_load", tmp_path / "none.png")
+
+
+def test_picture_of_a_missing_cell_fails(sizes33, tmp_path):
+    write_layout(sizes33, tmp_path, ["opamp33_load"])
+    with pytest.raises(LayoutError, match="no drawn cell no_such_cell"):
+        draw_png(tmp_path / "gds" / "opamp33_load.gds", "no_such_cell", tmp_path / "none.png")

@@ -17,6 +17,9 @@ class LayoutError(DesignError):
     pass
 
 
+from .picture import draw_png  # noqa: E402
+
+
 def magicrc():
     root = os.environ.get("PDK_ROOT")
     pdk = os.environ.get("PDK", "sky130A")
@@ -84,5 +87,6 @@ def write_layout(sizes_path, out_dir, cells=None):
         if not gds.is_file():
             raise LayoutError(f"magic wrote no {gds}")
         record.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")
-        written += [script, gds, record]
+        picture = draw_png(gds, cell, out_dir / "plots" / f"layout-{cell}.png")
+        written += [script, gds, record, picture]
     return written
