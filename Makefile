@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG ?= signoff/opamp33.toml
 DESIGNS := designs/opamp33.toml designs/opamp18.toml
-CELLS := opamp33_input opamp33_load
+CELLS := opamp33_protect opamp33_input opamp33_load opamp33_out opamp33_comp opamp33_power
+# opamp33_comp holds no MOS device, so it has no ring that the check can hold to a gate
+RING_CELLS := $(filter-out opamp33_comp,$(CELLS))
 CELL ?=
 KURSTACK := $(PYTHON) -m kurstack
 JOBS ?= $(shell nproc)
@@ -15,6 +17,7 @@ BENCH_DECKS := $(BENCH_TEMPLATES:kurstack/templates/benches/%.j2=build/benches/%
 LAYOUT_SOURCES := $(wildcard kurstack/layout/*.py)
 
 layout_cells := $(if $(CELL),$(CELL),$(CELLS))
+ring_cells := $(if $(CELL),$(CELL),$(RING_CELLS))
 
 .PHONY: all setup devices size render benches layout guardring trim signoff test check lock clean
 
@@ -77,8 +80,8 @@ layout: build/opamp33/sizing.json
 build/gds/%.gds build/gds/%.rings.json: build/opamp33/sizing.json $(LAYOUT_SOURCES)
 	$(KURSTACK) layout $< --out build --cell $*
 
-guardring: $(layout_cells:%=build/gds/%.rings.json)
-	@for cell in $(layout_cells); do \
+guardring: $(ring_cells:%=build/gds/%.rings.json)
+	@for cell in $(ring_cells); do \
 		$(KURSTACK) guardring build/gds/$$cell.gds build/gds/$$cell.rings.json || exit 1; \
 	done
 

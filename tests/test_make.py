@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from kurstack.layout import GENERATORS
 
 # an enclosing `make test` passes its flags and jobserver down through these
 OWN = {key: value for key, value in os.environ.items()
@@ -71,5 +72,7 @@ def test_clean_checkout_check_keeps_its_order(checkout):
 
 def test_layout_in_the_tree(sizes33):
     lines = dry_run(ROOT, "layout")
-    layout = first(lines, "kurstack layout build/opamp33/sizing.json --out build --cell opamp33_input --cell opamp33_load")
+    layout = first(lines, "kurstack layout build/opamp33/sizing.json --out build --cell ")
+    cells = lines[layout].split("--out build")[1].split()
+    assert sorted(cells[1::2]) == sorted(GENERATORS) and set(cells[::2]) == {"--cell"}
     assert all(index < layout for index, line in enumerate(lines) if "kurstack size " in line)

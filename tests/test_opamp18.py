@@ -42,7 +42,7 @@ def test_netlist_is_thin_and_flat(sized):
     assert found["M1"]["nets"] == {"MIR INN TAIL TAIL"}
     assert found["M2"]["nets"] == {"OUT1 INP TAIL TAIL"}
     assert found["M5"]["nets"] == {"OUT OUT1 VDD VDD"}
-    assert re.search(r"^XCC OUT NZ sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
+    assert re.search(r"^XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
     assert re.search(r"^XRZ OUT1 NZ VSS sky130_fd_pr__res_high_po W=1.41 ", text, re.M)
 
 

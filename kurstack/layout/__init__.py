@@ -10,6 +10,10 @@ from ..design import DesignError, load_sizes
 GENERATORS = {
     "opamp33_input": "kurstack.layout.input_cell",
     "opamp33_load": "kurstack.layout.load_cell",
+    "opamp33_comp": "kurstack.layout.comp_cell",
+    "opamp33_protect": "kurstack.layout.protect_cell",
+    "opamp33_out": "kurstack.layout.out_cell",
+    "opamp33_power": "kurstack.layout.power_cell",
 }
 
 

@@ -17,7 +17,7 @@
 {{- repeat("M4", "OUT1 MIR VDD VDD", d.mirror) }}
 * second stage
 {{- repeat("M5", "OUT OUT1 VDD VDD", d.driver) }}
-* Miller capacitor in series with the nulling resistor
-XCC OUT NZ {{ c.model }} W={{ c.w }} L={{ c.l }}
+* Miller capacitor in series with the nulling resistor, its met3 bottom plate on OUT
+XCC NZ OUT {{ c.model }} W={{ c.w }} L={{ c.l }}
 XRZ OUT1 NZ VSS {{ r.model }} W={{ r.w }} L={{ r.l }}
 .ends {{ name }}

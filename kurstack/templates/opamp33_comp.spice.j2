@@ -3,6 +3,6 @@
 {%- set r = comp.resistor %}
 
 .subckt opamp33_comp OUT1 OUT VSS
-XCC OUT NC {{ c.model }} W={{ c.w }} L={{ c.l }}
+XCC NC OUT {{ c.model }} W={{ c.w }} L={{ c.l }}
 XRZ OUT1 NC VSS {{ r.model }} W={{ r.w }} L={{ r.l }}
 .ends opamp33_comp

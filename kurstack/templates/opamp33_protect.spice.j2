@@ -2,7 +2,7 @@
 {%- from "devices.j2" import repeat %}
 {%- set r = protect.resistor %}
 
-.subckt opamp33_protect INP INN GP GN VSS
+.subckt opamp33_protect INP INN GP GN VDDH VSS
 XRP INP GP VSS {{ r.model }} W={{ r.w }} L={{ r.l }}
 XRN INN GN VSS {{ r.model }} W={{ r.w }} L={{ r.l }}
 * thin nmos diodes in their own isolated p-well CW
