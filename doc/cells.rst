@@ -208,8 +208,13 @@ isolated p-well. Two cross-coupled nfet_01v8 of 1 um by 0.5 um, MWP and MWN, hol
 of the two gates, and no clamp junction then forward-biases inside the deep n-well. MWP has its
 gate on GN and its source on GP, MWN the reverse, and both have their drain and body on CW. In the
 stress bench the clamps stay within the thin class's forward limit in the operating points and in
-the follower_start transient (doc/stress.rst). MCP, MCN, MWP and MWN must be drawn in one isolated
-p-well on CW, apart from the pair's. The layout is not drawn yet.
+the follower_start transient (doc/stress.rst).
+
+In the layout, RP and RN are straight resistors side by side on the substrate, with a p-tap strip
+on VSS beside them. MWN, MCP, MCN and MWP sit in one row in an isolated p-well on CW, apart from
+the pair's, inside a p-tap ring on CW. The deep n-well under it is closed by an n-well ring with an
+n-tap on VDDH, which is a port of the cell for that alone, as it is of opamp33_input. GP and GN
+leave on met2 at the cell's right edge.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +234,9 @@ p-well on CW, apart from the pair's. The layout is not drawn yet.
    * - GN
      - VDDH
      - gate of M1 in opamp33_input
+   * - VDDH
+     - 3.3 V
+     - bias of the deep n-well and its n-well ring
    * - VSS
      - 0 V
      - body of RP and RN
@@ -239,11 +247,29 @@ opamp33_out
 The second stage is the thick pmos common source M9 (gate on OUT1, body on VDDH) against the thick
 nmos sink M10 (gate on VBNH). Ports: OUT1, OUT, VBNH, VDDH, VSS.
 
+M9 is drawn as three gencells of 19, 18 and 18 fingers, one above the other in an n-well on VDDH
+with an mvntap ring, and M10 as two gencells of 15 fingers in an mvptap ring on VSS, every piece
+W = 5 um and L = 1 um as in the schematic. Each strip has a column of via1 cuts under one of two
+met2 bands that run over the diffusion, one on OUT and one on the supply. The OUT bands of both
+devices join on a met2 bus 2 um wide on the cell's left edge, through 264 via1 cuts, because OUT
+carries several milliamperes while a 3 pF load slews. VDDH and VSS run on met2 spines 2 um wide
+over the right side of each ring.
+
 opamp33_comp
 ------------
 
-CC (cap_mim_m3_1) runs from OUT to the node NC, and RZ (res_high_po, W = 1.41 um, body on VSS)
-from NC to OUT1. Ports: OUT1, OUT, VSS.
+CC (cap_mim_m3_1) runs from the node NC to OUT, and RZ (res_high_po, W = 1.41 um, body on VSS)
+from OUT1 to NC. Ports: OUT1, OUT, VSS.
+
+The kit's generator draws a MIM at most 30 um a side, so CC is two equal units of 22.95 um in one
+column, 1053.4 um2 against the schematic's 1053.65 um2. The kit extracts cap_mim_m3_1 with the top
+plate (capm, contacted on met4) first and the met3 bottom plate second, so the schematic's XCC NC
+OUT puts the bottom plate, which has the larger parasitic to the substrate, on OUT, the
+low-impedance side, and RZ on the OUT1 side. Nothing of the cell runs under the bottom plate on
+met2 or below, and no met4 crosses it but its own top-plate contacts. The top-plate lead leaves
+from the end of the generator's met4 strip. RZ sits at the OUT1 end in a p-tap ring on VSS, which
+the guard-ring check does not hold, because that check finds a device by its gate. OUT is a met3
+port at the bottom plate, OUT1 a met2 port on the left edge.
 
 opamp33_power
 -------------
@@ -257,8 +283,15 @@ HOLD, MDP conducts and PD rises to HOLD (in the stress bench while VDDH passes a
 
 PD drives the fourteen switches of opamp33_bias and the five of this cell, which take MIR, LA, LB,
 OUT1 and OUT to VSS. MQOUT is wider because OUT carries the load. The bridge MQB joins OUT1 and
-OUT while PD is high, so that both fall together and CC drags neither below VSS. The layout is not
-drawn yet.
+OUT while PD is high, so that both fall together and CC drags neither below VSS.
+
+In the layout CH sits on the left. Its top plate leaves on met4 to a via stack down to met2, and
+its bottom plate reaches the cell's p-tap ring through met3 and met2. The kit's MIM generator also
+draws met4 over the bottom-plate contact, so the top cell's met4 straps must stay off CH as well
+as off CC. MDP has an n-well of its own on HOLD with an mvntap ring. The eight thick nfets form one
+column inside an mvptap ring on VSS, and the drains on MIR, LA, LB, OUT1 and OUT run on met2 to the
+right edge, where the top cell picks them up. PD and VSS are on the bottom edge and VDDH on the
+top edge.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,10 @@
 import math
 
 from . import LayoutError
-from .magic import TAP_WIDTH, Script, grow, ring, shift, snap, via1
+from .magic import TAP_WIDTH, Script, grow, resistor_generator, ring, shift, snap, via1
 
 CELL = "opamp33_comp"
 
-RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MIN_LENGTH = 0.5
 
 # poly past each end of the body, marker past the poly and middle of each contact head past
@@ -37,13 +36,10 @@ class PolyResistor:
 
     def __init__(self, model, w, l):
         w, l = float(w), float(l)
-        if w not in RESISTOR_WIDTHS:
-            widths = ", ".join(map(str, RESISTOR_WIDTHS))
-            raise LayoutError(f"the kit draws {model} only {widths} um wide, not {w:g}")
+        self.generator = resistor_generator(model, w)
         if l < MIN_LENGTH:
             raise LayoutError(f"the kit draws {model} at least {MIN_LENGTH} um long, not {l:g}")
         self.model, self.w, self.l = model, w, l
-        self.generator = f"{model}_{w:.2f}".replace(".", "p")
 
     def parameters(self):
         return {"w": self.w, "l": self.l, "nx": 1, "snake": 0, "guard": 0}

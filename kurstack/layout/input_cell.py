@@ -1,6 +1,6 @@
 from . import LayoutError
-from .magic import (CONTACT, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon, ring,
-                    shift, tap_strip, via1)
+from .magic import (CONTACT, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon,
+                    resistor_generator, ring, shift, tap_strip, via1)
 
 CELL = "opamp33_input"
 
@@ -29,7 +29,6 @@ NWELL_RING = 1.6
 NWELL_OUTSIDE_DNWELL = 0.5
 
 # bleed resistors, in the spacing and end geometry of the kit's xhigh_po generator
-RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 SEGMENT_SPACING = 0.48
 SEGMENT_GRID = 0.01
 OVERRUN = 0.52
@@ -253,10 +252,7 @@ def drop(script, start, end, jog):
 def draw_bleeds(script, bleed, substrate, pair, m4):
     """RB1 and RB2 side by side under the substrate tap, on the cell's own p-substrate."""
     w = bleed["w"]
-    if w not in RESISTOR_WIDTHS:
-        widths = ", ".join(map(str, RESISTOR_WIDTHS))
-        raise LayoutError(f"the kit draws {bleed['model']} only {widths} um wide")
-    generator = f"{bleed['model']}_{w:.2f}".replace(".", "p")
+    generator = resistor_generator(bleed["model"], w)
     room = (substrate[2] - substrate[0] - 2 * RESISTOR_INSET - SEGMENT_SPACING) / 2
     snake = Snake.fitted(bleed["l"], w, room)
 

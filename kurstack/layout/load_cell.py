@@ -1,6 +1,6 @@
 from . import LayoutError
 from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, centred, grow,
-                    mcon, ring, snap, tap_strip, via1)
+                    mcon, rect, ring, snap, tap_strip, via1)
 
 CELL = "opamp33_load"
 
@@ -26,10 +26,6 @@ CASCODE_GAP = 2.0
 JOG = 0.78
 JOG_DROP = 0.15
 OUTPUT_RISE = 1.1
-
-
-def rect(x0, y0, x1, y1):
-    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
 def device(name, params, centre, strip_nets, gate_net):

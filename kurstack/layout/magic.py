@@ -1,3 +1,5 @@
+from . import LayoutError
+
 GRID = 0.005
 
 # tap strips and rings: tap 0.41 um wide, licon and mcon rows 0.17 um wide down the middle,
@@ -9,6 +11,9 @@ TAP_WIDTH = 0.41
 MV_TAP_WIDTH = 0.55
 
 CONTACT = 0.17
+
+# the widths at which the kit's res_high_po and res_xhigh_po generators exist
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 # gencell finger geometry shared by the kit's nfets and pfets: contacted strip pitch is l plus
 # this, and the diffusion ends this far beyond the outer strips
@@ -52,6 +57,17 @@ TAPS = {
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def rect(x0, y0, x1, y1):
+    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def resistor_generator(model, w):
+    if w not in RESISTOR_WIDTHS:
+        widths = ", ".join(map(str, RESISTOR_WIDTHS))
+        raise LayoutError(f"the kit draws {model} only {widths} um wide, not {w:g}")
+    return f"{model}_{w:.2f}".replace(".", "p")
 
 
 def microns(value):

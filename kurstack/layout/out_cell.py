@@ -1,5 +1,5 @@
 from . import LayoutError
-from .magic import MV_TAP_WIDTH, Mos, Script, bounds, grow, ring, snap, via1
+from .magic import MV_TAP_WIDTH, Mos, Script, bounds, grow, rect, ring, snap, via1
 
 CELL = "opamp33_out"
 
@@ -22,10 +22,6 @@ VIA_CUT = 0.26
 OUT_WIDTH = 2.0
 OUT_TO_RING = 0.3
 SUPPLY_WIDTH = 2.0
-
-
-def rect(x0, y0, x1, y1):
-    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
 def split(total, most):

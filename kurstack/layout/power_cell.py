@@ -1,6 +1,6 @@
 from . import LayoutError
-from .magic import (METAL_INSET, MV_TAP_WIDTH, Mos, Script, bounds, centred, grow, ring,
-                    ring_sides, snap, via1)
+from .magic import (METAL_INSET, MV_TAP_WIDTH, Mos, Script, bounds, centred, grow, rect,
+                    ring, ring_sides, snap, via1)
 
 CELL = "opamp33_power"
 
@@ -50,10 +50,6 @@ HOLD_PAD = 1.0
 VIA_INSET = 0.1
 BRIDGE = 2.0
 BRIDGE_REACH = 1.5
-
-
-def rect(x0, y0, x1, y1):
-    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
 def one_finger(power, key):
