@@ -14,6 +14,7 @@ GENERATORS = {
     "opamp33_protect": "kurstack.layout.protect_cell",
     "opamp33_out": "kurstack.layout.out_cell",
     "opamp33_power": "kurstack.layout.power_cell",
+    "opamp33_bias": "kurstack.layout.bias_cell",
 }
 
 
