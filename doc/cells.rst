@@ -167,6 +167,47 @@ named MQ and its node (MQVBPM, for example). PD is at VSS in normal use, and the
 current. When opamp33_power raises PD as VDDH falls, they take to VSS every node that holds
 charge on a p+ drain, and with them the n+ nodes that would float under the cascodes.
 
+The layout is built of blocks, each a few rows of gencells inside one guard ring. Every strip and
+gate reaches a met1 track of its row on li1, met3 columns join the tracks of one stack, and met2
+links join the stacks. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - devices
+     - ring
+   * - start-up
+     - MKD, MS1 and MS2, three fingers a row
+     - mvntap on VDDH
+   * - power-down
+     - the fourteen MQ switches in two rows, two to a gencell on a shared VSS strip
+     - mvptap on VSS
+   * - reference chain
+     - RK_0 to RK_3, four snakes of seven segments beside the switches
+     - p-tap strip on VSS, not recorded
+   * - sinks
+     - D M0 M0 M0 M0 MB0 MN0 M0 M0 M0 D in one row, then MR0
+     - p-tap on VSS
+   * - cascodes
+     - M0C (14 fingers), MN0C and MBH over the sinks, MR0C over MR0
+     - mvptap on VSS
+   * - VBC2 replica
+     - MR3 over MR1, each in its own p-well on one deep n-well, split by an n-well strip
+     - p-tap on Y2 and on TAIL, n-tap on VDDH round the deep n-well
+   * - VBP replica
+     - MN4 and MBP over MR5 (thin n-well) over MR7 and MCZ (thick n-well)
+     - mvptap on VSS, n-tap and mvntap on VDDH
+   * - mirror
+     - D 12P34 43P21 12P34 D, the digits MP1 to MP4 and P for MPD, in one n-well
+     - mvntap on VDDH
+
+The dummies at the row ends are drawn in the layout only, with every terminal on VSS or VDDH, and
+LVS drops them. The replica stacks stand side by side in the order VBC1, VBC2, VBP, as the stacks
+they copy. The ports are met3 columns on the left routing field that reach the top edge. The met2
+links of VBP, Z, VBPN, VBC2, Y2 and TAIL pass over the sinks and the cascodes, and their coupling
+has not been measured.
+
 .. list-table::
    :header-rows: 1
 
