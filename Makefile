@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG ?= signoff/opamp33.toml
 DESIGNS := designs/opamp33.toml designs/opamp18.toml
-CELLS := opamp33_protect opamp33_input opamp33_load opamp33_bias opamp33_out opamp33_comp opamp33_power
+CELLS := opamp33_protect opamp33_input opamp33_load opamp33_bias opamp33_out opamp33_comp opamp33_power opamp33_trim
 # opamp33_comp holds no MOS device, so it has no ring that the check can hold to a gate
 RING_CELLS := $(filter-out opamp33_comp,$(CELLS))
 CELL ?=

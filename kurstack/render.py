@@ -38,8 +38,8 @@ def render_cells(sizes_path, out_dir=None, cells=None, provisional=False):
     from trim.json beside the sizing, which `kurstack trim` writes from the Monte Carlo spread;
     the sizing's own hand-sigma resistor is used only where provisional is asked for."""
     sizes = load_sizes(sizes_path)
-    if "trim" in sizes["cells"] and not provisional:
-        sizes["cells"]["trim"]["resistor"]["l"] = trim_resistor(Path(sizes_path).parent / "trim.json")
+    if not provisional:
+        sizes = with_trim_design(sizes, sizes_path)
     if not isinstance(sizes.get("name"), str) or not sizes["name"]:
         raise DesignError(f"{sizes_path}: no design name")
     names = cell_names(sizes.get("topology"), sizes["name"], sizes_path)
@@ -53,6 +53,13 @@ def render_cells(sizes_path, out_dir=None, cells=None, provisional=False):
         written.append(write_template(f"{names[cell]}.spice.j2", sizes["cells"] | {"name": sizes["name"]},
                                       out_dir / f"{cell}.spice", f"{sizes_path}: {cell}"))
     return written
+
+
+def with_trim_design(sizes, sizes_path):
+    """The sizing with the replica resistor that `kurstack trim` wrote to trim.json beside it."""
+    if "trim" in sizes["cells"]:
+        sizes["cells"]["trim"]["resistor"]["l"] = trim_resistor(Path(sizes_path).parent / "trim.json")
+    return sizes
 
 
 def write_template(name, values, target, what):

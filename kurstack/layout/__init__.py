@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from ..design import DesignError, load_sizes
+from ..render import with_trim_design
 
 GENERATORS = {
     "opamp33_input": "kurstack.layout.input_cell",
@@ -15,6 +16,7 @@ GENERATORS = {
     "opamp33_out": "kurstack.layout.out_cell",
     "opamp33_power": "kurstack.layout.power_cell",
     "opamp33_bias": "kurstack.layout.bias_cell",
+    "opamp33_trim": "kurstack.layout.trim_cell",
 }
 
 
@@ -69,9 +71,12 @@ def run_magic(script, run_dir, cell):
 
 
 def write_layout(sizes_path, out_dir, cells=None):
-    design = load_sizes(sizes_path)["cells"]
-    out_dir = Path(out_dir).resolve()
     cells = cells or list(GENERATORS)
+    sizes = load_sizes(sizes_path)
+    if "opamp33_trim" in cells:
+        sizes = with_trim_design(sizes, sizes_path)
+    design = sizes["cells"]
+    out_dir = Path(out_dir).resolve()
     unknown = [cell for cell in cells if cell not in GENERATORS]
     if unknown:
         raise LayoutError(f"no layout generator for {', '.join(unknown)}")
