@@ -3,11 +3,11 @@ Cells
 
 opamp33 is built from cells that are placed in the top cell. Each cell's schematic is rendered
 from a Jinja2 template in ``kurstack/templates`` with the sizes that ``kurstack size`` writes to
-``build/opamp33/sizing.json`` (doc/sizing.rst), and the layouts of opamp33_input and opamp33_load
-are written as Magic Tcl by ``kurstack/layout`` from the same file. opamp33_protect,
-opamp33_bias, opamp33_out, opamp33_comp, opamp33_power and the top cell are schematics only so
-far. Every finger is an nf = 1 instance of the kit's device, repeated for the fingers and units,
-and no instance carries a multiplier.
+``build/opamp33/sizing.json`` (doc/sizing.rst), and the layout of every cell but the top cell is
+written as Magic Tcl by ``kurstack/layout`` from the same file. Every finger is an nf = 1 instance
+of the kit's device in the schematic, repeated for the fingers and units, and no instance carries
+a multiplier. A layout may draw several fingers as one gencell, which LVS merges with the
+schematic's parallel instances.
 
 The top cell's subcircuit and netlist file take the design's name (``name`` in the design file),
 while the cells below it keep the topology's names, which no design may take. A copy of
@@ -407,8 +407,106 @@ opamp33
 The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, opamp33_out,
 opamp33_comp, opamp33_power and opamp33_trim. PD runs from opamp33_power to opamp33_bias and
 opamp33_trim, and the bias cell brings out VBPM and VBC1 for the DAC's replica. Its ports are INP,
-INN, OUT, IBIAS, VDDH, VDDL, VSS and TRIM0 to TRIM4. opamp33_trim, a schematic only, is described
-in doc/trim.rst.
+INN, OUT, IBIAS, VDDH, VDDL, VSS and TRIM0 to TRIM4. opamp33_trim and its layout are described in
+doc/trim.rst. The top cell is not laid out yet.
+
+Layouts
+-------
+
+``make layout`` writes each cell's Magic Tcl to build/layout, its GDS and ring record to build/gds
+and a picture of it to build/plots/layout-CELL.png, drawn with KLayout's Python module in the kit's
+layer colours. The areas and the wiring capacitance below are signoff's figures (``signoff run
+signoff/opamp33.toml --only drc,lvs,pex`` at commit f4aeab8, where every cell passed drc, lvs and
+pex), and the rings are those of each cell's record, every one closed in ``make guardring``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - wiring (fF)
+     - recorded rings
+     - picture
+   * - opamp33_protect
+     - 35.48 by 38.56
+     - 1367.9
+     - 83.4
+     - 2
+     - build/plots/layout-opamp33_protect.png
+   * - opamp33_input
+     - 46.54 by 37.20
+     - 1731.3
+     - 351.0
+     - 4
+     - build/plots/layout-opamp33_input.png
+   * - opamp33_load
+     - 71.89 by 10.22
+     - 734.7
+     - 155.3
+     - 1
+     - build/plots/layout-opamp33_load.png
+   * - opamp33_bias
+     - 73.83 by 90.60
+     - 6688.5
+     - 1008.6
+     - 11
+     - build/plots/layout-opamp33_bias.png
+   * - opamp33_out
+     - 31.53 by 38.17
+     - 1203.3
+     - 242.9
+     - 2
+     - build/plots/layout-opamp33_out.png
+   * - opamp33_comp
+     - 29.16 by 51.62
+     - 1505.4
+     - 123.3
+     - 0 (RZ's p-tap ring holds no gate)
+     - build/plots/layout-opamp33_comp.png
+   * - opamp33_power
+     - 37.62 by 22.72
+     - 854.9
+     - 62.2
+     - 2
+     - build/plots/layout-opamp33_power.png
+   * - opamp33_trim
+     - 58.43 by 108.98
+     - 6366.9
+     - 1060.1
+     - 9
+     - build/plots/layout-opamp33_trim.png
+
+The eight cells add up to 20453 um2 before the top cell's routing, against the 20000 um2 of the
+stretch row area, which is judged on the top cell. The bias and trim cells take two thirds of it.
+Their blocks are kept apart by the spacing between thick-oxide wells of different potentials and
+round the deep n-wells of the isolated p-wells. One attempt on the bias cell, with MN4 and MBP
+moved into the cascode row and the gaps between its p-tap rings closed, left its area unchanged,
+because the mirror must keep 4.5 um from the deep n-well of the VBC2 replica.
+
+.. image:: ../build/plots/layout-opamp33_protect.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_input.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_load.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_bias.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_out.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_comp.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_power.png
+   :width: 45 %
+
+.. image:: ../build/plots/layout-opamp33_trim.png
+   :width: 45 %
 
 Guard rings
 -----------

@@ -49,6 +49,27 @@ The DAC adds about 7.6 uA at tt to the supply current: the replica's 3.75 uA and
 diode and the load current of the units on LA through both mirror devices. The sizing's supply
 figure and its mirror currents take it in at the mid code.
 
+Layout
+------
+
+The 31 unit sinks and the 16 fingers of MUD form one array of two columns of 26 slices, with a
+dummy at each end of each column and one more in the middle. The right column sits half a slice
+higher than the left, and each left slice holds the same kind as the right slice that lies
+point-symmetric to it about the array's centre. Bits 1 to 4 and MUD then share the array's
+centroid exactly, and bit 0, a single unit, sits about 17 um left of it with a dummy in its partner
+slot. Every slice carries its unit's MSA and MSB beside it, facing a central channel of TRIM and
+TRIMB tracks. LA and LB run as mirrored met2 pairs and join above the switches, and extraction
+gives them 25.2 fF and 25.1 fF of wiring. The steering capacitors stand in four columns over the
+units, each top plate landed on its bit's S track, so the cell's met4 covers most of the array.
+
+Below the array sit three rows joined by met3 channels: MIN and the power-down switches in an
+mvptap ring on VSS beside MIP in their own n-well on VDDL, more than 2.3 um from every other
+n-well; MTG and the replica's pmos mirror in one n-well on VDDH; and a deep n-well holding the
+p-wells on RA (MCA), TR (MRA, MRB) and RB (MCB), each in a p-tap ring, beside MG, MRT and RT on the
+substrate. RT is drawn at the length that ``kurstack trim`` writes to trim.json, as the schematic
+takes it. The pins are on met3 at the left edge but for LA and LB, which are on met2 at the top
+edge.
+
 Spread, range and step
 ----------------------
 

@@ -3,9 +3,9 @@
 kurstack sizes, lays out and signs off SKY130 op-amps that run from a 3.3 V rail while their fast
 devices stay inside the 1.8 V oxide class: thin input and mirror devices sit under thick-oxide
 (g5v0d10v5) cascodes. The first block is opamp33, a two-stage Miller op-amp with a 5-bit offset
-trim. Its schematic is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and its
-first stage is drawn as two cells, the stacked input pair `opamp33_input` and the cascoded load
-`opamp33_load` (doc/cells.rst). Input resistors and gate clamps in a well on the lower gate,
+trim. Its schematic is sized from gm/ID tables of the kit's transistors (doc/sizing.rst), and it is
+drawn as eight cells, among them the stacked input pair `opamp33_input` and the cascoded load
+`opamp33_load` (doc/cells.rst), each clean in signoff's drc, lvs and pex. Input resistors and gate clamps in a well on the lower gate,
 bleeds on the pair's drains, an always-on reference for the start-up and keep-alive currents, and
 an active power-down (a detector on a held node and thick switches that empty every node with a p+
 drain as VDDH falls, in `opamp33_power`) protect the thin devices in overload and on the supply
@@ -15,8 +15,8 @@ correction follows gm1 over temperature. The Monte Carlo spread of the untrimmed
 range, step and replica resistor (`make trim`), and signoff's trim bench finds each sample's code
 at 27 C and 3.3 V and holds it at the corner (doc/trim.rst). Benches of loop gain, swing, supply
 current, trim, CMRR, PSRR, noise, slew and overstress run in `signoff` at every corner
-(doc/benches.rst). The layouts of the protection, bias, power-down, second stage, compensation,
-trim DAC and top cell follow, so every row is held to the schematic until then.
+(doc/benches.rst). The top cell is not laid out yet, so every row is held to the schematic until
+it is.
 opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same tables for comparison.
 
 ## Commands
@@ -30,7 +30,7 @@ On a fresh machine these two commands do all set-up, from the project's root:
 
 `.ci/run` installs what it uses and calls `make check`, then prints signoff/pending.
 Smaller targets: `make devices`, `make size`, `make render`, `make benches`, `make layout` (or
-`make layout CELL=opamp33_input` for one cell), `make guardring`, `make trim`, `make signoff` and
+`make layout CELL=opamp33_input` for one cell, with a picture of each in build/plots), `make guardring`, `make trim`, `make signoff` and
 `make test`.
 Each target builds the sweeps, sizings and renderings that it needs.
 `python3 -m kurstack size designs/opamp33.toml` takes about 4 s on one core. Nearly all of it goes
