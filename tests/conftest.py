@@ -1,6 +1,8 @@
+import json
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,3 +64,17 @@ def netlist_devices(text):
             entry["l"].add(float(l))
             entry["width"] += float(w)
     return found
+
+
+def drawn_cell(sizes, folder, cell):
+    """A cell written by the layout generator and read back, with its ring record."""
+    from kurstack.layout import write_layout
+
+    write_layout(sizes, folder, [cell])
+    layout = db.Layout()
+    layout.read(str(folder / "gds" / f"{cell}.gds"))
+    return layout, json.loads((folder / "gds" / f"{cell}.rings.json").read_text())
+
+
+def layer_region(layout, cell, layer, datatype):
+    return db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(layer, datatype))).merged()

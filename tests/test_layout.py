@@ -9,6 +9,8 @@ from kurstack.layout import LayoutError, input_cell, run_magic, write_layout
 from kurstack.layout.magic import Mos, Script, grow
 from kurstack.layout.picture import draw_png
 from kurstack.layout.input_cell import Snake
+from conftest import layer_region
+
 
 
 def script(tmp_path, body):
@@ -60,10 +62,9 @@ def test_bleeds_lie_on_the_substrate_below_the_wells(sizes33, tmp_path):
     write_layout(sizes33, tmp_path, ["opamp33_input"])
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "opamp33_input.gds"))
-    cell = layout.cell("opamp33_input")
 
     def region(layer, datatype):
-        return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+        return layer_region(layout, "opamp33_input", layer, datatype)
 
     bodies, nwell, dnwell = region(66, 13), region(64, 20), region(64, 18)
     assert bodies.count() == 2

@@ -1,10 +1,10 @@
-import json
-
 import klayout.db as db
 import pytest
 
 from kurstack.design import load_sizes
-from kurstack.layout import LayoutError, bias_cell, write_layout
+from kurstack.layout import LayoutError, bias_cell
+from conftest import drawn_cell, layer_region
+
 
 RINGS = {
     "startup": ("ntap", "VDDH"),
@@ -25,17 +25,11 @@ THIN = {"MDN_0", "MDN_1", "MB0_0", "MN0_0", "MR0_0", "MR1_0", "MR5_0"} | {f"M0_{
 
 @pytest.fixture(scope="module")
 def bias(sizes33, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bias")
-    write_layout(sizes33, folder, ["opamp33_bias"])
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / "opamp33_bias.gds"))
-    record = json.loads((folder / "gds" / "opamp33_bias.rings.json").read_text())
-    return layout, record
+    return drawn_cell(sizes33, tmp_path_factory.mktemp("bias"), "opamp33_bias")
 
 
 def region(layout, layer, datatype):
-    cell = layout.cell("opamp33_bias")
-    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+    return layer_region(layout, "opamp33_bias", layer, datatype)
 
 
 def boxes(layout, record):

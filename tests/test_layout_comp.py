@@ -1,10 +1,10 @@
-import json
-
 import klayout.db as db
 import pytest
 
 from kurstack.design import load_sizes
-from kurstack.layout import LayoutError, comp_cell, write_layout
+from kurstack.layout import LayoutError, comp_cell
+from conftest import drawn_cell
+
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 LI1, MET1, MET2, MET3, MET4, MIMCAP = (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)
@@ -12,11 +12,7 @@ LI1, MET1, MET2, MET3, MET4, MIMCAP = (67, 20), (68, 20), (69, 20), (70, 20), (7
 
 @pytest.fixture(scope="module")
 def drawn(sizes33, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comp")
-    write_layout(sizes33, folder, ["opamp33_comp"])
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / "opamp33_comp.gds"))
-    return layout, folder
+    return drawn_cell(sizes33, tmp_path_factory.mktemp("comp"), "opamp33_comp")
 
 
 def shapes(layout, layer, capacitor):
@@ -35,9 +31,8 @@ def shapes(layout, layer, capacitor):
 
 
 def test_cell_is_drawn_without_rings(drawn):
-    layout, folder = drawn
+    layout, record = drawn
     assert layout.cell("opamp33_comp") is not None
-    record = json.loads((folder / "gds" / "opamp33_comp.rings.json").read_text())
     assert record == {"cell": "opamp33_comp", "rings": []}
 
 

@@ -1,11 +1,11 @@
-import json
-
 import klayout.db as db
 import pytest
 
 from kurstack.design import load_sizes
 from kurstack.guardring import check_ring, read_layers
-from kurstack.layout import LayoutError, out_cell, write_layout
+from kurstack.layout import LayoutError, out_cell
+from conftest import drawn_cell
+
 
 MET2, MET2_LABEL = (69, 20), (69, 5)
 DIFF, NWELL = (65, 20), (64, 20)
@@ -13,12 +13,7 @@ DIFF, NWELL = (65, 20), (64, 20)
 
 @pytest.fixture(scope="module")
 def drawn(sizes33, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("out")
-    write_layout(sizes33, folder, ["opamp33_out"])
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / "opamp33_out.gds"))
-    record = json.loads((folder / "gds" / "opamp33_out.rings.json").read_text())
-    return layout, record
+    return drawn_cell(sizes33, tmp_path_factory.mktemp("out"), "opamp33_out")
 
 
 def test_rings_are_recorded_and_closed(drawn):

@@ -1,11 +1,11 @@
-import json
-
 import klayout.db as db
 import pytest
 
 from kurstack.design import load_sizes
 from kurstack.guardring import check_ring, read_layers
-from kurstack.layout import LayoutError, power_cell, write_layout
+from kurstack.layout import LayoutError, power_cell
+from conftest import drawn_cell
+
 
 MET2, MET2_LABEL, MET4, CAPM = (69, 20), (69, 5), (71, 20), (89, 44)
 SWITCHES = ["MH", "MDN", "MQMIR", "MQLA", "MQLB", "MQOUT1", "MQB", "MQOUT"]
@@ -13,11 +13,7 @@ SWITCHES = ["MH", "MDN", "MQMIR", "MQLA", "MQLB", "MQOUT1", "MQB", "MQOUT"]
 
 @pytest.fixture(scope="module")
 def drawn(sizes33, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("power")
-    write_layout(sizes33, folder, ["opamp33_power"])
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / "opamp33_power.gds"))
-    record = json.loads((folder / "gds" / "opamp33_power.rings.json").read_text())
+    layout, record = drawn_cell(sizes33, tmp_path_factory.mktemp("power"), "opamp33_power")
     return layout, layout.cell("opamp33_power"), record
 
 

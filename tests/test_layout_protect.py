@@ -7,6 +7,8 @@ import pytest
 
 from kurstack.design import load_sizes
 from kurstack.layout import LayoutError, protect_cell, write_layout
+from conftest import layer_region
+
 
 CLAMPS = {"MWN", "MCP", "MCN", "MWP"}
 
@@ -35,10 +37,9 @@ def test_resistors_lie_on_the_substrate_and_clamps_in_deep_nwell(drawn):
     gds, _ = drawn
     layout = db.Layout()
     layout.read(str(gds))
-    cell = layout.cell("opamp33_protect")
 
     def region(layer, datatype):
-        return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+        return layer_region(layout, "opamp33_protect", layer, datatype)
 
     bodies, nwell, dnwell = region(66, 13), region(64, 20), region(64, 18)
     gates = region(66, 20) & region(65, 20)

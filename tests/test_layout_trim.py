@@ -9,6 +9,8 @@ import pytest
 from kurstack.design import DesignError, load_sizes
 from kurstack.layout import LayoutError, trim_cell, write_layout
 from kurstack.layout.magic import Script
+from conftest import drawn_cell, layer_region
+
 
 CELL = "opamp33_trim"
 HV_WELL_SPACING = 2.3
@@ -16,12 +18,7 @@ HV_WELL_SPACING = 2.3
 
 @pytest.fixture(scope="module")
 def drawn(sizes33, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("trim")
-    write_layout(sizes33, folder, [CELL])
-    record = json.loads((folder / "gds" / f"{CELL}.rings.json").read_text())
-    layout = db.Layout()
-    layout.read(str(folder / "gds" / f"{CELL}.gds"))
-    return layout, record
+    return drawn_cell(sizes33, tmp_path_factory.mktemp("trim"), CELL)
 
 
 def test_cell_is_drawn_with_its_rings(drawn):
@@ -42,7 +39,7 @@ def test_cell_is_drawn_with_its_rings(drawn):
 def test_vddl_well_keeps_clear_of_the_other_wells(drawn):
     layout, record = drawn
     cell = layout.cell(CELL)
-    wells = db.Region(cell.begin_shapes_rec(layout.layer(64, 20))).merged()
+    wells = layer_region(layout, CELL, 64, 20)
     inverter = next(ring for ring in record["rings"] if ring["name"] == "inverters_p")
     box = db.DBox(*inverter["devices"][0]["box"]).to_itype(layout.dbu)
     vddl = wells.interacting(db.Region(box))

@@ -1,7 +1,8 @@
 from . import LayoutError
 from .input_cell import Snake, landing
-from .magic import (MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, centred, grow, mcon, rect,
-                    resistor_generator, ring, ring_sides, snap, tap_strip, via1)
+from .magic import (MV_TAP_WIDTH, MV_TO_NWELL, NWELL_RING, NWELL_STRIP, PTAP_TO_NWELL, TAP_WIDTH, Mos,
+                    Script, bounds, grow, horizontal, isolation, mcon, rect,
+                    resistor_generator, ring, ring_sides, snap, tap_strip, vertical, via1, via2)
 
 CELL = "opamp33_bias"
 
@@ -68,11 +69,6 @@ GROUP_GAP = 2.5
 
 # deep n-well keeps 4.5 um from every other n-well, and its own n-well ring reaches 0.5 um past it
 ISOLATION_GAP = 4.0
-PTAP_TO_NWELL = 0.3
-MV_TO_NWELL = 1.0
-NWELL_STRIP = 1.0
-NWELL_RING = 1.6
-NWELL_OUTSIDE_DNWELL = 0.5
 
 SNAKE_GAP = 1.6
 RESISTOR_TO_TAP = 0.5
@@ -82,26 +78,12 @@ RESISTOR_BLOCK = 30.0
 
 COLUMN = 0.4
 FIELD_INSET = 0.7
-VIA2 = 0.28
 GRID_STEP = 0.05
 
 # a column whose link meets its only track is a bare via, short of met3's 0.24 um2 minimum area
 MIN_COLUMN = 0.7
 
 
-def horizontal(x0, x1, y, width=TRACK):
-    return rect(x0, y - width / 2, x1, y + width / 2)
-
-
-def vertical(x, y0, y1, width=TRACK):
-    return rect(x - width / 2, y0, x + width / 2, y1)
-
-
-def via2(script, x, y):
-    """met2 to met3 at one point."""
-    script.paint("metal2", centred(x, y, COLUMN, COLUMN))
-    script.paint("via2", centred(x, y, VIA2, VIA2))
-    script.paint("metal3", centred(x, y, COLUMN, COLUMN))
 
 
 def stack(script, x, y):
@@ -369,19 +351,9 @@ class Isolation:
         upper = self.upper.build(script, ox, bottom - trial.outer[1])
 
         region = bounds([grow(lower.outer, PTAP_TO_NWELL), grow(upper.outer, MV_TO_NWELL)])
-        nwell = grow(region, NWELL_RING)
         strip_bottom = lower.outer[3] + PTAP_TO_NWELL
-        for piece in (
-            (nwell[0], nwell[1], nwell[2], region[1]),
-            (nwell[0], region[3], nwell[2], nwell[3]),
-            (nwell[0], nwell[1], region[0], nwell[3]),
-            (region[2], nwell[1], nwell[2], nwell[3]),
-            (region[0], strip_bottom, region[2], strip_bottom + NWELL_STRIP),
-        ):
-            script.paint("nwell", rect(*piece))
-        script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
+        nwell, _ = isolation(script, region, [(region[0], strip_bottom, region[2], strip_bottom + NWELL_STRIP)])
         inner = grow(region, (NWELL_RING - TAP_WIDTH) / 2)
-        ring(script, inner, "ntap")
 
         placed = Placed()
         placed.points = lower.points + upper.points

@@ -1,6 +1,7 @@
 from . import LayoutError
-from .magic import (CONTACT, MV_TAP_WIDTH, TAP_WIDTH, Mos, Script, bounds, grow, mcon,
-                    resistor_generator, ring, shift, tap_strip, via1)
+from .magic import (CONTACT, MV_TAP_WIDTH, MV_TO_NWELL, NWELL_STRIP, PTAP_TO_NWELL,
+                    TAP_WIDTH, Mos, Script, bounds, grow, horizontal, isolation, mcon,
+                    resistor_generator, ring, shift, tap_strip, vertical, via1)
 
 CELL = "opamp33_input"
 
@@ -22,11 +23,6 @@ DRAIN_TRACK = {(1, "A"): "N1", (1, "B"): "N2", (-1, "B"): "N2", (-1, "A"): "N1 l
 
 CASCODE_CLEARANCE = 1.1
 GATE_ROOM = 1.5
-MV_TO_NWELL = 1.0
-PTAP_TO_NWELL = 0.3
-NWELL_STRIP = 1.0
-NWELL_RING = 1.6
-NWELL_OUTSIDE_DNWELL = 0.5
 
 # bleed resistors, in the spacing and end geometry of the kit's xhigh_po generator
 SEGMENT_SPACING = 0.48
@@ -44,12 +40,6 @@ VIA_MARGIN = 0.3
 MEASURED_END = 0.6
 
 
-def horizontal(x0, x1, y, width=TRACK):
-    return (x0, y - width / 2, x1, y + width / 2)
-
-
-def vertical(x, y0, y1, width=TRACK):
-    return (x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
 def draw_pair(script, pair):
@@ -309,20 +299,11 @@ def draw(design, gds_path):
     # isolation: deep n-well, n-well ring with its n-tap, n-well strips between the p-wells
     region = bounds([grow(pair["outer"], PTAP_TO_NWELL),
                      grow(m3["outer"], MV_TO_NWELL), grow(m4["outer"], MV_TO_NWELL)])
-    nwell = grow(region, NWELL_RING)
-    for rect in (
-        (nwell[0], nwell[1], nwell[2], region[1]),
-        (nwell[0], region[3], nwell[2], nwell[3]),
-        (nwell[0], nwell[1], region[0], nwell[3]),
-        (region[2], nwell[1], nwell[2], nwell[3]),
+    nwell, outer = isolation(script, region, [
         (strip_x0, region[1], strip_x1, region[3]),
-        (strip_x1, middle - NWELL_STRIP / 2, region[2], middle + NWELL_STRIP / 2),
-    ):
-        script.paint("nwell", rect)
-    script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
-    isolation = ring(script, grow(region, (NWELL_RING - TAP_WIDTH) / 2), "ntap")
-    script.port("VDDH", "metal1", (isolation[0] + 0.04, isolation[1] + 0.04,
-                                   isolation[2] - 0.04, isolation[1] + TAP_WIDTH - 0.04))
+        (strip_x1, middle - NWELL_STRIP / 2, region[2], middle + NWELL_STRIP / 2)])
+    script.port("VDDH", "metal1", (outer[0] + 0.04, outer[1] + 0.04,
+                                   outer[2] - 0.04, outer[1] + TAP_WIDTH - 0.04))
 
     # substrate tap under the cell
     substrate = (nwell[0], nwell[1] - PTAP_TO_NWELL - TAP_WIDTH, nwell[2], nwell[1] - PTAP_TO_NWELL)

@@ -12,6 +12,17 @@ MV_TAP_WIDTH = 0.55
 
 CONTACT = 0.17
 
+# isolated p-wells: the n-well keeps this far from a thin and a thick p-tap ring, a strip of it
+# parts two p-wells, a ring of it closes the deep n-well, whose edge lies this far inside it
+PTAP_TO_NWELL = 0.3
+MV_TO_NWELL = 1.0
+NWELL_STRIP = 1.0
+NWELL_RING = 1.6
+NWELL_OUTSIDE_DNWELL = 0.5
+
+# width of a signal track on li1 to met2 unless a cell asks for another
+TRACK_WIDTH = 0.4
+
 # the widths at which the kit's res_high_po and res_xhigh_po generators exist
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
@@ -61,6 +72,14 @@ def snap(value):
 
 def rect(x0, y0, x1, y1):
     return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def horizontal(x0, x1, y, width=TRACK_WIDTH):
+    return rect(x0, y - width / 2, x1, y + width / 2)
+
+
+def vertical(x, y0, y1, width=TRACK_WIDTH):
+    return rect(x - width / 2, y0, x + width / 2, y1)
 
 
 def resistor_generator(model, w):
@@ -286,3 +305,23 @@ def via1(script, x, y):
     script.paint("metal1", centred(x, y, 0.32, 0.32))
     script.paint("via1", centred(x, y, 0.26, 0.26))
     script.paint("metal2", centred(x, y, 0.32, 0.32))
+
+
+def via2(script, x, y, metal3=0.4):
+    """met2 to met3 at one point."""
+    script.paint("metal2", centred(x, y, 0.4, 0.4))
+    script.paint("via2", centred(x, y, 0.28, 0.28))
+    script.paint("metal3", centred(x, y, metal3, metal3))
+
+
+def isolation(script, region, strips=()):
+    """Deep n-well under region, closed by a ring of n-well round it that carries an n-tap ring;
+    strips are n-well bands that part the p-wells inside. Gives the n-well's outline and the
+    n-tap ring's outer edge."""
+    nwell = grow(region, NWELL_RING)
+    for band in ((nwell[0], nwell[1], nwell[2], region[1]), (nwell[0], region[3], nwell[2], nwell[3]),
+                 (nwell[0], nwell[1], region[0], nwell[3]), (region[2], nwell[1], nwell[2], nwell[3]),
+                 *strips):
+        script.paint("nwell", rect(*band))
+    script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
+    return nwell, ring(script, grow(region, (NWELL_RING - TAP_WIDTH) / 2), "ntap")

@@ -1,5 +1,5 @@
 from . import LayoutError
-from .magic import MV_TAP_WIDTH, Mos, Script, bounds, grow, rect, ring, snap, via1
+from .magic import MV_TAP_WIDTH, Mos, Script, bounds, grow, rect, ring, via1
 
 CELL = "opamp33_out"
 

@@ -1,6 +1,6 @@
 from . import LayoutError
 from .magic import (METAL_INSET, MV_TAP_WIDTH, Mos, Script, bounds, centred, grow, rect,
-                    ring, ring_sides, snap, via1)
+                    ring, ring_sides, via1)
 
 CELL = "opamp33_power"
 

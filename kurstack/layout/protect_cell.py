@@ -1,7 +1,7 @@
 from . import LayoutError
 from .comp_cell import PolyResistor
-from .input_cell import NWELL_OUTSIDE_DNWELL, NWELL_RING, PTAP_TO_NWELL
-from .magic import TAP_WIDTH, Mos, Script, grow, mcon, ring, shift, snap, tap_strip, via1
+from .magic import (PTAP_TO_NWELL, TAP_WIDTH, Mos, Script, grow, isolation, mcon, ring, shift, snap,
+                    tap_strip, via1)
 
 CELL = "opamp33_protect"
 
@@ -135,18 +135,9 @@ def draw(design, gds_path):
 
     # isolation: deep n-well, n-well ring with its n-tap on VDDH
     region = grow(clamps["outer"], PTAP_TO_NWELL)
-    nwell = grow(region, NWELL_RING)
-    for rect in (
-        (nwell[0], nwell[1], nwell[2], region[1]),
-        (nwell[0], region[3], nwell[2], nwell[3]),
-        (nwell[0], nwell[1], region[0], nwell[3]),
-        (region[2], nwell[1], nwell[2], nwell[3]),
-    ):
-        script.paint("nwell", rect)
-    script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
-    isolation = ring(script, grow(region, (NWELL_RING - TAP_WIDTH) / 2), "ntap")
-    script.port("VDDH", "metal1", (isolation[0] + 0.04, isolation[1] + 0.04,
-                                   isolation[2] - 0.04, isolation[1] + TAP_WIDTH - 0.04))
+    nwell, outer = isolation(script, region)
+    script.port("VDDH", "metal1", (outer[0] + 0.04, outer[1] + 0.04,
+                                   outer[2] - 0.04, outer[1] + TAP_WIDTH - 0.04))
 
     # RP and RN on the substrate left of the wells, level with the clamp row
     resistor = protect["resistor"]

@@ -1,7 +1,8 @@
 from . import LayoutError
-from .input_cell import MV_TO_NWELL, NWELL_OUTSIDE_DNWELL, NWELL_RING, NWELL_STRIP, PTAP_TO_NWELL
-from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, STRIP_PITCH_EXTRA, TAP_WIDTH, Mos, Script,
-                    bounds, centred, grow, rect, resistor_generator, ring, snap, via1)
+from .magic import (CONTACT, METAL_INSET, MV_TAP_WIDTH, MV_TO_NWELL, NWELL_RING, NWELL_STRIP,
+                    PTAP_TO_NWELL, STRIP_PITCH_EXTRA, TAP_WIDTH, Mos, Script, bounds, centred, grow,
+                    horizontal, isolation, rect, resistor_generator, ring, snap, vertical, via1,
+                    via2)
 
 CELL = "opamp33_trim"
 BITS = 5
@@ -41,19 +42,6 @@ CHANNEL_TRACK = 0.4
 RISER = 0.2
 
 
-def horizontal(x0, x1, y, width):
-    return rect(x0, y - width / 2, x1, y + width / 2)
-
-
-def vertical(x, y0, y1, width):
-    return rect(x - width / 2, y0, x + width / 2, y1)
-
-
-def via2(script, x, y):
-    """met2 to met3 at one point."""
-    script.paint("metal2", centred(x, y, 0.4, 0.4))
-    script.paint("via2", centred(x, y, 0.28, 0.28))
-    script.paint("metal3", centred(x, y, 0.5, 0.5))
 
 
 def via3(script, x, y):
@@ -258,7 +246,7 @@ def draw_caps(script, sides, trim, capped, bottom, top, ring_top):
         # the landing sits midway between two S lanes, clear of their vias on the same track
         lane = side.rise + sum(S_LANE) / 2 + SLICE_PITCH / 2
         landing = snap(lane + round((y - lane) / SLICE_PITCH) * SLICE_PITCH)
-        via2(script, island, landing)
+        via2(script, island, landing, metal3=0.5)
         via3(script, island, landing)
         script.paint("metal4", horizontal(island - 0.21, x + CAP_TOP_LEFT + 0.4, landing, 0.42))
 
@@ -269,7 +257,7 @@ def draw_caps(script, sides, trim, capped, bottom, top, ring_top):
             script.paint("metal3", rect(x - CAP_PLATE[0], low, x + CAP_PLATE[0], ring_top + 0.25))
             for dx in (-2.0, 0.0, 2.0):
                 via1(script, x + dx, ring_top)
-                via2(script, x + dx, ring_top)
+                via2(script, x + dx, ring_top, metal3=0.5)
 
 
 def draw_array(script, trim):
@@ -575,15 +563,10 @@ def draw_replica(script, trim, channel, x, top):
 
     # isolation as in the input cell: n-well ring with its n-tap, strips between the p-wells
     region = bounds([grow(ra_outer, MV_TO_NWELL), grow(tr_outer, PTAP_TO_NWELL), grow(rb_outer, MV_TO_NWELL)])
-    nwell = grow(region, NWELL_RING)
-    for piece in ((nwell[0], nwell[1], nwell[2], region[1]), (nwell[0], region[3], nwell[2], nwell[3]),
-                  (nwell[0], nwell[1], region[0], nwell[3]), (region[2], nwell[1], nwell[2], nwell[3]),
-                  (ra_outer[2] + MV_TO_NWELL, region[1], tr_outer[0] - PTAP_TO_NWELL, region[3]),
-                  (tr_outer[2] + PTAP_TO_NWELL, region[1], rb_outer[0] - MV_TO_NWELL, region[3])):
-        script.paint("nwell", piece)
-    script.paint("dnwell", grow(nwell, -NWELL_OUTSIDE_DNWELL))
-    isolation = ring(script, grow(region, (NWELL_RING - TAP_WIDTH) / 2), "ntap")
-    ring_riser(channel, "VDDH", isolation, isolation[0] + 0.6, TAP_WIDTH)
+    nwell, outer = isolation(script, region, [
+        (ra_outer[2] + MV_TO_NWELL, region[1], tr_outer[0] - PTAP_TO_NWELL, region[3]),
+        (tr_outer[2] + PTAP_TO_NWELL, region[1], rb_outer[0] - MV_TO_NWELL, region[3])])
+    ring_riser(channel, "VDDH", outer, outer[0] + 0.6, TAP_WIDTH)
 
     # MG, MRT and RT on the substrate right of the deep n-well
     gate_diode, tail = trim["gate_diode"], trim["replica_tail"]
