@@ -5,8 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
-from ..design import DesignError, load_sizes
+from ..design import load_sizes
 from ..render import with_trim_design
+from .errors import LayoutError
+from .picture import draw_png
 
 GENERATORS = {
     "opamp33_input": "kurstack.layout.input_cell",
@@ -20,11 +22,6 @@ GENERATORS = {
 }
 
 
-class LayoutError(DesignError):
-    pass
-
-
-from .picture import draw_png  # noqa: E402
 
 
 def magicrc():

@@ -1,4 +1,4 @@
-from . import LayoutError
+from .errors import LayoutError
 
 GRID = 0.005
 

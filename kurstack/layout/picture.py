@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from . import LayoutError
+from .errors import LayoutError
 
 WIDTH = 1200
 MARGIN = 1.05

@@ -1,0 +1,5 @@
+from ..design import DesignError
+
+
+class LayoutError(DesignError):
+    pass
