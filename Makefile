@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG ?= signoff/opamp33.toml
 DESIGNS := designs/opamp33.toml designs/opamp18.toml
-CELLS := opamp33_protect opamp33_input opamp33_load opamp33_bias opamp33_out opamp33_comp opamp33_power opamp33_trim
-# opamp33_comp holds no MOS device, so it has no ring that the check can hold to a gate
-RING_CELLS := $(filter-out opamp33_comp,$(CELLS))
+CELLS := opamp33_protect opamp33_input opamp33_load opamp33_bias opamp33_out opamp33_comp opamp33_power opamp33_trim opamp33
+# opamp33_comp holds no MOS device, so it has no ring that the check can hold to a gate, and the
+# top cell records none because each cell's rings are checked on its own GDS
+RING_CELLS := $(filter-out opamp33_comp opamp33,$(CELLS))
 CELL ?=
 KURSTACK := $(PYTHON) -m kurstack
 JOBS ?= $(shell nproc)
@@ -79,6 +80,9 @@ layout: build/opamp33/sizing.json
 
 build/gds/%.gds build/gds/%.rings.json: build/opamp33/sizing.json $(LAYOUT_SOURCES)
 	$(KURSTACK) layout $< --out build --cell $*
+
+# the top cell places the other cells' GDS
+build/gds/opamp33.gds build/gds/opamp33.rings.json: $(filter-out build/gds/opamp33.gds,$(CELLS:%=build/gds/%.gds))
 
 guardring: $(ring_cells:%=build/gds/%.rings.json)
 	@for cell in $(ring_cells); do \

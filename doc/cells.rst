@@ -408,7 +408,22 @@ The top cell joins opamp33_protect, opamp33_input, opamp33_load, opamp33_bias, o
 opamp33_comp, opamp33_power and opamp33_trim. PD runs from opamp33_power to opamp33_bias and
 opamp33_trim, and the bias cell brings out VBPM and VBC1 for the DAC's replica. Its ports are INP,
 INN, OUT, IBIAS, VDDH, VDDL, VSS and TRIM0 to TRIM4. opamp33_trim and its layout are described in
-doc/trim.rst. The top cell is not laid out yet.
+doc/trim.rst.
+
+The top cell's layout reads the eight cells' GDS and places them without redrawing them. The
+protection sits at the inputs on the left, with GP and GN as straight met2 runs to the pair's
+gates. The input cell is in the middle with the load above it and the bias below it, CC is right of
+the input cell, and the second stage right of CC faces CC's OUT plate. opamp33_power is mirrored
+beside the load, with its drains reaching the load on met3, and the DAC is mirrored above the load
+and the power cell, so that LA and LB come straight down on met2. The bias lines leave the bias
+cell's top edge and cross a channel on met2, one track each. VSS and VDDH run as trunks on the left
+edge with met4 straps that keep off CC and every other MIM. VDDH is pinned at the top edge, OUT at
+the right edge and the other pins at the left edge. The cell is 166.2 um by 272.3 um (45255 um2),
+about twice the cells' own area, because the DAC sits above the core and the bias below it. Its
+rc extraction holds 434 devices, 16563 wiring resistors and 3343 fF of wiring, and the loop bench
+on it took 6 min 51 s at tt against 14.5 s on the schematic, so the top is not yet given to
+signoff and every row is still held to the schematic. On that extraction MIR carries 49.3 fF and
+OUT1 85.2 fF, GP 45.5 fF and GN 40.9 fF, LA 52.3 fF and LB 55.0 fF.
 
 Layouts
 -------

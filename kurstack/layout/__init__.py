@@ -19,6 +19,7 @@ GENERATORS = {
     "opamp33_power": "kurstack.layout.power_cell",
     "opamp33_bias": "kurstack.layout.bias_cell",
     "opamp33_trim": "kurstack.layout.trim_cell",
+    "opamp33": "kurstack.layout.top_cell",
 }
 
 
