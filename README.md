@@ -15,8 +15,9 @@ correction follows gm1 over temperature. The Monte Carlo spread of the untrimmed
 range, step and replica resistor (`make trim`), and signoff's trim bench finds each sample's code
 at 27 C and 3.3 V and holds it at the corner (doc/trim.rst). Benches of loop gain, swing, supply
 current, trim, CMRR, PSRR, noise, slew and overstress run in `signoff` at every corner
-(doc/benches.rst). The top cell is not laid out yet, so every row is held to the schematic until
-it is.
+(doc/benches.rst). The top cell is drawn too, but not yet given to signoff, because the benches
+run many times longer on its extraction with wire resistance (doc/cells.rst), so every row is
+still held to the schematic.
 opamp18, a plain op-amp of thin devices on 1.8 V, is sized with the same tables for comparison.
 
 ## Commands
