@@ -420,10 +420,56 @@ cell's top edge and cross a channel on met2, one track each. VSS and VDDH run as
 edge with met4 straps that keep off CC and every other MIM. VDDH is pinned at the top edge, OUT at
 the right edge and the other pins at the left edge. The cell is 166.2 um by 272.3 um (45255 um2),
 about twice the cells' own area, because the DAC sits above the core and the bias below it. Its
-rc extraction holds 434 devices, 16563 wiring resistors and 3343 fF of wiring, and the loop bench
-on it took 6 min 51 s at tt against 14.5 s on the schematic, so the top is not yet given to
-signoff and every row is still held to the schematic. On that extraction MIR carries 49.3 fF and
-OUT1 85.2 fF, GP 45.5 fF and GN 40.9 fF, LA 52.3 fF and LB 55.0 fF.
+rc extraction holds 434 devices, 16563 wiring resistors and 3343 fF of wiring. On that extraction
+MIR carries 49.3 fF and OUT1 85.2 fF, GP 45.5 fF and GN 40.9 fF, LA 52.3 fF and LB 55.0 fF.
+
+The top is not yet given to signoff, so every row is still held to the schematic, because the
+benches run many times longer on the rc extraction. ``signoff sim`` of each bench at tt on it,
+one core a bench, gave the times below. ngspice's option klu ran one loop-bench deck in 55 s
+instead of 229 s with the same figures, but it does not run a noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench at tt, rc extraction
+     - solver
+     - time
+     - figures
+   * - loop (three common modes)
+     - default
+     - 6 min 51 s, against 14.5 s on the schematic
+     - 107.37 dB, 17.20 MHz, 65.40 deg at 1.65 V (68.84 deg on the schematic)
+   * - supply
+     - klu
+     - 39 s
+     - 232.6 uA
+   * - cmrr
+     - klu
+     - 53 s
+     -
+   * - psrr
+     - klu
+     - 34 s
+     -
+   * - slew
+     - klu
+     - 102 s
+     - 9.94 V/us, short of the stretch row's 10
+   * - swing
+     - klu
+     - 197 s
+     - 3.08 Vpp
+   * - noise
+     - klu
+     - 25 s
+     - none, ngspice refuses a noise analysis under klu
+   * - stress_op
+     - klu
+     - 556 s
+     - none, the run ended in an ngspice error (a value of 8.5e243 in an expression)
+
+The trim bench, 270 runs on the schematic, and the stress bench's transients were not run on the
+extraction.
 
 Layouts
 -------
