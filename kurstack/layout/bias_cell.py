@@ -84,8 +84,6 @@ GRID_STEP = 0.05
 MIN_COLUMN = 0.7
 
 
-
-
 def stack(script, x, y):
     """met1 to met3 at one point, via2 straight over via1."""
     via1(script, x, y)

@@ -16,12 +16,11 @@ def layer_properties():
     return path
 
 
-def draw_png(gds_path, cell, png_path, width=WIDTH):
-    """The whole cell, every level of its hierarchy, in the kit's layer colours."""
+def read_cell(gds_path, cell):
+    """A GDS file read with KLayout, and its drawn cell of that name."""
     import klayout.db as db
-    import klayout.lay as lay
 
-    gds_path, png_path = Path(gds_path), Path(png_path)
+    gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise LayoutError(f"no GDS file at {gds_path}")
     layout = db.Layout()
@@ -29,6 +28,15 @@ def draw_png(gds_path, cell, png_path, width=WIDTH):
     top = layout.cell(cell)
     if top is None or top.bbox().empty():
         raise LayoutError(f"{gds_path} holds no drawn cell {cell}")
+    return layout, top
+
+
+def draw_png(gds_path, cell, png_path, width=WIDTH):
+    """The whole cell, every level of its hierarchy, in the kit's layer colours."""
+    import klayout.lay as lay
+
+    gds_path, png_path = Path(gds_path), Path(png_path)
+    layout, top = read_cell(gds_path, cell)
     box = top.dbbox()
 
     view = lay.LayoutView()

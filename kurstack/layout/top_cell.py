@@ -2,6 +2,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from .errors import LayoutError
+from .picture import read_cell
 from .magic import METAL_INSET, TAP_WIDTH, Script, centred, microns, rect, snap, via1, via2
 
 CELL = "opamp33"
@@ -68,11 +69,7 @@ class Placed:
         path = Path(folder) / f"{cell}.gds"
         if not path.is_file():
             raise LayoutError(f"{path} is missing: the top cell reads {cell} as drawn")
-        layout = db.Layout()
-        layout.read(str(path))
-        top = layout.cell(cell)
-        if top is None or top.bbox().empty():
-            raise LayoutError(f"{path} holds no drawn cell {cell}")
+        layout, top = read_cell(path, cell)
         self.cell, self.path, self.unit = cell, path, layout.dbu
         self.x, self.y, self.orientation = 0.0, 0.0, ""
         box = top.dbbox()

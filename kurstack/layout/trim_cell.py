@@ -42,8 +42,6 @@ CHANNEL_TRACK = 0.4
 RISER = 0.2
 
 
-
-
 def via3(script, x, y):
     """met3 to met4 at one point."""
     script.paint("metal3", centred(x, y, 0.5, 0.5))
