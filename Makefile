@@ -20,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard kurstack/layout/*.py)
 layout_cells := $(if $(CELL),$(CELL),$(CELLS))
 ring_cells := $(if $(CELL),$(CELL),$(RING_CELLS))
 
-.PHONY: all setup devices size render benches layout guardring trim signoff test check lock clean
+.PHONY: all setup devices size render benches layout guardring views trim signoff test check lock clean
 
 all: setup devices size trim render benches layout guardring signoff
 
@@ -83,6 +83,10 @@ build/gds/%.gds build/gds/%.rings.json: build/opamp33/sizing.json $(LAYOUT_SOURC
 
 # the top cell places the other cells' GDS
 build/gds/opamp33.gds build/gds/opamp33.rings.json: $(filter-out build/gds/opamp33.gds,$(CELLS:%=build/gds/%.gds))
+
+# developers only: refresh the committed LEF view from the layout just drawn
+views: build/gds/opamp33.gds
+	cp build/lef/opamp33.lef views/opamp33.lef
 
 guardring: $(ring_cells:%=build/gds/%.rings.json)
 	@for cell in $(ring_cells); do \

@@ -423,6 +423,10 @@ about twice the cells' own area, because the DAC sits above the core and the bia
 rc extraction holds 434 devices, 16563 wiring resistors and 3343 fF of wiring. On that extraction
 MIR carries 49.3 fF and OUT1 85.2 fF, GP 45.5 fF and GN 40.9 fF, LA 52.3 fF and LB 55.0 fF.
 
+Magic writes the top cell's LEF in the same run, with the twelve pins on their metal and every
+other shape as an obstruction. It is committed as views/opamp33.lef, and signoff's rebuilt check
+holds it equal to the one that each ``make layout`` writes.
+
 The top is not yet given to signoff, so every row is still held to the schematic, because the
 benches run many times longer on the rc extraction. ``signoff sim`` of each bench at tt on it,
 one core a bench, gave the times below. ngspice's option klu ran one loop-bench deck in 55 s

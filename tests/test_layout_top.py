@@ -96,3 +96,24 @@ def test_a_pad_must_lie_on_its_port(drawn, y, lands):
     else:
         with pytest.raises(LayoutError, match="misses MIR"):
             placed.lands("MIR", 38.0, y, 0.32)
+
+
+def test_lef_view_names_every_pin_and_its_generator(drawn):
+    layout, cell, _, folder = drawn
+    text = (folder / "lef" / f"{CELL}.lef").read_text()
+    assert text.startswith("# LEF view of opamp33, written by Magic's lef write from the Tcl that"
+                           " kurstack.layout.top_cell\n")
+    box = cell.dbbox()
+    assert "MACRO opamp33\n" in text
+    assert f"  SIZE {box.width():.3f} BY {box.height():.3f} ;\n" in text
+    pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert sorted(pins) == sorted(top_cell.PINS)
+
+
+def test_missing_lef_fails(drawn, sizes33, tmp_path, monkeypatch):
+    _, _, _, folder = drawn
+    shutil.copytree(folder / "gds", tmp_path / "gds")
+    monkeypatch.setattr(top_cell, "lef_view", lambda gds_path: tmp_path / "elsewhere" / "opamp33.lef")
+    (tmp_path / "elsewhere").mkdir()
+    with pytest.raises(LayoutError, match="magic wrote no .*lef/opamp33.lef"):
+        write_layout(sizes33, tmp_path, [CELL])

@@ -10,6 +10,10 @@ from ..render import with_trim_design
 from .errors import LayoutError
 from .picture import draw_png
 
+# the view is committed, and signoff's [[rebuilt]] compares it with the one each build writes
+LEF_HEADER = ("# LEF view of {cell}, written by Magic's lef write from the Tcl that {generator}\n"
+              "# generates (make layout), and committed as views/{cell}.lef\n")
+
 GENERATORS = {
     "opamp33_input": "kurstack.layout.input_cell",
     "opamp33_load": "kurstack.layout.load_cell",
@@ -89,6 +93,10 @@ def write_layout(sizes_path, out_dir, cells=None):
             path.unlink(missing_ok=True)
 
         generator = importlib.import_module(GENERATORS[cell])
+        lef = out_dir / "lef" / f"{cell}.lef"
+        if getattr(generator, "LEF", False):
+            lef.parent.mkdir(parents=True, exist_ok=True)
+            lef.unlink(missing_ok=True)
         tcl, rings = generator.draw(design, gds)
         script.write_text(tcl)
         run_magic(script, out_dir / "runs" / f"layout_{cell}", cell)
@@ -97,4 +105,9 @@ def write_layout(sizes_path, out_dir, cells=None):
         record.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")
         picture = draw_png(gds, cell, out_dir / "plots" / f"layout-{cell}.png")
         written += [script, gds, record, picture]
+        if getattr(generator, "LEF", False):
+            if not lef.is_file():
+                raise LayoutError(f"magic wrote no {lef}")
+            lef.write_text(LEF_HEADER.format(cell=cell, generator=GENERATORS[cell]) + lef.read_text())
+            written.append(lef)
     return written

@@ -251,10 +251,12 @@ class Script:
         x0, y0, _, _ = bounds(self.extent)
         self.offset = (-snap(x0), -snap(y0))
 
-    def text(self, gds_path):
+    def text(self, gds_path, lef_path=None):
         lines = [PROLOGUE, "drc off", f"file delete -force {self.cell}.mag", f"load {self.cell}"]
         lines += [command() for command in self.commands]
-        lines += [f"save {self.cell}", f"gds write {gds_path}", "quit -noprompt"]
+        lines += [f"save {self.cell}", f"gds write {gds_path}"]
+        lines += [f"lef write {lef_path}"] if lef_path else []
+        lines += ["quit -noprompt"]
         return "\n".join(lines) + "\n"
 
 

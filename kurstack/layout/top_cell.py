@@ -6,6 +6,7 @@ from .picture import read_cell
 from .magic import METAL_INSET, TAP_WIDTH, Script, centred, microns, rect, snap, via1, via2
 
 CELL = "opamp33"
+LEF = True
 SUBCELLS = ("opamp33_protect", "opamp33_input", "opamp33_load", "opamp33_bias", "opamp33_out",
             "opamp33_comp", "opamp33_power", "opamp33_trim")
 PINS = ("INP", "INN", "OUT", "IBIAS", "VDDH", "VDDL", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
@@ -459,4 +460,8 @@ def draw(design, gds_path):
     reads = [f"gds read {placed.path}" for placed in cells.values()]
     preamble = ["gds unique true", "gds warning none", *reads, "gds warning default", f"load {CELL}"]
     script.commands.insert(0, lambda: "\n".join(preamble))
-    return script.text(gds_path), []
+    return script.text(gds_path, lef_view(gds_path)), []
+
+
+def lef_view(gds_path):
+    return Path(gds_path).parent.parent / "lef" / f"{CELL}.lef"

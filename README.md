@@ -94,9 +94,11 @@ part of the specification that is not built yet (rows under `brief:`), each with
 | studies/ | short simulation studies of the design review, run outside CI (`make -C studies/second_review`, `make -C studies/cm_sweep`, `make -C studies/stress`, `make -C studies/trim_replica`) |
 | doc/ | cells, sizing with its generated agreement tables, benches, overstress, offset trim, design review |
 | tests/ | pytest, with the cases in cases/, the kit's e-test figures in fixtures/ and the planted faults in faults/ |
+| views/ | the top cell's LEF, which `make layout` writes to build/lef and `make views` copies here |
 
-Nothing built is committed: gm/ID tables, sizing results, schematics, benches, plots, Tcl, GDS,
-ring records and sign-off reports are written under build/.
+Nothing else built is committed: gm/ID tables, sizing results, schematics, benches, plots, Tcl,
+GDS, ring records and sign-off reports are written under build/. signoff's rebuilt check holds the
+committed LEF equal to the one each build writes.
 
 ## Run times
 
