@@ -27,8 +27,6 @@ GENERATORS = {
 }
 
 
-
-
 def magicrc():
     root = os.environ.get("PDK_ROOT")
     pdk = os.environ.get("PDK", "sky130A")
