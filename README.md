@@ -109,6 +109,7 @@ spread from one run to the next is not measured.
 
 | run | cores | commit, day | wall time |
 |---|---|---|---|
+| `bash .ci/run` as in the next row, with the top cell's LEF view and signoff's rebuilt check, 419 tests; green, last line SIGNOFF OPEN; run alone | 2 | 0402102, 2026-12-24 | 38 min 11 s: pytest 6 min 44 s, signoff spec 14 min 25 s and faults 10 min 32 s |
 | `bash .ci/run` with the layouts of all eight cells and the top cell (drawn, not given to signoff), 417 tests, `signoff run`: drc, lvs and pex of eight cells, ten benches at three corners, six faults; green, last line SIGNOFF OPEN; its first ten minutes beside single-bench runs on other cores | 2 | f1141ed, 2026-12-24 | 39 min 7 s: pytest 6 min 6 s, signoff drc 13 s, pex 17 s, lvs 17 s, spec 15 min 24 s and faults 10 min 49 s |
 | `bash .ci/run` of the eight cells' layouts without the top cell, beside other runs on the remaining six cores (a full pytest, Magic extractions and four benches on the top's extraction), green | 2 | e9cdbbc, 2026-12-24 | 51 min 48 s: pytest 7 min 46 s, signoff spec 22 min 7 s and faults 12 min 12 s |
 | `bash .ci/run` as in the next row, with the noise audit's bound (the noise rows measured at ff_cold too), green, last line SIGNOFF OPEN; run beside a run of 078648d (37 min 12 s), each on its own two cores | 2 | 12f7148, 2026-12-24 | 37 min 19 s: sweeps and sizing 1 min 19 s, `make trim` 4 min 34 s, pytest 5 min 40 s (341 tests), signoff spec 14 min 54 s and faults 10 min 39 s |
