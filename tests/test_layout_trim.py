@@ -69,43 +69,37 @@ def test_every_group_is_centred_on_the_array():
         assert sum(ys) / len(ys) == pytest.approx(12.75)
 
 
-def test_capacitor_of_another_size_fails(sizes33, tmp_path):
+@pytest.mark.parametrize("group, field, value, message", [
+    ("steer_capacitor", "w", 5.0, "4.5 x 4.5"),
+    ("unit_diode", "fingers", 15, "pairs them"),
+    ("mirror", "fingers", 2, "MPA_00: the sizing gives 2 fingers"),
+])
+def test_sizes_the_array_cannot_draw_are_refused(sizes33, tmp_path, group, field, value, message):
     design = load_sizes(sizes33)["cells"]
-    design["trim"]["steer_capacitor"]["w"] = 5.0
-    with pytest.raises(LayoutError, match="4.5 x 4.5"):
+    design["trim"][group][field] = value
+    with pytest.raises(LayoutError, match=message):
         trim_cell.draw(design, tmp_path / "cell.gds")
 
 
-def test_odd_unit_diode_fails(sizes33, tmp_path):
-    design = load_sizes(sizes33)["cells"]
-    design["trim"]["unit_diode"]["fingers"] = 15
-    with pytest.raises(LayoutError, match="pairs them"):
-        trim_cell.draw(design, tmp_path / "cell.gds")
-
-
-def test_missing_trim_design_fails(sizes33, tmp_path):
+@pytest.fixture
+def own_sizing(sizes33, tmp_path):
+    """The sizing copied alone into a folder of its own, with no trim design beside it."""
     sizes = tmp_path / "opamp33" / "sizing.json"
     sizes.parent.mkdir()
     shutil.copy(sizes33, sizes)
+    return sizes
+
+
+def test_missing_trim_design_fails(own_sizing, tmp_path):
     with pytest.raises(DesignError, match="no trim design"):
-        write_layout(sizes, tmp_path, [CELL])
+        write_layout(own_sizing, tmp_path, [CELL])
 
 
-def test_pmos_of_more_fingers_fails(sizes33, tmp_path):
-    design = load_sizes(sizes33)["cells"]
-    design["trim"]["mirror"]["fingers"] = 2
-    with pytest.raises(LayoutError, match="MPA_00: the sizing gives 2 fingers"):
-        trim_cell.draw(design, tmp_path / "cell.gds")
-
-
-def test_resistor_takes_the_trim_design_length(sizes33, tmp_path):
-    sizes = tmp_path / "opamp33" / "sizing.json"
-    sizes.parent.mkdir()
-    shutil.copy(sizes33, sizes)
+def test_resistor_takes_the_trim_design_length(sizes33, own_sizing, tmp_path):
     trim = json.loads((Path(sizes33).parent / "trim.json").read_text())
     trim["design"]["resistor_l"] = 2.5
-    (sizes.parent / "trim.json").write_text(json.dumps(trim))
-    write_layout(sizes, tmp_path, [CELL])
+    (own_sizing.parent / "trim.json").write_text(json.dumps(trim))
+    write_layout(own_sizing, tmp_path, [CELL])
     line = next(line for line in (tmp_path / "layout" / f"{CELL}.tcl").read_text().splitlines()
                 if " RT " in line)
     assert " l 2.5 " in line
