@@ -424,8 +424,10 @@ rc extraction holds 434 devices, 16563 wiring resistors and 3343 fF of wiring. O
 MIR carries 49.3 fF and OUT1 85.2 fF, GP 45.5 fF and GN 40.9 fF, LA 52.3 fF and LB 55.0 fF.
 
 Magic writes the top cell's LEF in the same run, with the twelve pins on their metal and every
-other shape as an obstruction. It is committed as views/opamp33.lef, and signoff's rebuilt check
-holds it equal to the one that each ``make layout`` writes.
+other shape as an obstruction. OUT is an output pin, the supplies are inout and the other pins are
+inputs, and VDDH and VDDL are marked as power and VSS as ground. It is committed as
+views/opamp33.lef, and signoff's rebuilt check holds it equal to the one that each ``make layout``
+writes.
 
 The top is not yet given to signoff, so every row is still held to the schematic, because the
 benches run many times longer on the rc extraction. ``signoff sim`` of each bench at tt on it,

@@ -515,3 +515,22 @@ listed with the fix taken in the design and the test or run that covers each. Th
      - No strap over opamp33_comp, no signal on met2 or below under CC, the bottom plate on OUT.
      - Not run yet: drc and lvs of opamp33_comp and the top cell wait for their layouts
        (``brief:review-b5``).
+
+Findings of the views
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - views/opamp33.lef gave no pin a direction and the supplies no use, so place and route read
+       VDDH, VDDL and VSS as signal pins.
+     - low
+     - The top cell sets each port's class and use.
+     - ``tests/test_views.py``

@@ -226,8 +226,14 @@ class Script:
         self.commands.append(lambda: f"{self.box(rect)}\npaint {layer}")
         self.extent.append(rect)
 
-    def port(self, text, layer, rect):
-        self.commands.append(lambda: f"{self.box(rect)}\nlabel {text} c {layer}\nport make")
+    def port(self, text, layer, rect, direction=None, use=None):
+        """A labelled port, with the class and use that lef write turns into DIRECTION and USE."""
+        extra = ([f"port class {direction}"] if direction else []) + ([f"port use {use}"] if use else [])
+
+        def command():
+            return "\n".join([self.box(rect), f"label {text} c {layer}", "port make", *extra])
+
+        self.commands.append(command)
 
     def generate(self, generator, name, x, y, parameters):
         arguments = " ".join(f"{key} {value}" for key, value in parameters.items())
