@@ -228,12 +228,10 @@ class Script:
 
     def port(self, text, layer, rect, direction=None, use=None):
         """A labelled port, with the class and use that lef write turns into DIRECTION and USE."""
-        extra = ([f"port class {direction}"] if direction else []) + ([f"port use {use}"] if use else [])
-
-        def command():
-            return "\n".join([self.box(rect), f"label {text} c {layer}", "port make", *extra])
-
-        self.commands.append(command)
+        lines = [f"label {text} c {layer}", "port make"]
+        lines += [f"port class {direction}"] if direction else []
+        lines += [f"port use {use}"] if use else []
+        self.commands.append(lambda: "\n".join([self.box(rect), *lines]))
 
     def generate(self, generator, name, x, y, parameters):
         arguments = " ".join(f"{key} {value}" for key, value in parameters.items())

@@ -9,12 +9,11 @@ CELL = "opamp33"
 LEF = True
 SUBCELLS = ("opamp33_protect", "opamp33_input", "opamp33_load", "opamp33_bias", "opamp33_out",
             "opamp33_comp", "opamp33_power", "opamp33_trim")
-PINS = ("INP", "INN", "OUT", "IBIAS", "VDDH", "VDDL", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
-# magic's port class and use of each pin, written into the LEF as DIRECTION and USE
-PIN_KINDS = {"INP": ("input", None), "INN": ("input", None), "IBIAS": ("input", None),
-             "TRIM0": ("input", None), "TRIM1": ("input", None), "TRIM2": ("input", None),
-             "TRIM3": ("input", None), "TRIM4": ("input", None), "OUT": ("output", None),
-             "VDDH": ("inout", "power"), "VDDL": ("inout", "power"), "VSS": ("inout", "ground")}
+# each pin's magic port class and use, which lef write gives as DIRECTION and USE
+PINS = {"INP": ("input", None), "INN": ("input", None), "OUT": ("output", None), "IBIAS": ("input", None),
+        "VDDH": ("inout", "power"), "VDDL": ("inout", "power"), "VSS": ("inout", "ground"),
+        "TRIM0": ("input", None), "TRIM1": ("input", None), "TRIM2": ("input", None),
+        "TRIM3": ("input", None), "TRIM4": ("input", None)}
 DAC_PINS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDL", "IBIAS")
 LABELS = {67: "locali", 68: "metal1", 69: "metal2", 70: "metal3", 71: "metal4"}
 
@@ -147,11 +146,6 @@ class Placed:
         return text
 
 
-def label_pin(script, net, layer, rect):
-    direction, use = PIN_KINDS[net]
-    script.port(net, layer, rect, direction, use)
-
-
 def wire(script, layer, points, width=TRACK):
     """A Manhattan path, each segment carried half its width past its ends."""
     half = width / 2
@@ -263,7 +257,7 @@ def draw(design, gds_path):
         protect.lands(net, x, y, LEAD)
         stack(script, x, y, 1, 3)
         wire(script, "metal3", [(left + 0.2, y), (x, y)])
-        label_pin(script, net, "metal3", (left, y - TRACK / 2, left + 0.8, y + TRACK / 2))
+        script.port(net, "metal3", (left, y - TRACK / 2, left + 0.8, y + TRACK / 2), *PINS[net])
 
     # bias lines up into the channel and along it
     tracks = {}
@@ -346,7 +340,7 @@ def draw(design, gds_path):
     spine = out.lands("OUT", out.at(out.outline("OUT").left + 1.0, 0)[0], out_y, TRACK)
     wire(script, "metal3", [(capacitor.right - 0.3, out_y), (right - 0.2, out_y)])
     via2(script, *spine)
-    label_pin(script, "OUT", "metal3", (right - 0.8, out_y - TRACK / 2, right, out_y + TRACK / 2))
+    script.port("OUT", "metal3", (right - 0.8, out_y - TRACK / 2, right, out_y + TRACK / 2), *PINS["OUT"])
 
     # VBNH below CC to the second stage's sinks
     vbnh = out.port("VBNH")
@@ -375,7 +369,7 @@ def draw(design, gds_path):
             wire(script, "metal2", [(left + 0.4, y), entry])
             via2(script, left + 0.4, y)
             wire(script, "metal3", [(left + 0.2, y), (left + 0.6, y)])
-            label_pin(script, net, "metal3", (left, y - TRACK / 2, left + 0.8, y + TRACK / 2))
+            script.port(net, "metal3", (left, y - TRACK / 2, left + 0.8, y + TRACK / 2), *PINS[net])
         elif net == "VDDH":
             middle = (vddh_trunk[0] + vddh_trunk[1]) / 2
             wire(script, "metal2", [(middle, y), entry])
@@ -387,8 +381,8 @@ def draw(design, gds_path):
     foot = snap(capacitor.bottom - 8.2)
     script.paint("metal4", rect(vss_trunk[0], foot, vss_trunk[1], top))
     script.paint("metal4", rect(vddh_trunk[0], foot, vddh_trunk[1], top))
-    label_pin(script, "VSS", "metal4", (vss_trunk[0], 60.0, vss_trunk[0] + 0.8, 61.0))
-    label_pin(script, "VDDH", "metal4", (vddh_trunk[0], top - 0.8, vddh_trunk[1], top))
+    script.port("VSS", "metal4", (vss_trunk[0], 60.0, vss_trunk[0] + 0.8, 61.0), *PINS["VSS"])
+    script.port("VDDH", "metal4", (vddh_trunk[0], top - 0.8, vddh_trunk[1], top), *PINS["VDDH"])
 
     def strap(net, y, end, width=STRAP):
         if net == "VSS":
