@@ -534,3 +534,22 @@ Findings of the views
      - low
      - The top cell sets each port's class and use.
      - ``tests/test_views.py``
+
+Findings of the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - No document named the supply rise the overstress figures need or limited the clamps' claim to
+       the schematic; signoff/pending lacked the extracted slew and crossing-corner misses.
+     - low
+     - Stated in doc/stress.rst, README, signoff/pending.
+     - Documents only; no run.

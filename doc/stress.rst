@@ -138,8 +138,9 @@ of both gates. With the clamps' body on TAIL, as first drawn, the low gate's cla
 review B3). With CW on the lower gate the clamps' largest forward bias in every operating point is
 under 6 mV (5.5 mV at ff_cold with OUT driven to VSS). In follower_start a clamp's drain junction
 is forward by 0.18 V to 0.22 V for about 50 ns, while GN rises past GP faster than a selector turns
-on. That is inside the thin class's 0.3 V, and no clamp or selector counts as a violation in any
-state.
+on. That is inside the thin class's 0.3 V, so on the schematic no clamp or selector counts as a
+violation in any state of the stress bench. On the extracted top cell, pulling OUT to VSS and
+letting it go fails that limit briefly.
 
 The input resistors add 4kTR of each to the 1 MHz noise, which was already above its stretch row
 (25.6 nV/rtHz at ss_hot without them, 27.7 nV/rtHz with them), and the loop bench at tt lost
@@ -216,6 +217,8 @@ VDDH of the moment (``low``, ``half``, ``high``) or at opposite rails both ways
 (``inp_high_inn_low``, ``inp_low_inn_high``), and IBIAS follows VDDH with 0.2 V of compliance. A
 ramp starts with every node at 0 V (``uic``), which is the circuit's state with the supplies at
 0 V.
+The overstress figures hold for supplies that rise over 10 us, as these ramps do. A rise of 10 ns
+fails, with most of VDDH across the thin mirror device M5 or M6 whose drain the trim code loads.
 
 The control section reads the supply levels as ``vddh_level`` and ``vddl_level``. It used to read
 them as ``vdd`` and ``vddl``, and after a transient ``$&vddl`` gave the node VDDL's whole vector

@@ -8,8 +8,8 @@ drawn as eight cells, among them the stacked input pair `opamp33_input` and the 
 `opamp33_load` (doc/cells.rst), each clean in signoff's drc, lvs and pex. Input resistors and gate clamps in a well on the lower gate,
 bleeds on the pair's drains, an always-on reference for the start-up and keep-alive currents, and
 an active power-down (a detector on a held node and thick switches that empty every node with a p+
-drain as VDDH falls, in `opamp33_power`) protect the thin devices in overload and on the supply
-ramps (doc/stress.rst). The trim DAC `opamp33_trim` steers binary-weighted unit sinks to the load
+drain as VDDH falls, in `opamp33_power`) protect the thin devices in overload and on supply
+ramps of 10 us or longer (doc/stress.rst). The trim DAC `opamp33_trim` steers binary-weighted unit sinks to the load
 nodes through thick switches, and a replica of one pair finger sets its unit current so that the
 correction follows gm1 over temperature. The Monte Carlo spread of the untrimmed offset sets its
 range, step and replica resistor (`make trim`), and signoff's trim bench finds each sample's code
